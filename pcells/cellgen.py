@@ -1,0 +1,129 @@
+# ----------------------------------------------------------------------------
+#  cellgen.py    common steps of the cell layout generators
+# ----------------------------------------------------------------------------
+
+import argparse
+import re
+import sys
+from pathlib import Path
+
+import klayout.db as db
+
+from . import draw
+from . import hvcells_pcells as pc
+from . import template as tpl
+
+ROOT = tpl.ROOT
+
+
+class Cell:
+    """A cell under construction: PCell instances, wiring and the device list."""
+
+    def __init__(self, name, template):
+        pc.library()
+        self.name = name
+        self.template = template
+        self.layout = db.Layout()
+        self.layout.dbu = 0.001
+        self.top = self.layout.create_cell(name)
+        self.devices = []
+
+    def place(self, pcell, x, y, mirror=False, **params):
+        sub = self.layout.create_cell(pcell, pc.LIBRARY, params)
+        if sub is None:
+            raise RuntimeError(f"PCell {pcell} is not in {pc.LIBRARY}")
+        trans = db.DTrans(db.DTrans.M0 if mirror else db.DTrans.R0, db.DVector(x, y))
+        self.top.insert(db.DCellInstArray(sub.cell_index(), trans))
+
+    def mos(self, name, x, y, kind, w, l, gates=1, contacted="", skip=(0.0, 0.0),
+            nets=None, mirror=False, **options):
+        """Place an HvMos; record its device for the schematic check; return its geometry."""
+        geometry = pc.mos_geometry(kind, w, l, gates, contacted, *skip)
+        self.place("HvMos", x, y, mirror, kind=kind, w=w, l=l, gates=gates,
+                   contacted=contacted, skip_from=skip[0], skip_to=skip[1], **options)
+        model = "sg13_hv_nmos" if kind == "nmos" else "sg13_hv_pmos"
+        for index, gate_name in enumerate(name if isinstance(name, list) else [name]):
+            self.devices.append((gate_name, model, round(w, 3), round(l, 3)))
+        if mirror:
+            g = geometry
+            return pc.MosGeometry(
+                g.kind, g.w, g.l, (g.activ[0] + x, y - g.activ[3], g.activ[2] + x, y - g.activ[1]),
+                [(a + x, b + x) for a, b in g.gates],
+                [(a + x, b + x, c) for a, b, c in g.columns],
+                [(y - b, y - a) for a, b in g.contact_spans])
+        return geometry.moved(x, y)
+
+    def box(self, layer, x0, y0, x1, y1):
+        return draw.box(self.top, layer, x0, y0, x1, y1)
+
+    def pin(self, metal, net, x0, y0, x1, y1):
+        draw.pin(self.top, metal, net, x0, y0, x1, y1)
+
+    def write(self, path):
+        self.top.flatten(True)
+        self.layout.cleanup()
+        path = Path(path)
+        path.parent.mkdir(parents=True, exist_ok=True)
+        options = db.SaveLayoutOptions()
+        options.format = "GDS2"
+        self.layout.write(str(path), options)
+
+
+# ============================================================================
+#  Schematic device list
+# ============================================================================
+
+_DEVICE = re.compile(r"^\s*(x\S+)\s+(.*)$", re.IGNORECASE)
+
+
+def schematic_devices(path):
+    """(name, model, w, l) of each MOS in a SPICE schematic."""
+    devices = []
+    lines = Path(path).read_text().splitlines()
+    for line in lines:
+        match = _DEVICE.match(line)
+        if not match:
+            continue
+        words = match.group(2).split()
+        model = next((word for word in words if word.startswith("sg13_")), None)
+        if model is None:
+            continue
+        params = dict(word.split("=", 1) for word in words if "=" in word)
+        devices.append((match.group(1).upper(), model, _microns(params["w"]), _microns(params["l"])))
+    return devices
+
+
+def _microns(text):
+    text = text.lower().rstrip("m")
+    if text.endswith("u"):
+        return round(float(text[:-1]), 3)
+    return round(float(text) * 1e6, 3)
+
+
+def check_devices(cell, schematic):
+    """Every schematic device drawn once, with its model and size."""
+    wanted = sorted(schematic_devices(schematic))
+    drawn = sorted((name.upper(), model, w, l) for name, model, w, l in cell.devices)
+    if wanted != drawn:
+        missing = sorted(set(wanted) - set(drawn))
+        extra = sorted(set(drawn) - set(wanted))
+        raise RuntimeError(f"{cell.name}: layout and schematic differ; "
+                           f"not drawn {missing}, not in the schematic {extra}")
+
+
+def main(name, build):
+    parser = argparse.ArgumentParser(description=f"layout of {name}")
+    parser.add_argument("--out", default=str(ROOT / "build" / "gds" / f"{name}.gds"))
+    parser.add_argument("--spec", default=str(tpl.SPEC))
+    parser.add_argument("--schematic", default=str(ROOT / "cells" / name / f"{name}.spice"))
+    args = parser.parse_args()
+    try:
+        template = tpl.load(args.spec)
+        cell = build(template)
+        check_devices(cell, args.schematic)
+    except (tpl.TemplateError, RuntimeError, ValueError, OSError) as error:
+        print(f"{name}: {error}", file=sys.stderr)
+        return 1
+    cell.write(args.out)
+    print(f"{name}: wrote {args.out}")
+    return 0
