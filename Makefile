@@ -11,11 +11,13 @@ CELLS := hv_inv_1 hv_tap_1
 GDS   := $(foreach cell,$(CELLS),build/gds/$(cell).gds)
 PCELLS := $(wildcard pcells/*.py) spec/template.toml
 
-STEP = @printf '== step %-10s %4d s\n'
+CORNERS := tt_3p30V_25C ss_2p97V_125C ff_3p63V_m40C
+LIBS    := $(foreach corner,$(CORNERS),build/lib/hvcells_$(corner).lib)
+EXTRACTED := $(foreach cell,$(CELLS) sg13g2_inv_1,build/extracted/$(cell).spice)
 
-.PHONY: all gds lef test pytest pending signoff clean
+.PHONY: all gds lef extract lib specify fo4 test pytest pending signoff clean
 
-all: gds lef
+all: gds lef lib
 
 # ============================================================================
 #  Layout and abstracts
@@ -35,6 +37,28 @@ build/lef/hvcells.lef: $(GDS) lef/abstract.py $(foreach cell,$(CELLS),cells/$(ce
 	$(PYTHON) lef/abstract.py $(CELLS)
 
 # ============================================================================
+#  Extraction and Liberty
+# ============================================================================
+
+extract: $(EXTRACTED)
+
+$(EXTRACTED) &: $(GDS) $(foreach cell,$(CELLS),cells/$(cell)/$(cell).spice) signoff/hvcells.toml
+	$(SIGNOFF) extract signoff/hvcells.toml $(CELLS) sg13g2_inv_1
+
+lib: $(LIBS)
+
+$(LIBS) &: $(EXTRACTED) $(wildcard char/*.py) $(foreach cell,$(CELLS),cells/$(cell)/cell.toml)
+	$(PYTHON) -m char $(CELLS)
+
+# rewrites the generated specify blocks of the Verilog models from lib/
+specify:
+	$(PYTHON) -m char.specify $(CELLS)
+
+# FO4 of hv_inv_1 and sg13g2_inv_1 in one ngspice run at tt
+fo4: $(EXTRACTED)
+	$(SIGNOFF) sim signoff/hvcells.toml fo4 --corner tt
+
+# ============================================================================
 #  Tests and sign-off
 # ============================================================================
 
@@ -43,14 +67,19 @@ $(VENV)/ok: requirements-test.txt
 	$(VENV)/bin/python -m pip install --quiet -r requirements-test.txt
 	touch $@
 
+# each step prints its time; the budget itself is held as counts
+timed = start=$$(date +%s); status=0; $(MAKE) --no-print-directory $(1) || status=$$?; \
+	printf '== step %-8s %5d s\n' $(1) $$(( $$(date +%s) - start )); exit $$status
+
 test:
-	@start=$$(date +%s); $(MAKE) --no-print-directory all; \
-	  printf '== step %-10s %4d s\n' build $$(( $$(date +%s) - start ))
-	@start=$$(date +%s); $(MAKE) --no-print-directory pytest; \
-	  printf '== step %-10s %4d s\n' pytest $$(( $$(date +%s) - start ))
+	@$(call timed,gds)
+	@$(call timed,lef)
+	@$(call timed,extract)
+	@$(call timed,lib)
+	@$(call timed,pytest)
+	@$(call timed,fo4)
 	@$(MAKE) --no-print-directory pending
-	@start=$$(date +%s); status=0; $(MAKE) --no-print-directory signoff || status=$$?; \
-	  printf '== step %-10s %4d s\n' signoff $$(( $$(date +%s) - start )); exit $$status
+	@$(call timed,signoff)
 
 pytest: $(VENV)/ok all
 	$(VENV)/bin/python -m pytest -q tests

@@ -83,8 +83,7 @@ def macro(layout, cell, template, ports):
             if not text.is_text():
                 continue
             point = text.text_trans.disp
-            hits = [polygon for polygon in shapes.each() if polygon.inside(point)
-                    or polygon.bbox().contains(point)]
+            hits = [polygon for polygon in shapes.each() if polygon.inside(point)]
             if not hits:
                 raise AbstractError(f"{cell.name}: label {text.text_string} lies on no {metal} pin")
             net = text.text_string

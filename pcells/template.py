@@ -83,7 +83,7 @@ def load(path=SPEC):
             if isinstance(value, bool) or not isinstance(value, (int, float)):
                 raise TemplateError(f"{path}: {key} must be a number, not {value!r}")
             value = float(value)
-            if not math.isfinite(value) or value < 0:
+            if not math.isfinite(value) or value <= 0:
                 raise TemplateError(f"{path}: {key} must be a finite positive number")
         elif kind is str:
             if not isinstance(value, str) or not value:

@@ -1,0 +1,5 @@
+* hv_tap_1, extracted by Magic
++ VDD VDDH VSS
+.subckt hv_tap_1 VDD VDDH VSS
+Cw0 VDD VDDH 1.7893e-16
+.ends hv_tap_1

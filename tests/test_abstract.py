@@ -1,0 +1,152 @@
+# ----------------------------------------------------------------------------
+#  test_abstract.py    error handling and form of the LEF writer
+# ----------------------------------------------------------------------------
+
+import importlib.util
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+from pcells import draw
+from pcells import layers
+
+ROOT = Path(__file__).resolve().parents[1]
+WRITER = ROOT / "lef" / "abstract.py"
+
+_spec = importlib.util.spec_from_file_location("abstract", WRITER)
+abstract = importlib.util.module_from_spec(_spec)
+_spec.loader.exec_module(abstract)
+
+RAIL = (0.0, -0.22, 0.96, 0.22)
+PAD_A = (0.20, 1.00, 0.50, 1.50)
+PAD_Y = (0.50, 2.00, 0.80, 2.50)
+
+
+def small_cell(pins=(), width=0.96):
+    """Layout with a prBoundary and Metal1 pins given as (net, box)."""
+    layout = db.Layout()
+    layout.dbu = 0.001
+    cell = layout.create_cell("tiny")
+    draw.box(cell, "prBoundary", 0.0, 0.0, width, 7.56)
+    for net, box in pins:
+        draw.pin(cell, "Metal1", net, *box)
+    return layout, cell
+
+
+def pin_polygon(cell, net, points, label_at):
+    """Metal1 pin of any outline, with its label at a given point."""
+    layout = cell.layout()
+    polygon = db.DPolygon([db.DPoint(x, y) for x, y in points])
+    cell.shapes(layers.layer(layout, "Metal1")).insert(polygon)
+    cell.shapes(layers.pin_layer(layout, "Metal1")).insert(polygon)
+    cell.shapes(layers.label_layer(layout, "Metal1")).insert(db.DText(net, *label_at))
+
+
+def ports_from_schematic(tmp_path, ports):
+    path = tmp_path / "tiny.spice"
+    path.write_text(f"* tiny\n\n.subckt tiny {' '.join(ports)}\n.ends tiny\n")
+    return {port: "INOUT" for port in abstract.subckt_ports(path, "tiny")}
+
+
+def pin_order(text):
+    return re.findall(r"^  PIN (\S+)$", text, re.MULTILINE)
+
+
+# ============================================================================
+#  Refusals
+# ============================================================================
+
+def test_missing_gds_is_refused(tmp_path, template):
+    merged = tmp_path / "lef" / "merged.lef"
+    with pytest.raises(abstract.AbstractError, match="no GDS"):
+        abstract.write(["tiny"], tmp_path, tmp_path / "lef", merged, template)
+    assert not merged.exists()
+
+
+def test_missing_gds_stops_the_command(tmp_path):
+    merged = tmp_path / "merged.lef"
+    result = subprocess.run([sys.executable, str(WRITER), "tiny", "--gds", str(tmp_path),
+                             "--out", str(tmp_path), "--merged", str(merged)],
+                            capture_output=True, text=True, timeout=120)
+    assert result.returncode != 0
+    assert "no GDS" in result.stderr
+    assert not merged.exists()
+
+
+def test_label_off_every_pin_is_refused(template):
+    layout, cell = small_cell([("A", PAD_A)])
+    cell.shapes(layers.label_layer(layout, "Metal1")).insert(db.DText("A", 0.70, 5.00))
+    with pytest.raises(abstract.AbstractError, match="label A lies on no Metal1 pin"):
+        abstract.macro(layout, cell, template, {"A": "INPUT"})
+
+
+def test_label_in_notch_of_pin_is_refused(template):
+    layout, cell = small_cell()
+    outline = [(0.2, 1.0), (0.8, 1.0), (0.8, 1.3), (0.5, 1.3), (0.5, 2.0), (0.2, 2.0)]
+    pin_polygon(cell, "A", outline, (0.7, 1.8))
+    with pytest.raises(abstract.AbstractError, match="label A lies on no Metal1 pin"):
+        abstract.macro(layout, cell, template, {"A": "INPUT"})
+
+
+def test_port_without_pin_is_refused(tmp_path, template):
+    layout, cell = small_cell([("A", PAD_A)])
+    ports = ports_from_schematic(tmp_path, ["A", "Y"])
+    with pytest.raises(abstract.AbstractError, match=re.escape("ports ['Y'] have no pin shape")):
+        abstract.macro(layout, cell, template, ports)
+
+
+def test_schematic_without_subckt_is_refused(tmp_path):
+    path = tmp_path / "other.spice"
+    path.write_text("* other\n\n.subckt other A\n.ends other\n")
+    with pytest.raises(abstract.AbstractError, match="no .subckt tiny"):
+        abstract.subckt_ports(path, "tiny")
+
+
+def test_slanted_pin_is_refused(template):
+    layout, cell = small_cell()
+    pin_polygon(cell, "A", [(0.2, 1.0), (0.6, 1.0), (0.6, 1.4)], (0.5, 1.1))
+    with pytest.raises(abstract.AbstractError, match="non-rectangular"):
+        abstract.macro(layout, cell, template, {"A": "INPUT"})
+
+
+def test_slanted_obstruction_is_refused(template):
+    layout, cell = small_cell([("A", PAD_A)])
+    triangle = db.DPolygon([db.DPoint(0.2, 3.0), db.DPoint(0.6, 3.0), db.DPoint(0.6, 3.4)])
+    cell.shapes(layers.layer(layout, "Metal2")).insert(triangle)
+    with pytest.raises(abstract.AbstractError, match="non-rectangular"):
+        abstract.macro(layout, cell, template, {"A": "INPUT"})
+
+
+# ============================================================================
+#  Output form
+# ============================================================================
+
+@pytest.mark.parametrize("order", [["Y", "VSS", "A"], ["VSS", "A", "Y"], ["A", "Y", "VSS"]])
+def test_pin_order_follows_subckt(tmp_path, template, order):
+    layout, cell = small_cell([("VSS", RAIL), ("A", PAD_A), ("Y", PAD_Y)])
+    text = abstract.macro(layout, cell, template, ports_from_schematic(tmp_path, order))
+    assert pin_order(text) == order
+
+
+def test_macro_form(template):
+    layout, cell = small_cell([("VSS", RAIL), ("A", PAD_A)])
+    lines = abstract.macro(layout, cell, template, {"A": "INPUT", "VSS": "INOUT"}).splitlines()
+    assert lines[0] == "MACRO tiny" and lines[-1] == "END tiny"
+    for line in ("  SIZE 0.960 BY 7.560 ;", "  SITE HvDoubleSite ;", "  SYMMETRY X Y ;",
+                 "    DIRECTION INPUT ;", "    USE GROUND ;", "    SHAPE ABUTMENT ;",
+                 "        RECT 0.000 -0.220 0.960 0.220 ;",
+                 "        RECT 0.200 1.000 0.500 1.500 ;"):
+        assert line in lines
+
+
+def test_stepped_pin_is_written_as_rects(template):
+    layout, cell = small_cell()
+    outline = [(0.2, 1.0), (0.8, 1.0), (0.8, 1.3), (0.5, 1.3), (0.5, 2.0), (0.2, 2.0)]
+    pin_polygon(cell, "A", outline, (0.3, 1.5))
+    text = abstract.macro(layout, cell, template, {"A": "INPUT"})
+    assert sorted(re.findall(r"RECT ([\d. -]+) ;", text)) == [
+        "0.200 1.000 0.800 1.300", "0.200 1.300 0.500 2.000"]

@@ -1,0 +1,94 @@
+# ----------------------------------------------------------------------------
+#  test_fo4.py    FO4 bench against the Liberty tables
+# ----------------------------------------------------------------------------
+
+import bisect
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from char.libread import index, parse, table
+
+ROOT = Path(__file__).resolve().parents[1]
+KIT = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2"
+HV_LIB = ROOT / "lib" / "hvcells_tt_3p30V_25C.lib"
+KIT_LIB = KIT / "libs.ref" / "sg13g2_stdcell" / "lib" / "sg13g2_stdcell_typ_1p20V_25C.lib"
+
+
+def interpolate(group, slew, load):
+    """Bilinear value of a slew-by-load table, clamped to its grid."""
+    slews, loads, rows = index(group, 1), index(group, 2), table(group)
+
+    def place(axis, value):
+        value = min(max(value, axis[0]), axis[-1])
+        upper = min(max(bisect.bisect_left(axis, value), 1), len(axis) - 1)
+        share = (value - axis[upper - 1]) / (axis[upper] - axis[upper - 1])
+        return upper, share
+
+    i, a = place(slews, slew)
+    j, b = place(loads, load)
+    low = rows[i - 1][j - 1] * (1 - b) + rows[i - 1][j] * b
+    high = rows[i][j - 1] * (1 - b) + rows[i][j] * b
+    return low * (1 - a) + high * a
+
+
+def fo4_from_liberty(path, name):
+    """Mean of rise and fall delay into four copies of the cell, at its own output slew."""
+    cell = parse(Path(path).read_text()).one("cell", name)
+    load = 4 * float(cell.one("pin", "A").attributes["capacitance"])
+    timing = cell.one("pin", "Y").one("timing")
+    slew = 0.05
+    for _ in range(20):
+        slew = (interpolate(timing.one("rise_transition"), slew, load)
+                + interpolate(timing.one("fall_transition"), slew, load)) / 2
+    delay = (interpolate(timing.one("cell_rise"), slew, load)
+             + interpolate(timing.one("cell_fall"), slew, load)) / 2
+    return delay * 1000
+
+
+def run_bench(folder):
+    models = KIT / "libs.tech" / "ngspice" / "models"
+    netlists = [ROOT / "build" / "extracted" / f"{cell}.spice" for cell in ("hv_inv_1", "sg13g2_inv_1")]
+    for netlist in netlists:
+        assert netlist.is_file(), f"{netlist} is missing; run make extract"
+    body = (ROOT / "benches" / "fo4.sp").read_text().split("\n", 1)[1]
+    deck = "\n".join([
+        "* fo4 bench with the typical models",
+        f".lib {models / 'cornerMOShv.lib'} mos_tt",
+        f".lib {models / 'cornerMOSlv.lib'} mos_tt",
+        ".temp 25",
+        ".param vdd=3.3 vdd_core=1.2",
+        *(f'.include "{netlist}"' for netlist in netlists),
+        body])
+    (folder / "fo4.sp").write_text(deck)
+    shutil.copyfile(KIT / "libs.tech" / "ngspice" / ".spiceinit", folder / ".spiceinit")
+    done = subprocess.run(["ngspice", "-b", "fo4.sp"], cwd=folder, capture_output=True, text=True,
+                          env=dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1"))
+    assert done.returncode == 0, done.stdout + done.stderr
+    found = dict(re.findall(r"^(hv_fo4_ps|kit_fo4_ps|fo4_ratio)\s*=\s*(\S+)", done.stdout, re.M))
+    assert set(found) == {"hv_fo4_ps", "kit_fo4_ps", "fo4_ratio"}, done.stdout
+    return {name: float(value) for name, value in found.items()}
+
+
+def test_fo4_bench_agrees_with_both_liberty_files(tmp_path):
+    bench = run_bench(tmp_path)
+    hv = fo4_from_liberty(HV_LIB, "hv_inv_1")
+    kit = fo4_from_liberty(KIT_LIB, "sg13g2_inv_1")
+
+    # the bench's stages also drive their own wiring, so allow 20 %
+    assert bench["hv_fo4_ps"] == pytest.approx(hv, rel=0.20)
+    assert bench["kit_fo4_ps"] == pytest.approx(kit, rel=0.20)
+    assert bench["fo4_ratio"] == pytest.approx(hv / kit, rel=0.25)
+
+
+def test_interpolation_hits_grid_points_and_midpoints():
+    cell = parse(HV_LIB.read_text()).one("cell", "hv_inv_1")
+    group = cell.one("pin", "Y").one("timing").one("cell_fall")
+    rows, slews, loads = table(group), index(group, 1), index(group, 2)
+    assert interpolate(group, slews[1], loads[3]) == pytest.approx(rows[1][3])
+    middle = (rows[1][3] + rows[1][4]) / 2
+    assert interpolate(group, slews[1], (loads[3] + loads[4]) / 2) == pytest.approx(middle)

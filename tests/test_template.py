@@ -1,0 +1,108 @@
+# ----------------------------------------------------------------------------
+#  test_template.py    template spec reader and its faults
+# ----------------------------------------------------------------------------
+
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from pcells import template as tpl
+
+ROOT = Path(__file__).resolve().parents[1]
+GARBLED = Path(__file__).resolve().parent / "cases" / "template_garbled.toml"
+CELLS = ["hv_inv_1", "hv_tap_1"]
+
+
+def variant(tmp_path, key, line):
+    """Copy of the spec with the line of one key replaced, or dropped when line is None."""
+    text = tpl.SPEC.read_text()
+    pattern = re.compile(rf"^{key}\s*=.*\n", re.MULTILINE)
+    assert len(pattern.findall(text)) == 1, f"the spec has no single line for {key}"
+    path = tmp_path / "template.toml"
+    path.write_text(pattern.sub("" if line is None else line + "\n", text))
+    return path
+
+
+# ============================================================================
+#  Reader
+# ============================================================================
+
+def test_spec_loads():
+    t = tpl.load()
+    assert (t.height, t.row_height, t.site_width, t.rail_width) == (7.56, 3.78, 0.48, 0.44)
+    assert t.vddh_centres == (2.94, 4.62)
+    assert t.band_centres == (0.0, 3.78, 7.56)
+
+
+def test_rewritten_copy_loads(tmp_path):
+    assert tpl.load(variant(tmp_path, "height_um", "height_um = 7.56")) == tpl.load()
+
+
+def test_missing_file_is_refused(tmp_path):
+    with pytest.raises(tpl.TemplateError, match="can't read the template spec"):
+        tpl.load(tmp_path / "none.toml")
+
+
+def test_garbled_toml_is_refused():
+    with pytest.raises(tpl.TemplateError, match="not valid TOML"):
+        tpl.load(GARBLED)
+
+
+FAULTS = {
+    "key missing":       ("rail_width_um", None, "key rail_width_um is missing"),
+    "string for number": ("height_um", 'height_um = "7.56"', "height_um must be a number"),
+    "bool for number":   ("site_width_um", "site_width_um = true", "site_width_um must be a number"),
+    "VDDH in band":      ("vddh_rail_centres_um", "vddh_rail_centres_um = [2.94, 3.70]",
+                          "VDDH rail at 3.7 um lies in a rail band"),
+}
+
+
+@pytest.mark.parametrize("fault", FAULTS)
+def test_faulty_spec_is_refused(tmp_path, fault):
+    key, line, message = FAULTS[fault]
+    with pytest.raises(tpl.TemplateError, match=re.escape(message)):
+        tpl.load(variant(tmp_path, key, line))
+
+
+def test_unknown_key_is_refused(tmp_path):
+    path = tmp_path / "template.toml"
+    path.write_text(tpl.SPEC.read_text() + "rail_pitch_um = 0.48\n")
+    with pytest.raises(tpl.TemplateError, match=re.escape("unknown keys ['rail_pitch_um']")):
+        tpl.load(path)
+
+
+def test_zero_site_width_is_refused(tmp_path):
+    with pytest.raises(tpl.TemplateError, match="site_width_um"):
+        tpl.load(variant(tmp_path, "site_width_um", "site_width_um = 0.0"))
+
+
+# ============================================================================
+#  Cell generators
+# ============================================================================
+
+def generate(cell, spec, out):
+    script = ROOT / "cells" / cell / f"{cell}.py"
+    return subprocess.run([sys.executable, str(script), "--spec", str(spec), "--out", str(out)],
+                          capture_output=True, text=True, timeout=300)
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_generator_writes_with_good_spec(tmp_path, cell):
+    out = tmp_path / "x.gds"
+    result = generate(cell, tpl.SPEC, out)
+    assert result.returncode == 0, result.stderr
+    assert out.is_file()
+
+
+@pytest.mark.parametrize("spec", ["garbled", "missing"])
+@pytest.mark.parametrize("cell", CELLS)
+def test_generator_stops_on_bad_spec(tmp_path, cell, spec):
+    path = GARBLED if spec == "garbled" else tmp_path / "none.toml"
+    out = tmp_path / "x.gds"
+    result = generate(cell, path, out)
+    assert result.returncode != 0
+    assert result.stderr.startswith(f"{cell}: {path}")
+    assert not out.exists()
