@@ -31,7 +31,7 @@ def area(name, gds_folder):
 
 def jobs_for(spec, corner, netlist, run_folder):
     ports = spice.subckt_ports(netlist, spec.name)
-    missing = [pin for pin in spec.inputs + spec.outputs + list(liberty.SUPPLIES) if pin not in ports]
+    missing = [pin for pin in spec.inputs + spec.outputs + list(config.SUPPLIES) if pin not in ports]
     if missing:
         raise config.ConfigError(f"{netlist}: {spec.name} lacks ports {missing}")
     jobs = [("leakage", None, run_folder / "leakage",
@@ -78,14 +78,16 @@ def characterise(names, corners, extracted, gds, out, workers, runs_root):
             tables = [measure.arc_tables(rows, job[3], corner, slews, loads, mean_leakage)
                       for job, rows in mine if job[2] == "arc"]
             cells.append((spec, areas[spec.name], leakage, tables))
-            counts[corner.name] = counts.get(corner.name, 0) + sum(
-                len(slews) * len(loads) if job[2] == "arc" else len(logic.states(spec.inputs))
-                for job, _ in mine)
+            runs, transients, points = counts.get(corner.name, (0, 0, 0))
+            counts[corner.name] = (
+                runs + len(mine),
+                transients + sum(len(slews) * len(loads) for job, _ in mine if job[2] == "arc"),
+                points + sum(len(logic.states(spec.inputs)) for job, _ in mine if job[2] == "leakage"))
         path = out / Path(corner.lib).name
         path.write_text(liberty.library(corner, slews, loads, cells))
         print(f"char: wrote {path}")
-    for name, count in counts.items():
-        print(f"char: {name}: {count} simulations")
+    for name, (runs, transients, points) in counts.items():
+        print(f"char: {name}: {runs} ngspice runs, {transients} transients, {points} operating points")
     print(f"char: {len(planned)} ngspice runs on {workers} workers in {time.time() - started:.0f} s")
 
 
@@ -97,7 +99,7 @@ def main():
     parser.add_argument("--gds", default=str(ROOT / "build" / "gds"))
     parser.add_argument("--out", default=str(ROOT / "build" / "lib"))
     parser.add_argument("--runs", default=str(ROOT / "build" / "char"))
-    parser.add_argument("--workers", type=int, default=os.cpu_count() or 1)
+    parser.add_argument("--workers", type=int, default=len(os.sched_getaffinity(0)))
     args = parser.parse_args()
     try:
         corners = config.corners()

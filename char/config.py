@@ -9,6 +9,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "hvcells.limits.toml"
 
+SUPPLIES = ("VDDH", "VDD", "VSS")
+
 # Index grids: input transition (ns, 20 % to 80 %) and output load (pF)
 SLEWS = (0.02, 0.08, 0.25, 0.7, 2.0)
 LOADS = (0.002, 0.01, 0.03, 0.08, 0.2)

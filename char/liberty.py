@@ -2,7 +2,7 @@
 #  liberty.py    Liberty writer
 # ----------------------------------------------------------------------------
 
-SUPPLIES = ("VDDH", "VDD", "VSS")
+from .config import SUPPLIES
 
 
 def _row(values, digits=5):

@@ -5,6 +5,7 @@
 from dataclasses import dataclass, field
 
 from . import spice
+from .config import SUPPLIES
 from .logic import condition, states
 
 NS = 1e-9
@@ -36,6 +37,12 @@ def hold_time(ramp, load):
     return 2e-9 + 3 * ramp + 60e-12 * load / 1e-15
 
 
+def instance(cell, ports, named, prefix):
+    """The cell's instance line: supplies on their rails, named ports, the rest prefixed."""
+    nodes = [port.lower() if port in SUPPLIES else named.get(port, prefix + port) for port in ports]
+    return f"xdut {' '.join(nodes)} {cell}"
+
+
 def arc_deck(cell, ports, netlist, corner, arc, slews, loads):
     """One ngspice deck that runs every (slew, load) point of an arc."""
     inverted = arc.sense == "negative_unate"
@@ -49,21 +56,11 @@ def arc_deck(cell, ports, netlist, corner, arc, slews, loads):
     side = dict(arc.side)
     for pin, value in side.items():
         lines.append(f"vside_{pin} side_{pin} 0 {'{vdd}' if value else '0'}")
-    nodes = []
-    for port in ports:
-        if port == arc.related:
-            nodes.append("in")
-        elif port in side:
-            nodes.append(f"side_{port}")
-        elif port in ("VDDH", "VDD", "VSS"):
-            nodes.append(port.lower())
-        else:
-            nodes.append(f"out_{port}")
-    lines.append(f"xdut {' '.join(nodes)} {cell}")
+    named = {arc.related: "in", **{pin: f"side_{pin}" for pin in side}}
+    lines.append(instance(cell, ports, named, "out_"))
     lines.append(f"cload out_{arc.output} 0 {{cload}}")
     for port in ports:
-        if port not in side and port != arc.related and port not in ("VDDH", "VDD", "VSS") \
-                and port != arc.output:
+        if port not in named and port not in SUPPLIES and port != arc.output:
             lines.append(f"cfree_{port} out_{port} 0 1f")
     lines.append(".control")
     out = f"v(out_{arc.output})"
@@ -161,16 +158,9 @@ def leakage_deck(cell, ports, netlist, corner, inputs):
     """Operating point of every input state; supply currents per state."""
     lines = [spice.header(corner, f"leakage of {cell} at {corner.name}")]
     lines.append(f'.include "{netlist}"')
-    nodes = []
-    for port in ports:
-        if port in inputs:
-            lines.append(f"vpin_{port} pin_{port} 0 0")
-            nodes.append(f"pin_{port}")
-        elif port in ("VDDH", "VDD", "VSS"):
-            nodes.append(port.lower())
-        else:
-            nodes.append(f"pin_{port}")
-    lines.append(f"xdut {' '.join(nodes)} {cell}")
+    for pin in inputs:
+        lines.append(f"vpin_{pin} pin_{pin} 0 0")
+    lines.append(instance(cell, ports, {}, "pin_"))
     lines.append(".control")
     for index, state in enumerate(states(inputs)):
         for pin, value in state.items():

@@ -35,6 +35,15 @@ class MosGeometry:
             return x1 - r.ACT_OVER_CONT - r.CONT / 2
         return (x0 + x1) / 2
 
+    def runs(self):
+        """(low, high) of the contacts placed in each span."""
+        found = []
+        for start, stop in self.contact_spans:
+            rows = draw.contact_row(start, stop)
+            if rows:
+                found.append((rows[0], r.snap(rows[-1] + r.CONT)))
+        return found
+
     def moved(self, dx, dy):
         def shift(b):
             return (b[0] + dx, b[1] + dy, b[2] + dx, b[3] + dy)
@@ -134,9 +143,12 @@ class HvMos(db.PCellDeclarationHelper):
 #  Ties
 # ============================================================================
 
+SUBTIE_HALF = 0.15           # half height of the rail tie's Activ, as the kit's cells
+
+
 def draw_subtie(cell, length, site_width, y_centre=0.0):
     """Abutted substrate tie under a VSS rail: P+ Activ with a Cont on every site."""
-    half = 0.15
+    half = SUBTIE_HALF
     draw.box(cell, "Activ", 0.0, y_centre - half, length, y_centre + half)
     draw.box(cell, "pSD", -0.07, y_centre - half - r.PSD_OVER_PACTIV,
              length + 0.07, y_centre + half + r.PSD_OVER_PACTIV)
@@ -228,7 +240,7 @@ def draw_frame(cell, template, width, islands=(), thick_oxide=()):
     # ground rails and their ties
     for y in (0.0, t.height):
         draw.pin(cell, "Metal1", t.ground, 0.0, y - half, width, y + half)
-        draw_subtie_at(cell, width, t, y)
+        draw_subtie(cell, width, t.site_width, y)
 
     # pass-through rail
     draw.pin(cell, "Metal1", t.pass_through, 0.0, t.row_height - half, width, t.row_height + half)
@@ -242,10 +254,6 @@ def draw_frame(cell, template, width, islands=(), thick_oxide=()):
         draw.box(cell, "NWell", x0, y0, x1, y1)
     for x0, y0, x1, y1 in thick_oxide:
         draw.box(cell, "ThickGateOx", x0, y0, x1, y1)
-
-
-def draw_subtie_at(cell, width, template, y):
-    draw_subtie(cell, width, template.site_width, y)
 
 
 class HvFrame(db.PCellDeclarationHelper):

@@ -15,6 +15,7 @@ NAME = "hv_inv_1"
 SITES = 15
 WN, LN = 0.44, 0.45       # each of the two NMOS fingers
 WP, LP = 2.66, 0.40
+PIN_A_LEFT = 1.40         # the input pin reaches into the keep-out for router access
 
 
 def build(template):
@@ -27,7 +28,7 @@ def build(template):
         return t.height - y
 
     # vertical plan
-    tgo_low = max(0.15 + r.TGO_TO_ACTIV, t.tgo_keepout)
+    tgo_low = max(pc.SUBTIE_HALF + r.TGO_TO_ACTIV, t.tgo_keepout)
     n_low = tgo_low + r.TGO_OVER_GATE
     n_high = n_low + WN
     well_low = n_high + r.NW_TO_NACTIV_HV
@@ -39,6 +40,8 @@ def build(template):
     # horizontal plan
     keepout = pc.tpl.island_keepout(t)
     island = (keepout, well_low, width - keepout, flip(well_low))
+
+    # tie column and devices, with 0.05 um of slack spread between them
     tie_x = island[0] + r.NW_OVER_TIE_HV + 0.03
     tie_w = 0.30
     device_x = tie_x + tie_w + r.PSD_TO_NACTIV_NW + r.PSD_OVER_PACTIV_NW + 0.02
@@ -64,34 +67,30 @@ def build(template):
     cont_x = gate_x0 - r.CONT
     cell.box("GatPoly", cont_x - r.POLY_OVER_CONT, pad_y - 0.15, gate_x1, pad_y + 0.15)
     cell.box("Cont", cont_x, pad_y - r.CONT / 2, cont_x + r.CONT, pad_y + r.CONT / 2)
-    cell.pin("Metal1", "A", 1.40, pad_y - 0.20, cont_x + r.CONT + r.M1_ENDCAP, pad_y + 0.20)
+    cell.pin("Metal1", "A", PIN_A_LEFT, pad_y - 0.20, cont_x + r.CONT + r.M1_ENDCAP, pad_y + 0.20)
 
     # sources to the ground rails
     source_x = nmos_low.column_centre(0)
     half = r.CONT / 2 + 0.05
-    for geometry, rail in ((nmos_low, 0.0), (nmos_high, t.height)):
-        low, high = geometry.contact_spans[0]
-        cell.box("Metal1", source_x - half, rail, source_x + half,
-                 high - r.ACT_OVER_CONT + r.M1_ENDCAP if rail == 0.0
-                 else low + r.ACT_OVER_CONT - r.M1_ENDCAP)
+    (n_run,) = nmos_low.runs()
+    (n_run_high,) = nmos_high.runs()
+    cell.box("Metal1", source_x - half, 0.0, source_x + half, n_run[1] + r.M1_ENDCAP)
+    cell.box("Metal1", source_x - half, n_run_high[0] - r.M1_ENDCAP, source_x + half, t.height)
 
     # output: NMOS drain to PMOS drain, in each half
+    p_runs = pmos.runs()
     drain_n = nmos_low.column_centre(1)
     drain_p = pmos.column_centre(1)
     y_x0 = min(drain_n, drain_p) - half
     y_x1 = max(drain_n, drain_p) + half
-    n_cont = nmos_low.contact_spans[0][0] + 0.07 - r.M1_ENDCAP
-    p_top = pmos.contact_spans[0][1] - r.ACT_OVER_CONT + r.M1_ENDCAP
-    cell.pin("Metal1", "Y", y_x0, n_cont, y_x1, p_top)
-    cell.pin("Metal1", "Y", y_x0, flip(p_top), y_x1, flip(n_cont))
+    cell.pin("Metal1", "Y", y_x0, n_run[0] - r.M1_ENDCAP, y_x1, p_runs[0][1] + r.M1_ENDCAP)
+    cell.pin("Metal1", "Y", y_x0, p_runs[1][0] - r.M1_ENDCAP, y_x1, n_run_high[1] + r.M1_ENDCAP)
 
     # PMOS sources and well tie to the VDDH rails
     metals = []
-    for index, rail in enumerate(t.vddh_centres):
-        low, high = pmos.contact_spans[index]
-        m1_low = low - r.ACT_OVER_CONT + 0.14 - r.M1_ENDCAP
-        m1_high = high + r.ACT_OVER_CONT - 0.14 + r.M1_ENDCAP
-        cell.box("Metal1", tie_x + tie_w / 2 - half, m1_low, source_x + half, m1_high)
+    for (low, high), rail in zip(p_runs, t.vddh_centres):
+        cell.box("Metal1", tie_x + tie_w / 2 - half, low - r.M1_ENDCAP, source_x + half,
+                 high + r.M1_ENDCAP)
         via_x = (tie_x + tie_w / 2 + source_x) / 2
         metals += draw.via_stack(cell.top, via_x, rail, top="Metal3")
 

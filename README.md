@@ -73,8 +73,8 @@ sg13g2_inv_1 from the kit's typical Liberty (1.20 V, 25 C).
 
 | Figure at tt                 | hv_inv_1 (3.3 V) | sg13g2_inv_1 (1.2 V) | Ratio |
 |------------------------------|-----------------:|---------------------:|------:|
-| FO4 delay (ps)               |            136.8 |                 64.0 |  2.14 |
-| Input capacitance (fF)       |             6.37 |                 2.87 |  2.22 |
+| FO4 delay (ps)               |            136.5 |                 64.0 |  2.13 |
+| Input capacitance (fF)       |             6.36 |                 2.87 |  2.22 |
 | Leakage, worst state (pW)    |             1.12 |                 82.5 | 0.014 |
 
 The leakage of hv_tap_1 reads 0 because the extracted netlist holds no well
