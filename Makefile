@@ -11,8 +11,9 @@ CELLS := hv_inv_1 hv_tap_1
 GDS   := $(foreach cell,$(CELLS),build/gds/$(cell).gds)
 PCELLS := $(wildcard pcells/*.py) spec/template.toml
 
-CORNERS := tt_3p30V_25C ss_2p97V_125C ff_3p63V_m40C
-LIBS    := $(foreach corner,$(CORNERS),build/lib/hvcells_$(corner).lib)
+# Liberty files as the locked corners name them
+LIBS    := $(patsubst lib/%,build/lib/%,$(shell sed -n 's/^lib *= *\["\(.*\)"\]/\1/p' signoff/hvcells.limits.toml))
+$(if $(LIBS),,$(error signoff/hvcells.limits.toml names no Liberty file))
 EXTRACTED := $(foreach cell,$(CELLS) sg13g2_inv_1,build/extracted/$(cell).spice)
 
 .PHONY: all gds lef extract lib specify fo4 test pytest pending signoff clean
@@ -33,7 +34,7 @@ $(foreach cell,$(CELLS),$(eval $(call gds_rule,$(cell))))
 
 lef: build/lef/hvcells.lef
 
-build/lef/hvcells.lef: $(GDS) lef/abstract.py $(foreach cell,$(CELLS),cells/$(cell)/$(cell).v)
+build/lef/hvcells.lef: $(GDS) lef/abstract.py $(foreach cell,$(CELLS),cells/$(cell)/cell.toml)
 	$(PYTHON) lef/abstract.py $(CELLS)
 
 # ============================================================================

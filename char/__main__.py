@@ -9,6 +9,8 @@ import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+from pcells import layers
+
 from . import config, liberty, logic, measure, spice
 
 ROOT = config.ROOT
@@ -22,7 +24,7 @@ def area(name, gds_folder):
     layout = db.Layout()
     layout.read(str(path))
     cell = layout.cell(name)
-    index = layout.find_layer(189, 4)
+    index = layout.find_layer(*layers.DRAWING["prBoundary"])
     if cell is None or index is None or cell.shapes(index).is_empty():
         raise config.ConfigError(f"{path}: no prBoundary in {name}")
     box = cell.dbbox_per_layer(index)

@@ -9,6 +9,8 @@ import shutil
 import subprocess
 from pathlib import Path
 
+from pcells import cellgen
+
 RESULT = re.compile(r"^RESULT\s+(.*)$")
 
 
@@ -41,16 +43,11 @@ def header(corner, title):
 
 
 def subckt_ports(netlist, name):
-    """Port order of .subckt NAME in a netlist file."""
+    """Port order of .subckt NAME in an extracted netlist."""
     try:
-        text = Path(netlist).read_text()
-    except OSError as error:
-        raise SimulationError(f"{netlist}: can't read the extracted netlist ({error.strerror})") from None
-    for line in text.splitlines():
-        words = line.split()
-        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1] == name:
-            return words[2:]
-    raise SimulationError(f"{netlist}: no .subckt {name}")
+        return cellgen.subckt_ports(netlist, name)
+    except cellgen.NetlistError as error:
+        raise SimulationError(str(error)) from None
 
 
 def run(folder, deck, timeout_steps=None):

@@ -3,7 +3,6 @@
 # ----------------------------------------------------------------------------
 
 import argparse
-import re
 import sys
 from pathlib import Path
 
@@ -11,7 +10,8 @@ import klayout.db as db
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from pcells import layers                  # noqa: E402
+from char import config                    # noqa: E402
+from pcells import cellgen, layers         # noqa: E402
 from pcells import template as tpl         # noqa: E402
 
 ROOT = tpl.ROOT
@@ -29,23 +29,19 @@ class AbstractError(RuntimeError):
 
 def subckt_ports(schematic, name):
     """Port order of the cell's .subckt line."""
-    for line in Path(schematic).read_text().splitlines():
-        words = line.split()
-        if len(words) > 2 and words[0].lower() == ".subckt" and words[1] == name:
-            return words[2:]
-    raise AbstractError(f"{schematic}: no .subckt {name}")
+    try:
+        return cellgen.subckt_ports(schematic, name)
+    except cellgen.NetlistError as error:
+        raise AbstractError(str(error)) from None
 
 
-def directions(verilog):
-    """Port directions from a cell's Verilog model."""
-    text = Path(verilog).read_text()
-    found = {}
-    for kind, names in re.findall(r"\b(input|output|inout)\b([^;]*);", text):
-        for name in names.replace(",", " ").split():
-            found[name] = kind.upper()
-    if not re.search(r"\bmodule\b", text):
-        raise AbstractError(f"{verilog}: no module")
-    return found
+def directions(name):
+    """Signal pin directions from the cell's cell.toml."""
+    try:
+        spec = config.cell(name)
+    except config.ConfigError as error:
+        raise AbstractError(str(error)) from None
+    return {**{pin: "INPUT" for pin in spec.inputs}, **{pin: "OUTPUT" for pin in spec.outputs}}
 
 
 def _um(value):
@@ -86,13 +82,10 @@ def macro(layout, cell, template, ports):
             hits = [polygon for polygon in shapes.each() if polygon.inside(point)]
             if not hits:
                 raise AbstractError(f"{cell.name}: label {text.text_string} lies on no {metal} pin")
-            net = text.text_string
-            pins.setdefault(net, db.Region())
-            for polygon in hits:
-                pins[net].insert(polygon)
-            pins[net + "\0" + metal] = pins.get(net + "\0" + metal, db.Region()) + db.Region(hits)
+            key = (text.text_string, metal)
+            pins[key] = pins.get(key, db.Region()) + db.Region(hits)
 
-    labelled = {name for name in pins if "\0" not in name}
+    labelled = {net for net, _ in pins}
     names = [name for name in ports if name in labelled]
     missing = sorted(set(ports) - labelled)
     if missing:
@@ -120,7 +113,7 @@ def macro(layout, cell, template, ports):
             lines += [f"    DIRECTION {ports[name]} ;", "    USE SIGNAL ;"]
         lines.append("    PORT")
         for metal in layers.METALS:
-            region = pins.get(name + "\0" + metal)
+            region = pins.get((name, metal))
             if region is None or region.is_empty():
                 continue
             lines.append(f"      LAYER {metal} ;")
@@ -161,7 +154,7 @@ def write(cells, gds_folder, out_folder, merged, template):
         cell = layout.cell(name)
         if cell is None:
             raise AbstractError(f"{gds}: no cell {name}")
-        kinds = directions(ROOT / "cells" / name / f"{name}.v")
+        kinds = directions(name)
         for supply in (template.ground, template.pass_through, template.high_supply):
             kinds[supply] = "INOUT"
         order = subckt_ports(ROOT / "cells" / name / f"{name}.spice", name)

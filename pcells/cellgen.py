@@ -73,6 +73,23 @@ class Cell:
 #  Schematic device list
 # ============================================================================
 
+class NetlistError(ValueError):
+    pass
+
+
+def subckt_ports(path, name):
+    """Port order of .subckt NAME in a SPICE file."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise NetlistError(f"{path}: can't read ({error.strerror})") from None
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1] == name:
+            return words[2:]
+    raise NetlistError(f"{path}: no .subckt {name}")
+
+
 _DEVICE = re.compile(r"^\s*(x\S+)\s+(.*)$", re.IGNORECASE)
 
 

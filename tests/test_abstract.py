@@ -150,3 +150,13 @@ def test_stepped_pin_is_written_as_rects(template):
     text = abstract.macro(layout, cell, template, {"A": "INPUT"})
     assert sorted(re.findall(r"RECT ([\d. -]+) ;", text)) == [
         "0.200 1.000 0.800 1.300", "0.200 1.300 0.500 2.000"]
+
+
+def test_directions_come_from_the_cell_description():
+    assert abstract.directions("hv_inv_1") == {"A": "INPUT", "Y": "OUTPUT"}
+    assert abstract.directions("hv_tap_1") == {}
+
+
+def test_cell_without_description_is_refused():
+    with pytest.raises(abstract.AbstractError, match="cell.toml"):
+        abstract.directions("nosuchcell")

@@ -34,6 +34,8 @@ def build(template):
     well_low = n_high + r.NW_TO_NACTIV_HV
     p_low = well_low + r.NW_OVER_PACTIV_HV
     p_high = flip(p_low)
+    if abs(p_high - p_low - WP) > 1e-6:
+        raise ValueError(f"the PMOS spans {p_high - p_low:.3f} um between the wells, not WP = {WP}")
     rail_clear = t.rail_width / 2 + r.M1_SPACE_WIDE + r.M1_ENDCAP
     skip = (mid - rail_clear - p_low, mid + rail_clear - p_low)
 

@@ -24,8 +24,8 @@ def build(template):
     keepout = pc.tpl.island_keepout(t)
 
     # The tie has no gate, so it carries no ThickGateOx and NW.e sets its
-    # enclosure. That keeps the tap at 11 sites.
-    # the tie column crosses the middle rail, with contacts under both VDDH rails
+    # enclosure. That keeps the tap at 11 sites. The tie column crosses the
+    # middle rail, with contacts under both VDDH rails.
     rail_clear = t.rail_width / 2 + r.M1_SPACE_WIDE + r.M1_ENDCAP
     tie_low = t.vddh_centres[0] - 0.54
     tie_high = t.height - tie_low
