@@ -2,23 +2,35 @@
 #  Makefile    views, tests and sign-off of hvcells
 # ----------------------------------------------------------------------------
 
-export PDK_ROOT ?= /opt/pdk
-PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
+# both come from the environment, as in CI
+ifeq ($(strip $(PDK_ROOT)),)
+$(error PDK_ROOT is not set; it must name the folder that holds ihp-sg13g2)
+endif
+ifeq ($(strip $(PYTHON_EXE)),)
+$(error PYTHON_EXE is not set; it must name a Python 3.11 with the klayout module)
+endif
+export PDK_ROOT
+PYTHON := $(PYTHON_EXE)
 VENV   := build/venv
 SIGNOFF ?= signoff
 
-CELLS := hv_inv_1 hv_tap_1
+# cells as the sign-off configuration lists them
+CELLS := $(shell $(PYTHON) -c 'import tomllib; print(*tomllib.load(open("signoff/hvcells.toml", "rb"))["library"]["cells"])')
+$(if $(CELLS),,$(error signoff/hvcells.toml lists no cells))
 GDS   := $(foreach cell,$(CELLS),build/gds/$(cell).gds)
 PCELLS := $(wildcard pcells/*.py) spec/template.toml
 
 # Liberty files as the locked corners name them
 LIBS    := $(patsubst lib/%,build/lib/%,$(shell sed -n 's/^lib *= *\["\(.*\)"\]/\1/p' signoff/hvcells.limits.toml))
 $(if $(LIBS),,$(error signoff/hvcells.limits.toml names no Liberty file))
+TT_LIB  := $(strip $(foreach lib,$(LIBS),$(if $(findstring _tt_,$(notdir $(lib))),$(lib))))
+$(if $(filter 1,$(words $(TT_LIB))),,$(error signoff/hvcells.limits.toml names no single tt Liberty file))
 EXTRACTED := $(foreach cell,$(CELLS) sg13g2_inv_1,build/extracted/$(cell).spice)
+VERILOG := $(foreach cell,$(CELLS),build/verilog/$(cell).v)
 
-.PHONY: all gds lef extract lib specify fo4 test pytest pending signoff clean
+.PHONY: all gds lef extract lib verilog specify fo4 cin test pytest pending signoff clean
 
-all: gds lef lib
+all: gds lef lib verilog
 
 # ============================================================================
 #  Layout and abstracts
@@ -51,13 +63,23 @@ lib: $(LIBS)
 $(LIBS) &: $(EXTRACTED) $(wildcard char/*.py) $(foreach cell,$(CELLS),cells/$(cell)/cell.toml)
 	$(PYTHON) -m char $(CELLS)
 
-# rewrites the generated specify blocks of the Verilog models from lib/
-specify:
-	$(PYTHON) -m char.specify $(CELLS)
+# Verilog models with specify blocks from the built tt Liberty
+verilog: $(VERILOG)
+
+$(VERILOG) &: $(TT_LIB) char/specify.py $(foreach cell,$(CELLS),cells/$(cell)/$(cell).v)
+	$(PYTHON) -m char.specify --lib $(TT_LIB) --out build/verilog $(CELLS)
+
+# copies the built models over the committed ones
+specify: $(VERILOG)
+	for cell in $(CELLS); do cp build/verilog/$$cell.v cells/$$cell/$$cell.v; done
 
 # FO4 of hv_inv_1 and sg13g2_inv_1 in one ngspice run at tt
 fo4: $(EXTRACTED)
 	$(SIGNOFF) sim signoff/hvcells.toml fo4 --corner tt
+
+# input capacitance of both inverters by one method, one run at tt
+cin: $(EXTRACTED)
+	$(SIGNOFF) sim signoff/hvcells.toml cin --corner tt
 
 # ============================================================================
 #  Tests and sign-off
@@ -79,15 +101,18 @@ test:
 	@$(call timed,lib)
 	@$(call timed,pytest)
 	@$(call timed,fo4)
+	@$(call timed,cin)
 	@$(MAKE) --no-print-directory pending
 	@$(call timed,signoff)
 
 pytest: $(VENV)/ok all
 	$(VENV)/bin/python -m pytest -q tests
 
+# grep exits 1 on an empty list, which is not an error here
 pending:
 	@echo "== open items (signoff/pending)"
-	@grep -v -E '^\s*(#|$$)' signoff/pending
+	@test -f signoff/pending || { echo "make: signoff/pending is missing" >&2; exit 1; }
+	@grep -v -E '^\s*(#|$$)' signoff/pending || { [ $$? -eq 1 ] && echo "(none)"; }
 
 signoff: all
 	$(SIGNOFF) run signoff/hvcells.toml

@@ -11,6 +11,7 @@ import re
 import sys
 from pathlib import Path
 
+CELL = "hv_tap_1"
 ELEMENT = re.compile(r"^[crl]\w*$", re.IGNORECASE)
 
 
@@ -65,12 +66,11 @@ def untied_nodes(ports, body):
 
 def main():
     path = os.environ.get("SIGNOFF_NETLIST")
-    cell = os.environ.get("TAP_CELL", "hv_tap_1")
     if not path:
         print("tap: SIGNOFF_NETLIST is not set", file=sys.stderr)
         return 2
     try:
-        ports, body = read_subckt(Path(path).read_text(), cell)
+        ports, body = read_subckt(Path(path).read_text(), CELL)
         nodes = untied_nodes(ports, body)
     except (OSError, NetlistError) as error:
         print(f"tap: {path}: {error}", file=sys.stderr)

@@ -12,6 +12,7 @@ from pathlib import Path
 from pcells import layers
 
 from . import config, liberty, logic, measure, spice
+from .arcs import arc_jobs, ports_of, run_arcs
 
 ROOT = config.ROOT
 
@@ -31,66 +32,57 @@ def area(name, gds_folder):
     return round(box.width() * box.height(), 4)
 
 
-def jobs_for(spec, corner, netlist, run_folder):
-    ports = spice.subckt_ports(netlist, spec.name)
-    missing = [pin for pin in spec.inputs + spec.outputs + list(config.SUPPLIES) if pin not in ports]
-    if missing:
-        raise config.ConfigError(f"{netlist}: {spec.name} lacks ports {missing}")
-    jobs = [("leakage", None, run_folder / "leakage",
-             measure.leakage_deck(spec.name, ports, netlist, corner, spec.inputs))]
-    for output in spec.outputs:
-        for arc in logic.arcs(spec.inputs, output, spec.functions[output]):
-            tag = f"{arc.related}_{arc.output}" + "".join(f"_{p}{v}" for p, v in arc.side)
-            jobs.append(("arc", arc, run_folder / tag,
-                         measure.arc_deck(spec.name, ports, netlist, corner, arc,
-                                          config.SLEWS, config.LOADS)))
-    return jobs
-
-
 def characterise(names, corners, extracted, gds, out, workers, runs_root):
     slews = config.check_index(config.SLEWS, "slew")
     loads = config.check_index(config.LOADS, "load")
     specs = [config.cell(name) for name in names]
     areas = {spec.name: area(spec.name, gds) for spec in specs}
-    planned = []
+    jobs, leakage_jobs = [], []
     for corner in corners:
         for spec in specs:
             netlist = Path(extracted) / f"{spec.name}.spice"
             if not netlist.is_file():
                 raise spice.SimulationError(f"{netlist}: no extracted netlist (run signoff extract)")
+            netlist = netlist.resolve()
             folder = Path(runs_root) / corner.name / spec.name
-            for kind, arc, job_folder, deck in jobs_for(spec, corner, netlist.resolve(), folder):
-                planned.append((corner, spec, kind, arc, job_folder, deck))
+            ports = ports_of(spec, netlist)
+            leakage_jobs.append((corner, spec, folder / "leakage",
+                                 measure.leakage_deck(spec.name, ports, netlist, corner, spec.inputs)))
+            jobs += arc_jobs(spec, corner, netlist, ports, folder)
 
     started = time.time()
     with ThreadPoolExecutor(max_workers=workers) as pool:
-        results = list(pool.map(lambda job: spice.run(job[4], job[5]), planned))
+        leakage_rows = list(pool.map(lambda job: spice.run(job[2], job[3]), leakage_jobs))
+        run_arcs(jobs, slews, loads, pool)
 
-    counts = {}
     out = Path(out)
     out.mkdir(parents=True, exist_ok=True)
     for corner in corners:
         cells = []
         for spec in specs:
-            mine = [(job, rows) for job, rows in zip(planned, results)
-                    if job[0] is corner and job[1] is spec]
-            leakage_rows = [rows for job, rows in mine if job[2] == "leakage"][0]
-            leakage = measure.leakage_states(leakage_rows, corner, spec.inputs)
+            rows = [found for job, found in zip(leakage_jobs, leakage_rows)
+                    if job[0] is corner and job[1] is spec][0]
+            leakage = measure.leakage_states(rows, corner, spec.inputs)
             mean_leakage = sum(power for _, power in leakage) / len(leakage)
-            tables = [measure.arc_tables(rows, job[3], corner, slews, loads, mean_leakage)
-                      for job, rows in mine if job[2] == "arc"]
+            tables = [measure.arc_tables(job.points, job.arc, corner, slews, loads, mean_leakage)
+                      for job in jobs if job.corner is corner and job.spec is spec]
             cells.append((spec, areas[spec.name], leakage, tables))
-            runs, transients, points = counts.get(corner.name, (0, 0, 0))
-            counts[corner.name] = (
-                runs + len(mine),
-                transients + sum(len(slews) * len(loads) for job, _ in mine if job[2] == "arc"),
-                points + sum(len(logic.states(spec.inputs)) for job, _ in mine if job[2] == "leakage"))
         path = out / Path(corner.lib).name
         path.write_text(liberty.library(corner, slews, loads, cells))
         print(f"char: wrote {path}")
-    for name, (runs, transients, points) in counts.items():
-        print(f"char: {name}: {runs} ngspice runs, {transients} transients, {points} operating points")
-    print(f"char: {len(planned)} ngspice runs on {workers} workers in {time.time() - started:.0f} s")
+
+    for corner in corners:
+        mine = [job for job in jobs if job.corner is corner]
+        points = [point for job in mine for point in job.points.values()]
+        states = sum(len(logic.states(spec.inputs)) for spec in specs)
+        print(f"char: {corner.name}: {sum(job.runs for job in mine) + len(specs)} ngspice runs, "
+              f"{sum(job.runs for job in mine)} of them arc passes, "
+              f"{len(points)} points, {states} operating points")
+    shares = [point.time_points / measure.point_budget(measure.schedule(slews[i], loads[j])[2], point.step)
+              for job in jobs for (i, j), point in job.points.items()]
+    print(f"char: largest share of a transient's time-point bound used: {max(shares, default=0):.2f}")
+    print(f"char: {sum(job.runs for job in jobs) + len(leakage_jobs)} ngspice runs "
+          f"on {workers} workers in {time.time() - started:.0f} s")
 
 
 def main():

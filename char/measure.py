@@ -2,7 +2,9 @@
 #  measure.py    arc, leakage and capacitance runs of one cell
 # ----------------------------------------------------------------------------
 
+import math
 from dataclasses import dataclass, field
+from pathlib import Path
 
 from . import spice
 from .config import SUPPLIES
@@ -13,8 +15,21 @@ PF = 1e-12
 
 # Each point is one transient: the input rises at T1, holds, then falls.
 T1 = 0.1e-9
-RESULT_FIELDS = ("delay_in_rise", "slew_in_rise", "delay_in_fall", "slew_in_fall",
-                 "q_in_rise", "q_in_fall", "e_in_rise", "e_in_fall", "window_rise", "window_fall")
+
+# Time steps across the output's 20 % to 80 % edge: the run aims at
+# EDGE_STEPS and accepts no fewer than LEAST_EDGE_STEPS.
+EDGE_STEPS = 20
+LEAST_EDGE_STEPS = 16
+PASSES = 3
+SMALLEST_STEP = 0.1e-12
+
+# Accepted time points a transient may take, per maximum step of its window
+POINTS_PER_STEP = 4
+SPARE_POINTS = 2000
+
+RESULT_FIELDS = ("step", "time_points", "q_in_rise", "q_in_fall", "e_in_rise", "e_in_fall",
+                 "window_rise", "window_fall")
+SLEW_LEVELS = (0.2, 0.5, 0.8)
 
 
 @dataclass
@@ -32,10 +47,94 @@ class ArcTables:
     input_fall_cap: float = 0.0
 
 
+@dataclass
+class Edge:
+    delay: float        # s, input 50 % to output 50 %
+    slew: float         # s, output 20 % to 80 %
+
+
+@dataclass
+class Point:
+    """Figures of one (slew, load) transient, edges named by the input's edge."""
+    step: float
+    time_points: int
+    in_rise: Edge
+    in_fall: Edge
+    q_in_rise: float
+    q_in_fall: float
+    e_in_rise: float
+    e_in_fall: float
+    window_rise: float
+    window_fall: float
+
+
+# ============================================================================
+#  Timing of a point
+# ============================================================================
+
+def ramp_of(slew_ns):
+    """Full 0 to 100 % ramp of an input whose 20 % to 80 % slew is given."""
+    return slew_ns * NS / 0.6
+
+
 def hold_time(ramp, load):
     """Settling time after an edge, long enough for the slowest corner."""
     return 2e-9 + 3 * ramp + 60e-12 * load / 1e-15
 
+
+def schedule(slew_ns, load_pf):
+    """(ramp, t2, stop): the falling edge starts at t2 and the run ends at stop."""
+    ramp = ramp_of(slew_ns)
+    hold = hold_time(ramp, load_pf * PF)
+    t2 = T1 + ramp + hold
+    return ramp, t2, t2 + ramp + hold
+
+
+def coarse_step(ramp):
+    """First step of a point, from the input ramp alone."""
+    return max(0.5e-12, min(ramp / 25, 20e-12))
+
+
+def edge_step(ramp, slews):
+    """Step that puts EDGE_STEPS steps across the faster output edge."""
+    return max(SMALLEST_STEP, min(coarse_step(ramp), min(slews) / EDGE_STEPS))
+
+
+def resolved(point):
+    return point.step <= min(point.in_rise.slew, point.in_fall.slew) / LEAST_EDGE_STEPS * (1 + 1e-9)
+
+
+def steps_wanted(points, slews, loads):
+    """{(i, j): step} of the points still to run: new ones coarse, coarse ones finer.
+
+    A point whose edge step is already no larger than its last step is not run
+    again, because no finer step can be asked of it."""
+    wanted = {}
+    for i, slew in enumerate(slews):
+        ramp = ramp_of(slew)
+        for j in range(len(loads)):
+            point = points.get((i, j))
+            if point is None:
+                wanted[(i, j)] = coarse_step(ramp)
+            elif not resolved(point):
+                finer = edge_step(ramp, (point.in_rise.slew, point.in_fall.slew))
+                if finer < point.step * (1 - 1e-9):
+                    wanted[(i, j)] = finer
+    return wanted
+
+
+def unresolved(points):
+    return sorted(key for key, point in points.items() if not resolved(point))
+
+
+def point_budget(stop, step):
+    """Accepted time points allowed to one transient before ngspice stops it."""
+    return POINTS_PER_STEP * math.ceil(stop / step) + SPARE_POINTS
+
+
+# ============================================================================
+#  Decks
+# ============================================================================
 
 def instance(cell, ports, named, prefix):
     """The cell's instance line: supplies on their rails, named ports, the rest prefixed."""
@@ -43,11 +142,12 @@ def instance(cell, ports, named, prefix):
     return f"xdut {' '.join(nodes)} {cell}"
 
 
-def arc_deck(cell, ports, netlist, corner, arc, slews, loads):
-    """One ngspice deck that runs every (slew, load) point of an arc."""
-    inverted = arc.sense == "negative_unate"
-    out_on_in_rise = "fall" if inverted else "rise"
-    out_on_in_fall = "rise" if inverted else "fall"
+def wave_name(i, j):
+    return f"wave_{i}_{j}.data"
+
+
+def arc_deck(cell, ports, netlist, corner, arc, slews, loads, steps):
+    """One ngspice deck that runs the (slew, load) points of an arc named in steps."""
     lines = [spice.header(corner, f"arc {arc.related} to {arc.output} of {cell} at {corner.name}")]
     lines.append(f'.include "{netlist}"')
     lines.append(".param slew=1n cload=1f hold=1n")
@@ -62,58 +162,139 @@ def arc_deck(cell, ports, netlist, corner, arc, slews, loads):
     for port in ports:
         if port not in named and port not in SUPPLIES and port != arc.output:
             lines.append(f"cfree_{port} out_{port} 0 1f")
-    lines.append(".control")
-    out = f"v(out_{arc.output})"
-    half = corner.vdd / 2
-    for i, slew in enumerate(slews):
-        for j, load in enumerate(loads):
-            ramp = slew * NS / 0.6
-            hold = hold_time(ramp, load * PF)
-            t2 = T1 + ramp + hold
-            stop = t2 + ramp + hold
-            step = max(0.5e-12, min(ramp / 25, 20e-12))
-            lines += [
-                f"alterparam slew={slew * NS:g}",
-                f"alterparam cload={load * PF:g}",
-                f"alterparam hold={hold:g}",
-                "reset",
-                f"tran {step:g} {stop:g} 0 {step:g}",
-                f"meas tran d1 trig v(in) val={half:g} rise=1 targ {out} val={half:g} {out_on_in_rise}=1",
-                f"meas tran s1 trig {out} val={_start(out_on_in_rise, corner):g} {out_on_in_rise}=1"
-                f" targ {out} val={_end(out_on_in_rise, corner):g} {out_on_in_rise}=1",
-                f"meas tran d2 trig v(in) val={half:g} fall=1 targ {out} val={half:g} {out_on_in_fall}=1",
-                f"meas tran s2 trig {out} val={_start(out_on_in_fall, corner):g} {out_on_in_fall}=1"
-                f" targ {out} val={_end(out_on_in_fall, corner):g} {out_on_in_fall}=1",
-                f"meas tran q1 integ i(vin) from={T1:g} to={t2:g}",
-                f"meas tran q2 integ i(vin) from={t2:g} to={stop:g}",
-                f"meas tran e1 integ i(vvddh) from={T1:g} to={t2:g}",
-                f"meas tran e2 integ i(vvddh) from={t2:g} to={stop:g}",
-                f"echo RESULT {i} {j} $&d1 $&s1 $&d2 $&s2 $&q1 $&q2 $&e1 $&e2 {t2 - T1:g} {stop - t2:g}",
-                "destroy all",
-            ]
+    lines += [".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=12"]
+    for (i, j), step in sorted(steps.items()):
+        ramp, t2, stop = schedule(slews[i], loads[j])
+        lines += [
+            f"alterparam slew={slews[i] * NS:g}",
+            f"alterparam cload={loads[j] * PF:g}",
+            f"alterparam hold={t2 - T1 - ramp:g}",
+            "reset",
+            "delete all",
+            f"stop after {point_budget(stop, step)}",
+            f"tran {step:g} {stop:g} 0 {step:g}",
+            f"wrdata {wave_name(i, j)} v(in) v(out_{arc.output})",
+            "let points = length(time)",
+            f"meas tran q1 integ i(vin) from={T1:g} to={t2:g}",
+            f"meas tran q2 integ i(vin) from={t2:g} to={stop:g}",
+            f"meas tran e1 integ i(vvddh) from={T1:g} to={t2:g}",
+            f"meas tran e2 integ i(vvddh) from={t2:g} to={stop:g}",
+            f"echo RESULT {i} {j} {step:g} $&points $&q1 $&q2 $&e1 $&e2 {t2 - T1:g} {stop - t2:g}",
+            "destroy all",
+        ]
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
 
-def _start(edge, corner):
-    """Threshold where an output edge's slew starts (20 % or 80 % of VDDH)."""
-    return 0.2 * corner.vdd if edge == "rise" else 0.8 * corner.vdd
+# ============================================================================
+#  Edges from waveforms
+# ============================================================================
+
+def read_wave(path):
+    """Time, input and output columns of a wrdata file."""
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise spice.SimulationError(f"{path}: can't read the waveform ({error.strerror})") from None
+    lines = text.splitlines()
+    if not lines or lines[0].split()[:1] != ["time"] or len(lines[0].split()) != 3:
+        raise spice.SimulationError(f"{path}: no 'time v(in) v(out)' heading")
+    times, inputs, outputs = [], [], []
+    for number, line in enumerate(lines[1:], 2):
+        words = line.split()
+        try:
+            values = [float(word) for word in words]
+        except ValueError:
+            raise spice.SimulationError(f"{path}:{number}: unreadable line {line.strip()!r}") from None
+        if len(values) != 3 or not all(math.isfinite(value) for value in values):
+            raise spice.SimulationError(f"{path}:{number}: needs three finite values")
+        if times and values[0] < times[-1]:
+            raise spice.SimulationError(f"{path}:{number}: time runs backwards")
+        times.append(values[0])
+        inputs.append(values[1])
+        outputs.append(values[2])
+    if len(times) < 2:
+        raise spice.SimulationError(f"{path}: fewer than two time points")
+    return times, inputs, outputs
 
 
-def _end(edge, corner):
-    return 0.8 * corner.vdd if edge == "rise" else 0.2 * corner.vdd
+def crossings(times, values, level, start, end):
+    """(time, +1 rising or -1 falling) of each crossing of level within [start, end]."""
+    found = []
+    for k in range(1, len(times)):
+        t0, t1 = times[k - 1], times[k]
+        if t1 < start or t0 > end or t1 == t0:
+            continue
+        below0, below1 = values[k - 1] < level, values[k] < level
+        if below0 == below1:
+            continue
+        at = t0 + (level - values[k - 1]) / (values[k] - values[k - 1]) * (t1 - t0)
+        if start <= at <= end:
+            found.append((at, 1 if below0 else -1))
+    return found
 
 
-def arc_tables(rows, arc, corner, slews, loads, leakage_w):
-    """Turn RESULT rows into delay, slew, power and capacitance tables."""
-    expected = len(slews) * len(loads)
-    points = {}
+def only_crossing(times, values, level, start, end, sense, what):
+    found = crossings(times, values, level, start, end)
+    if [direction for _, direction in found] != [sense]:
+        edges = ", ".join(f"{'up' if d > 0 else 'down'} at {t / NS:.4f} ns" for t, d in found) or "none"
+        raise spice.SimulationError(
+            f"{what} must cross {level:.4g} V once {'up' if sense > 0 else 'down'} between "
+            f"{start / NS:.4f} and {end / NS:.4f} ns, found {edges}")
+    return found[0][0]
+
+
+def output_edge(wave, vdd, start, end, input_sense, output_sense):
+    """Delay and slew of the output edge that follows the input edge starting at start.
+
+    Only the window from the start of the input's own edge to the start of the
+    next is read, so an output that moves before the input edge is not taken
+    for it, and a second crossing inside the window is an error."""
+    times, inputs, outputs = wave
+    t_in = only_crossing(times, inputs, vdd / 2, start, end, input_sense, "the input")
+    at = {level: only_crossing(times, outputs, level * vdd, start, end, output_sense, "the output")
+          for level in SLEW_LEVELS}
+    return Edge(at[0.5] - t_in, abs(at[0.8] - at[0.2]))
+
+
+def point_from(row, wave, corner, slew_ns, load_pf, output_sense_on_rise):
+    """Point figures from a RESULT row and the point's waveform."""
+    values = dict(zip(RESULT_FIELDS, row[2:]))
+    ramp, t2, stop = schedule(slew_ns, load_pf)
+    in_rise = output_edge(wave, corner.vdd, T1, t2, 1, output_sense_on_rise)
+    in_fall = output_edge(wave, corner.vdd, t2, stop, -1, -output_sense_on_rise)
+    return Point(values["step"], int(values["time_points"]), in_rise, in_fall,
+                 values["q_in_rise"], values["q_in_fall"], values["e_in_rise"], values["e_in_fall"],
+                 values["window_rise"], values["window_fall"])
+
+
+def read_points(rows, folder, arc, corner, slews, loads, steps):
+    """Points of one run, checked against the steps it was asked for."""
+    found = {}
     for row in rows:
         if len(row) != 2 + len(RESULT_FIELDS):
             raise spice.SimulationError(f"RESULT row with {len(row)} values, not {2 + len(RESULT_FIELDS)}")
-        points[(int(row[0]), int(row[1]))] = dict(zip(RESULT_FIELDS, row[2:]))
-    if len(points) != expected or len(rows) != expected:
-        raise spice.SimulationError(f"{len(rows)} RESULT rows for {expected} points")
+        key = (int(row[0]), int(row[1]))
+        if key not in steps or key in found:
+            raise spice.SimulationError(f"RESULT row for point {key}, which was not asked for once")
+        sense = -1 if arc.sense == "negative_unate" else 1
+        wave = read_wave(Path(folder) / wave_name(*key))
+        found[key] = point_from(row, wave, corner, slews[key[0]], loads[key[1]], sense)
+    if set(found) != set(steps):
+        raise spice.SimulationError(f"{len(found)} RESULT rows for {len(steps)} points")
+    return found
+
+
+# ============================================================================
+#  Tables
+# ============================================================================
+
+def arc_tables(points, arc, corner, slews, loads, leakage_w):
+    """Turn the points of an arc into delay, slew, power and capacitance tables."""
+    expected = {(i, j) for i in range(len(slews)) for j in range(len(loads))}
+    if set(points) != expected:
+        raise spice.SimulationError(f"{len(points)} points for {len(expected)} grid points")
     inverted = arc.sense == "negative_unate"
     tables = ArcTables(arc, tuple(slews), tuple(loads))
     vdd = corner.vdd
@@ -121,25 +302,26 @@ def arc_tables(rows, arc, corner, slews, loads, leakage_w):
         rise, fall, rise_t, fall_t, rise_p, fall_p = [], [], [], [], [], []
         for j, load in enumerate(loads):
             p = points[(i, j)]
-            for name in ("delay_in_rise", "delay_in_fall", "slew_in_rise", "slew_in_fall"):
-                if p[name] <= 0:
-                    raise spice.SimulationError(f"{name} of {p[name]} s at point ({i}, {j})")
+            for name, value in (("delay", p.in_rise.delay), ("delay", p.in_fall.delay),
+                                ("slew", p.in_rise.slew), ("slew", p.in_fall.slew)):
+                if value <= 0:
+                    raise spice.SimulationError(f"{name} of {value} s at point ({i}, {j})")
             # supply energy in J; the source current is negative when it delivers
-            e_rise_edge = -p["e_in_rise"] * vdd - leakage_w * p["window_rise"]
-            e_fall_edge = -p["e_in_fall"] * vdd - leakage_w * p["window_fall"]
+            e_rise_edge = -p.e_in_rise * vdd - leakage_w * p.window_rise
+            e_fall_edge = -p.e_in_fall * vdd - leakage_w * p.window_fall
             load_energy = load * PF * vdd * vdd
             if inverted:
-                out_fall = (p["delay_in_rise"], p["slew_in_rise"], e_rise_edge)
-                out_rise = (p["delay_in_fall"], p["slew_in_fall"], e_fall_edge - load_energy)
+                out_fall = (p.in_rise, e_rise_edge)
+                out_rise = (p.in_fall, e_fall_edge - load_energy)
             else:
-                out_rise = (p["delay_in_rise"], p["slew_in_rise"], e_rise_edge - load_energy)
-                out_fall = (p["delay_in_fall"], p["slew_in_fall"], e_fall_edge)
-            rise.append(out_rise[0] / NS)
-            rise_t.append(out_rise[1] / NS)
-            rise_p.append(out_rise[2] / PF)
-            fall.append(out_fall[0] / NS)
-            fall_t.append(out_fall[1] / NS)
-            fall_p.append(out_fall[2] / PF)
+                out_rise = (p.in_rise, e_rise_edge - load_energy)
+                out_fall = (p.in_fall, e_fall_edge)
+            rise.append(out_rise[0].delay / NS)
+            rise_t.append(out_rise[0].slew / NS)
+            rise_p.append(out_rise[1] / PF)
+            fall.append(out_fall[0].delay / NS)
+            fall_t.append(out_fall[0].slew / NS)
+            fall_p.append(out_fall[1] / PF)
         tables.cell_rise.append(rise)
         tables.cell_fall.append(fall)
         tables.rise_transition.append(rise_t)
@@ -149,10 +331,14 @@ def arc_tables(rows, arc, corner, slews, loads, leakage_w):
 
     # input charge over the swing, at the middle of the grid
     middle = points[(len(slews) // 2, len(loads) // 2)]
-    tables.input_rise_cap = -middle["q_in_rise"] / vdd / PF
-    tables.input_fall_cap = middle["q_in_fall"] / vdd / PF
+    tables.input_rise_cap = -middle.q_in_rise / vdd / PF
+    tables.input_fall_cap = middle.q_in_fall / vdd / PF
     return tables
 
+
+# ============================================================================
+#  Leakage
+# ============================================================================
 
 def leakage_deck(cell, ports, netlist, corner, inputs):
     """Operating point of every input state; supply currents per state."""

@@ -70,16 +70,20 @@ def rewrite(verilog, cell, lib_name):
 
 
 def main():
-    parser = argparse.ArgumentParser(prog="python -m char.specify")
+    parser = argparse.ArgumentParser(prog="python -m char.specify",
+                                     description="Verilog models with specify blocks from Liberty")
     parser.add_argument("cells", nargs="+")
-    parser.add_argument("--lib", default=str(config.ROOT / "lib" / "hvcells_tt_3p30V_25C.lib"))
+    parser.add_argument("--lib", required=True, help="the tt Liberty file")
+    parser.add_argument("--out", required=True, help="folder for the models")
     args = parser.parse_args()
     try:
         library = parse(Path(args.lib).read_text())
+        out = Path(args.out)
+        out.mkdir(parents=True, exist_ok=True)
         for name in args.cells:
             verilog = config.ROOT / "cells" / name / f"{name}.v"
             cell = library.one("cell", name)
-            verilog.write_text(rewrite(verilog, cell, Path(args.lib).name))
+            (out / verilog.name).write_text(rewrite(verilog, cell, Path(args.lib).name))
     except (OSError, LibertyError) as error:
         print(f"specify: {error}", file=sys.stderr)
         return 1

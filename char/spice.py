@@ -12,6 +12,7 @@ from pathlib import Path
 from pcells import cellgen
 
 RESULT = re.compile(r"^RESULT\s+(.*)$")
+BOUND = re.compile(r"condition met: stop\s+after\s+(\d+)", re.IGNORECASE)
 
 
 class SimulationError(RuntimeError):
@@ -19,7 +20,9 @@ class SimulationError(RuntimeError):
 
 
 def kit_root():
-    root = os.environ.get("PDK_ROOT", "/opt/pdk")
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise SimulationError("PDK_ROOT is not set (it must name the folder that holds ihp-sg13g2)")
     kit = Path(root) / "ihp-sg13g2"
     if not kit.is_dir():
         raise SimulationError(f"no ihp-sg13g2 kit under {root}")
@@ -50,8 +53,11 @@ def subckt_ports(netlist, name):
         raise SimulationError(str(error)) from None
 
 
-def run(folder, deck, timeout_steps=None):
-    """Run one ngspice deck in its own folder with one thread; return its RESULT rows."""
+def run(folder, deck):
+    """Run one ngspice deck in its own folder with one thread; return its RESULT rows.
+
+    Every transient of a deck carries its own bound of time points (ngspice's
+    stop after), so a run ends by count, and a run that reaches it fails."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     init = kit_root() / "libs.tech" / "ngspice" / ".spiceinit"
@@ -60,16 +66,18 @@ def run(folder, deck, timeout_steps=None):
         handle.write("\nset num_threads=1\nset ngbehavior=hsa\n")
     (folder / "deck.sp").write_text(deck)
     environment = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
-    environment.setdefault("PDK_ROOT", str(kit_root().parent))
     try:
         done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=environment,
-                              capture_output=True, text=True)
+                              stdin=subprocess.DEVNULL, capture_output=True, text=True)
     except FileNotFoundError:
         raise SimulationError("ngspice is not on PATH") from None
-    (folder / "ngspice.log").write_text(done.stdout + done.stderr)
+    text = done.stdout + done.stderr
+    (folder / "ngspice.log").write_text(text)
     if done.returncode != 0:
-        raise SimulationError(f"{folder}: ngspice ended with {done.returncode}")
-    return parse(done.stdout + done.stderr, folder)
+        errors = [line.strip() for line in text.splitlines() if line.strip().lower().startswith("error")]
+        first = f" ({errors[0]})" if errors else ""
+        raise SimulationError(f"{folder}: ngspice ended with {done.returncode}{first}")
+    return parse(text, folder)
 
 
 def parse(text, where="ngspice"):
@@ -78,6 +86,9 @@ def parse(text, where="ngspice"):
     for line in text.splitlines():
         stripped = line.strip()
         lowered = stripped.lower()
+        bound = BOUND.search(stripped)
+        if bound:
+            raise SimulationError(f"{where}: a transient reached its bound of {bound[1]} time points")
         if lowered.startswith("error") or " failed" in lowered or "not found" in lowered:
             raise SimulationError(f"{where}: {stripped}")
         match = RESULT.match(stripped)

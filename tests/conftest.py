@@ -3,19 +3,52 @@
 # ----------------------------------------------------------------------------
 
 import os
+import re
+import shutil
+import subprocess
 import sys
 from pathlib import Path
 
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
-
-os.environ.setdefault("PDK_ROOT", "/opt/pdk")
 sys.path.insert(0, str(ROOT))
 
 from pcells import template as tpl         # noqa: E402
 
 
+def pytest_sessionstart(session):
+    if not os.environ.get("PDK_ROOT"):
+        pytest.exit("PDK_ROOT is not set. Set it to the folder that holds ihp-sg13g2.",
+                    returncode=pytest.ExitCode.USAGE_ERROR)
+
+
 @pytest.fixture(scope="session")
 def template():
     return tpl.load()
+
+
+def run_tt_bench(folder, name, figures):
+    """A bench of benches/ on the extracted inverters at tt; its named figures."""
+    models = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice"
+    netlists = [ROOT / "build" / "extracted" / f"{cell}.spice" for cell in ("hv_inv_1", "sg13g2_inv_1")]
+    for netlist in netlists:
+        assert netlist.is_file(), f"{netlist} is missing; run make extract"
+    body = (ROOT / "benches" / f"{name}.sp").read_text().split("\n", 1)[1]
+    deck = "\n".join([
+        f"* {name} bench with the typical models",
+        f".lib {models / 'models' / 'cornerMOShv.lib'} mos_tt",
+        f".lib {models / 'models' / 'cornerMOSlv.lib'} mos_tt",
+        ".temp 25",
+        ".param vdd=3.3 vdd_core=1.2",
+        *(f'.include "{netlist}"' for netlist in netlists),
+        body])
+    (folder / f"{name}.sp").write_text(deck)
+    shutil.copyfile(models / ".spiceinit", folder / ".spiceinit")
+    done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True,
+                          stdin=subprocess.DEVNULL,
+                          env=dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1"))
+    assert done.returncode == 0, done.stdout + done.stderr
+    found = dict(re.findall(rf"^({'|'.join(figures)})\s*=\s*(\S+)", done.stdout, re.M))
+    assert set(found) == set(figures), done.stdout
+    return {figure: float(value) for figure, value in found.items()}

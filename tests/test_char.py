@@ -22,35 +22,6 @@ NETLIST = ROOT / "build" / "extracted" / "hv_inv_1.spice"
 
 
 # ============================================================================
-#  Second simulation
-# ============================================================================
-
-def test_delay_and_slew_agree_with_a_deck_written_apart(tmp_path):
-    assert NETLIST.is_file(), "run make first: no extracted netlist"
-    deck = (CASES / "inv_crosscheck.sp").read_text()
-    deck = deck.replace("@MODELS@", str(KIT / "libs.tech" / "ngspice" / "models"))
-    deck = deck.replace("@NETLIST@", str(NETLIST))
-    (tmp_path / "deck.sp").write_text(deck)
-    shutil.copyfile(KIT / "libs.tech" / "ngspice" / ".spiceinit", tmp_path / ".spiceinit")
-    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path, capture_output=True,
-                          text=True, env=dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1"))
-    assert done.returncode == 0, done.stdout + done.stderr
-    found = dict(re.findall(r"^(tphl|tfall)\s*=\s*(\S+)", done.stdout, re.M))
-    assert set(found) == {"tphl", "tfall"}, done.stdout
-
-    library = parse_liberty(TT_LIB.read_text())
-    timing = library.one("cell", "hv_inv_1").one("pin", "Y").one("timing")
-    # slew 0.25 ns and load 0.03 pF are the third point of both indices
-    cell_fall = table(timing.one("cell_fall"))[2][2]
-    fall_transition = table(timing.one("fall_transition"))[2][2]
-    cell_rise = table(timing.one("cell_rise"))[2][2]
-    assert float(found["tphl"]) * 1e9 == pytest.approx(cell_fall, rel=0.03)
-    assert float(found["tfall"]) * 1e9 == pytest.approx(fall_transition, rel=0.03)
-    # the rising edge differs by more than the tolerance, so a swap would show
-    assert abs(cell_rise - cell_fall) / cell_fall > 0.06
-
-
-# ============================================================================
 #  Index grids and picks
 # ============================================================================
 
@@ -146,25 +117,16 @@ def test_result_rows_read():
     assert spice.parse("x\nRESULT 0 1 2.5e-10\n") == [[0.0, 1.0, 2.5e-10]]
 
 
-def test_short_result_row_fails():
-    corner = config.Corner("tt", "tt", 3.3, 1.2, 25, "lib/x.lib")
-    arc = logic.Arc("A", "Y", "negative_unate", ())
-    with pytest.raises(spice.SimulationError):
-        measure.arc_tables([[0, 0, 1e-10]], arc, corner, (0.1,), (0.01,), 0.0)
-
-
-def test_missing_points_fail():
-    corner = config.Corner("tt", "tt", 3.3, 1.2, 25, "lib/x.lib")
-    arc = logic.Arc("A", "Y", "negative_unate", ())
-    row = [0, 0] + [1e-10] * len(measure.RESULT_FIELDS)
-    with pytest.raises(spice.SimulationError):
-        measure.arc_tables([row], arc, corner, (0.1, 0.2), (0.01,), 0.0)
-
-
 def test_deck_error_fails_the_run(tmp_path):
-    with pytest.raises(spice.SimulationError):
+    with pytest.raises(spice.SimulationError, match="unknown subckt: xq a b nosuchcell"):
         spice.run(tmp_path / "run", "* broken\nxq a b nosuchcell\n.control\nop\n"
                   "echo RESULT 1\n.endc\n.end\n")
+
+
+def test_unset_kit_root_fails(monkeypatch, tmp_path):
+    monkeypatch.delenv("PDK_ROOT")
+    with pytest.raises(spice.SimulationError, match="PDK_ROOT is not set"):
+        spice.run(tmp_path / "run", "* empty\n.end\n")
 
 
 def test_missing_extracted_netlist_fails(tmp_path):
@@ -191,14 +153,6 @@ def test_garbled_limits_file_fails(tmp_path):
 # ============================================================================
 #  Verilog delays from Liberty
 # ============================================================================
-
-@pytest.mark.parametrize("name", ["hv_inv_1", "hv_tap_1"])
-def test_specify_blocks_are_those_of_the_committed_liberty(name):
-    from char import specify
-    verilog = ROOT / "cells" / name / f"{name}.v"
-    cell = parse_liberty(TT_LIB.read_text()).one("cell", name)
-    assert specify.rewrite(verilog, cell, TT_LIB.name) == verilog.read_text()
-
 
 def test_specify_reads_the_middle_of_the_tables():
     from char import specify

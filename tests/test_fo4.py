@@ -4,14 +4,12 @@
 
 import bisect
 import os
-import re
-import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
 
 from char.libread import index, parse, table
+from conftest import run_tt_bench
 
 ROOT = Path(__file__).resolve().parents[1]
 KIT = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2"
@@ -50,32 +48,8 @@ def fo4_from_liberty(path, name):
     return delay * 1000
 
 
-def run_bench(folder):
-    models = KIT / "libs.tech" / "ngspice" / "models"
-    netlists = [ROOT / "build" / "extracted" / f"{cell}.spice" for cell in ("hv_inv_1", "sg13g2_inv_1")]
-    for netlist in netlists:
-        assert netlist.is_file(), f"{netlist} is missing; run make extract"
-    body = (ROOT / "benches" / "fo4.sp").read_text().split("\n", 1)[1]
-    deck = "\n".join([
-        "* fo4 bench with the typical models",
-        f".lib {models / 'cornerMOShv.lib'} mos_tt",
-        f".lib {models / 'cornerMOSlv.lib'} mos_tt",
-        ".temp 25",
-        ".param vdd=3.3 vdd_core=1.2",
-        *(f'.include "{netlist}"' for netlist in netlists),
-        body])
-    (folder / "fo4.sp").write_text(deck)
-    shutil.copyfile(KIT / "libs.tech" / "ngspice" / ".spiceinit", folder / ".spiceinit")
-    done = subprocess.run(["ngspice", "-b", "fo4.sp"], cwd=folder, capture_output=True, text=True,
-                          env=dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1"))
-    assert done.returncode == 0, done.stdout + done.stderr
-    found = dict(re.findall(r"^(hv_fo4_ps|kit_fo4_ps|fo4_ratio)\s*=\s*(\S+)", done.stdout, re.M))
-    assert set(found) == {"hv_fo4_ps", "kit_fo4_ps", "fo4_ratio"}, done.stdout
-    return {name: float(value) for name, value in found.items()}
-
-
 def test_fo4_bench_agrees_with_both_liberty_files(tmp_path):
-    bench = run_bench(tmp_path)
+    bench = run_tt_bench(tmp_path, "fo4", ("hv_fo4_ps", "kit_fo4_ps", "fo4_ratio"))
     hv = fo4_from_liberty(HV_LIB, "hv_inv_1")
     kit = fo4_from_liberty(KIT_LIB, "sg13g2_inv_1")
 

@@ -2,7 +2,7 @@
 #  test_frame.py    built cells and frame checks against the template
 # ----------------------------------------------------------------------------
 
-import re
+import tomllib
 from pathlib import Path
 
 import klayout.db as db
@@ -14,7 +14,7 @@ from pcells import template as tpl
 
 ROOT = Path(__file__).resolve().parents[1]
 GDS = ROOT / "build" / "gds"
-CELLS = re.search(r"^CELLS\s*:=(.*)$", (ROOT / "Makefile").read_text(), re.MULTILINE)[1].split()
+CELLS = tomllib.loads((ROOT / "signoff" / "hvcells.toml").read_text())["library"]["cells"]
 
 
 def built(name):
@@ -170,7 +170,7 @@ MEASUREMENTS = [outline_findings, metal1_rail_findings, middle_rail_findings,
 # ============================================================================
 
 def test_every_built_cell_is_measured():
-    assert {path.stem for path in GDS.glob("*.gds")} <= set(CELLS)
+    assert {path.stem for path in GDS.glob("*.gds")} == set(CELLS)
 
 
 def test_island_keepout_is_kit_overhang_plus_nw_b1(template):

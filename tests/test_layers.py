@@ -12,7 +12,7 @@ import pytest
 
 from pcells import layers
 
-PROPERTIES = (Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech"
+PROPERTIES = (Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech"
               / "klayout" / "tech" / "sg13g2.lyp")
 
 # prBoundary is drawn on its boundary purpose, as in the kit's cells

@@ -12,19 +12,25 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).resolve().parent / "cases"
 BENCH = ROOT / "benches" / "tap.py"
+EXTRACTED = ROOT / "build" / "extracted" / "hv_tap_1.spice"
 
 
 def run(netlist):
-    env = {key: value for key, value in os.environ.items()
-           if key not in ("SIGNOFF_NETLIST", "TAP_CELL")}
+    env = {key: value for key, value in os.environ.items() if key != "SIGNOFF_NETLIST"}
     if netlist is not None:
         env["SIGNOFF_NETLIST"] = str(netlist)
     return subprocess.run([sys.executable, str(BENCH)], env=env,
                           capture_output=True, text=True, timeout=120)
 
 
+def test_extracted_tap_is_tied():
+    assert EXTRACTED.is_file(), f"{EXTRACTED} is missing; run make extract first"
+    result = run(EXTRACTED)
+    assert result.returncode == 0, result.stderr
+    assert result.stdout.splitlines()[-1] == "untied_bodies = 0"
+
+
 @pytest.mark.parametrize("case, count", [
-    ("tap_tied.spice",     0),
     ("tap_untied_1.spice", 1),
     ("tap_untied_2.spice", 2),
 ])

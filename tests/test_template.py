@@ -2,9 +2,11 @@
 #  test_template.py    template spec reader and its faults
 # ----------------------------------------------------------------------------
 
+import dataclasses
 import re
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 import pytest
@@ -13,7 +15,7 @@ from pcells import template as tpl
 
 ROOT = Path(__file__).resolve().parents[1]
 GARBLED = Path(__file__).resolve().parent / "cases" / "template_garbled.toml"
-CELLS = ["hv_inv_1", "hv_tap_1"]
+CELLS = tomllib.loads((ROOT / "signoff" / "hvcells.toml").read_text())["library"]["cells"]
 
 
 def variant(tmp_path, key, line):
@@ -38,7 +40,11 @@ def test_spec_loads():
 
 
 def test_rewritten_copy_loads(tmp_path):
-    assert tpl.load(variant(tmp_path, "height_um", "height_um = 7.56")) == tpl.load()
+    before = dataclasses.asdict(tpl.load())
+    after = dataclasses.asdict(
+        tpl.load(variant(tmp_path, "thick_oxide_keepout_um", "thick_oxide_keepout_um = 0.50")))
+    assert {field for field in before if before[field] != after[field]} == {"tgo_keepout"}
+    assert after["tgo_keepout"] == 0.50
 
 
 def test_missing_file_is_refused(tmp_path):

@@ -1,0 +1,72 @@
+# ----------------------------------------------------------------------------
+#  arcs.py    arc runs in passes of finer steps
+# ----------------------------------------------------------------------------
+
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from . import config, logic, measure, spice
+
+
+@dataclass
+class ArcJob:
+    corner: object
+    spec: object
+    arc: object
+    ports: list
+    netlist: Path
+    folder: Path
+    points: dict = field(default_factory=dict)
+    runs: int = 0
+
+    @property
+    def title(self):
+        return f"{self.spec.name} {self.arc.related} to {self.arc.output} at {self.corner.name}"
+
+
+def ports_of(spec, netlist):
+    ports = spice.subckt_ports(netlist, spec.name)
+    missing = [pin for pin in spec.inputs + spec.outputs + list(config.SUPPLIES) if pin not in ports]
+    if missing:
+        raise config.ConfigError(f"{netlist}: {spec.name} lacks ports {missing}")
+    return ports
+
+
+def arc_jobs(spec, corner, netlist, ports, folder):
+    jobs = []
+    for output in spec.outputs:
+        for arc in logic.arcs(spec.inputs, output, spec.functions[output]):
+            tag = f"{arc.related}_{arc.output}" + "".join(f"_{p}{v}" for p, v in arc.side)
+            jobs.append(ArcJob(corner, spec, arc, ports, netlist, folder / tag))
+    return jobs
+
+
+def run_pass(job, steps, slews, loads):
+    """One ngspice run of the points named in steps; their figures by point."""
+    folder = job.folder / f"pass{job.runs + 1}"
+    deck = measure.arc_deck(job.spec.name, job.ports, job.netlist, job.corner, job.arc,
+                            slews, loads, steps)
+    rows = spice.run(folder, deck)
+    try:
+        return measure.read_points(rows, folder, job.arc, job.corner, slews, loads, steps)
+    except spice.SimulationError as error:
+        raise spice.SimulationError(f"{job.title}: {error}") from None
+
+
+def run_arcs(jobs, slews, loads, pool):
+    """Run every arc in passes until each point's step follows its output edge."""
+    for _ in range(measure.PASSES):
+        work = [(job, measure.steps_wanted(job.points, slews, loads)) for job in jobs]
+        work = [(job, steps) for job, steps in work if steps]
+        if not work:
+            break
+        found = list(pool.map(lambda item: run_pass(item[0], item[1], slews, loads), work))
+        for (job, _), points in zip(work, found):
+            job.points.update(points)
+            job.runs += 1
+    for job in jobs:
+        left = measure.unresolved(job.points)
+        if left:
+            raise spice.SimulationError(
+                f"{job.title}: after {measure.PASSES} passes the step still spans more than "
+                f"1/{measure.LEAST_EDGE_STEPS} of the output edge at points {left}")

@@ -1,6 +1,0 @@
-* hv_tap_1, extracted by Magic
-.subckt hv_tap_1 VDD VDDH VSS
-Cw0 VDD VDDH 1.7893e-16
-Cw1 VDD VSS 4.5039e-16
-Cw2 VDDH VSS 6.3035e-16
-.ends hv_tap_1

@@ -13,11 +13,14 @@ Both commands are run from the repository's root and do their own set-up.
 
 | Command     | Does                                                                                  |
 |-------------|---------------------------------------------------------------------------------------|
-| `make`      | builds every view: GDS, LEF, extracted netlists and Liberty at tt, wcs and bcf        |
-| `make test` | builds, runs pytest, runs the FO4 bench, prints signoff/pending, and runs the sign-off |
+| `make`      | builds every view: GDS, LEF, extracted netlists, Liberty at tt, wcs and bcf, Verilog models |
+| `make test` | builds, runs pytest, runs the FO4 and cin benches, prints signoff/pending, and runs the sign-off |
 
-`make test` prints a `== step NAME SECONDS` line for each step and fails when
-the sign-off fails. `.ci/run` checks the tools and calls `make test`.
+Both read `$PDK_ROOT` (the folder that holds ihp-sg13g2) and `$PYTHON_EXE`
+from the environment and stop when either is unset. `make test` prints a
+`== step NAME SECONDS` line for each step (gds, lef, extract, lib, pytest,
+fo4, cin and signoff) and fails when the sign-off fails. `.ci/run` checks the
+tools and calls `make test`.
 
 ## 2 Tools
 
@@ -32,13 +35,14 @@ build/venv.
 | ngspice 45               | characterisation and benches, with the kit's OSDI models       |
 | Magic and Netgen         | extraction and LVS, called by `signoff`                        |
 | `signoff`                | the project's sign-off                                          |
-| Python 3.11, GNU make    | `$PYTHON_EXE` (default /opt/eda/bin/python3) runs the scripts  |
+| Python 3.11, GNU make    | `$PYTHON_EXE`, a Python with klayout, runs the scripts         |
 
 ## 3 Sign-off
 
 `signoff run signoff/hvcells.toml` is the project's sign-off. It runs the
-kit's DRC and LVS, extraction, the LEF, Liberty and arc checks, the benches
-and the planted faults. Its last line states the verdict, and only a line
+kit's KLayout DRC deck, LVS by Magic extraction and Netgen (not the kit's
+LVS deck), the abutment, LEF, Liberty and arc checks, the benches and the
+planted faults. Its last line states the verdict, and only a line
 that reads SIGNOFF PASS means the library is signed off. While rows remain
 in signoff/pending the verdict is SIGNOFF OPEN, and no release is cut.
 
@@ -66,15 +70,20 @@ ends of HV row segments and in gaps wider than the tie distance of the
 SG13G2 Layout Rules (section 7.2, LU.a and LU.b).
 
 The figures of hv_inv_1 at tt are given below beside the kit's inverter.
-The FO4 delays come from one ngspice run of benches/fo4.sp (`make fo4` of
-2026-12-19) on the netlists that `signoff extract` writes. The capacitance
-and leakage of hv_inv_1 are from lib/hvcells_tt_3p30V_25C.lib, and those of
+The FO4 delays come from one ngspice run of benches/fo4.sp (`make fo4`) and
+the input capacitances from one run of benches/cin.sp (`make cin`), both of
+2026-12-19 on the netlists that `signoff extract` writes. Both cells' input
+capacitance is taken by the method of char: the charge that a straight
+input ramp of 0.25 ns (20 % to 80 %) delivers over an edge, with 30 fF on
+the output, divided by the swing, and the larger of the two edges. The
+kit's typical Liberty gives 2.87 fF for sg13g2_inv_1 by its own method. The
+leakage of hv_inv_1 is from lib/hvcells_tt_3p30V_25C.lib, and that of
 sg13g2_inv_1 from the kit's typical Liberty (1.20 V, 25 C).
 
 | Figure at tt                 | hv_inv_1 (3.3 V) | sg13g2_inv_1 (1.2 V) | Ratio |
 |------------------------------|-----------------:|---------------------:|------:|
-| FO4 delay (ps)               |            136.5 |                 64.0 |  2.13 |
-| Input capacitance (fF)       |             6.36 |                 2.87 |  2.22 |
+| FO4 delay (ps)               |            136.5 |                 64.1 |  2.13 |
+| Input capacitance (fF)       |             6.37 |                 3.10 |  2.06 |
 | Leakage, worst state (pW)    |             1.12 |                 82.5 | 0.014 |
 
 The leakage of hv_tap_1 reads 0 because the extracted netlist holds no well
@@ -106,8 +115,8 @@ band holds no Metal2 to Metal5.
 ## 6 Characterisation
 
 char/ writes NLDM Liberty from ngspice runs on the netlists of `signoff
-extract`, one ngspice process with one thread for each arc and corner, and
-as many workers as the machine has cores. The corners are those of
+extract`, one ngspice process with one thread for each pass of an arc at a
+corner, and as many workers as the machine has cores. The corners are those of
 signoff/hvcells.limits.toml that carry a Liberty file.
 
 | Corner | Process | VDDH (V) | VDD (V) | Temperature (C) | File                           |
@@ -124,8 +133,25 @@ with that state's `when` and its own delay, so that setup analysis finds the
 slowest state and hold analysis the fastest. A cell whose side inputs carry
 channel current (hv_andxor3_1) will be characterised with those inputs
 driven through hv_inv_1. Leakage is written for every input state, and the
-cell's figure is the largest of them. The specify blocks of the Verilog
-models are generated from the tt file by `make specify`.
+cell's figure is the largest of them.
+
+The time step follows the output edge. Each point is first run with a
+largest step of 1/25 of the input ramp (at most 20 ps), and a point whose
+step is coarser than 1/16 of its faster output edge (20 % to 80 %) is run
+again at 1/20 of it, in three passes at most. A point still too coarse
+after them stops the run. Every transient carries a bound of accepted time
+points (ngspice's `stop after`, four per largest step of the run plus
+2,000), and a run that reaches it fails.
+
+Each edge is read from the waveform between the start of its own input
+edge and the start of the next one. Inside that window the input must
+cross 50 % once, and the output must cross 20 %, 50 % and 80 % of VDDH once
+each, in the expected sense. An output that moves before its input edge is
+therefore not taken for the edge, and any second crossing stops the run.
+
+The Verilog models, with specify blocks read from the middle of the built
+tt tables, are written to build/verilog, compared with the committed models
+by signoff's rebuilt check, and copied over them by `make specify`.
 
 ## 7 Open items
 
