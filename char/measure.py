@@ -27,8 +27,7 @@ SMALLEST_STEP = 0.1e-12
 POINTS_PER_STEP = 4
 SPARE_POINTS = 2000
 
-RESULT_FIELDS = ("step", "time_points", "q_in_rise", "q_in_fall", "e_in_rise", "e_in_fall",
-                 "window_rise", "window_fall")
+RESULT_FIELDS = ("time_points", "q_in_rise", "q_in_fall", "e_in_rise", "e_in_fall")
 SLEW_LEVELS = (0.2, 0.5, 0.8)
 
 
@@ -179,7 +178,7 @@ def arc_deck(cell, ports, netlist, corner, arc, slews, loads, steps):
             f"meas tran q2 integ i(vin) from={t2:g} to={stop:g}",
             f"meas tran e1 integ i(vvddh) from={T1:g} to={t2:g}",
             f"meas tran e2 integ i(vvddh) from={t2:g} to={stop:g}",
-            f"echo RESULT {i} {j} {step:g} $&points $&q1 $&q2 $&e1 $&e2 {t2 - T1:g} {stop - t2:g}",
+            f"echo RESULT {i} {j} $&points $&q1 $&q2 $&e1 $&e2",
             "destroy all",
         ]
     lines += [".endc", ".end", ""]
@@ -258,15 +257,15 @@ def output_edge(wave, vdd, start, end, input_sense, output_sense):
     return Edge(at[0.5] - t_in, abs(at[0.8] - at[0.2]))
 
 
-def point_from(row, wave, corner, slew_ns, load_pf, output_sense_on_rise):
+def point_from(row, wave, corner, step, slew_ns, load_pf, output_sense_on_rise):
     """Point figures from a RESULT row and the point's waveform."""
     values = dict(zip(RESULT_FIELDS, row[2:]))
-    ramp, t2, stop = schedule(slew_ns, load_pf)
+    _, t2, stop = schedule(slew_ns, load_pf)
     in_rise = output_edge(wave, corner.vdd, T1, t2, 1, output_sense_on_rise)
     in_fall = output_edge(wave, corner.vdd, t2, stop, -1, -output_sense_on_rise)
-    return Point(values["step"], int(values["time_points"]), in_rise, in_fall,
+    return Point(step, int(values["time_points"]), in_rise, in_fall,
                  values["q_in_rise"], values["q_in_fall"], values["e_in_rise"], values["e_in_fall"],
-                 values["window_rise"], values["window_fall"])
+                 t2 - T1, stop - t2)
 
 
 def read_points(rows, folder, arc, corner, slews, loads, steps):
@@ -280,7 +279,7 @@ def read_points(rows, folder, arc, corner, slews, loads, steps):
             raise spice.SimulationError(f"RESULT row for point {key}, which was not asked for once")
         sense = -1 if arc.sense == "negative_unate" else 1
         wave = read_wave(Path(folder) / wave_name(*key))
-        found[key] = point_from(row, wave, corner, slews[key[0]], loads[key[1]], sense)
+        found[key] = point_from(row, wave, corner, steps[key], slews[key[0]], loads[key[1]], sense)
     if set(found) != set(steps):
         raise spice.SimulationError(f"{len(found)} RESULT rows for {len(steps)} points")
     return found

@@ -19,6 +19,11 @@ class SimulationError(RuntimeError):
     pass
 
 
+def error_line(line):
+    lowered = line.strip().lower()
+    return lowered.startswith("error") or " failed" in lowered or "not found" in lowered
+
+
 def kit_root():
     root = os.environ.get("PDK_ROOT")
     if not root:
@@ -74,7 +79,7 @@ def run(folder, deck):
     text = done.stdout + done.stderr
     (folder / "ngspice.log").write_text(text)
     if done.returncode != 0:
-        errors = [line.strip() for line in text.splitlines() if line.strip().lower().startswith("error")]
+        errors = [line.strip() for line in text.splitlines() if error_line(line)]
         first = f" ({errors[0]})" if errors else ""
         raise SimulationError(f"{folder}: ngspice ended with {done.returncode}{first}")
     return parse(text, folder)
@@ -85,11 +90,10 @@ def parse(text, where="ngspice"):
     rows = []
     for line in text.splitlines():
         stripped = line.strip()
-        lowered = stripped.lower()
         bound = BOUND.search(stripped)
         if bound:
             raise SimulationError(f"{where}: a transient reached its bound of {bound[1]} time points")
-        if lowered.startswith("error") or " failed" in lowered or "not found" in lowered:
+        if error_line(stripped):
             raise SimulationError(f"{where}: {stripped}")
         match = RESULT.match(stripped)
         if not match:

@@ -7,12 +7,15 @@ import re
 import shutil
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
+
+CELLS = tomllib.loads((ROOT / "signoff" / "hvcells.toml").read_text())["library"]["cells"]
 
 from pcells import template as tpl         # noqa: E402
 
@@ -43,9 +46,15 @@ def run_tt_bench(folder, name, figures):
         ".param vdd=3.3 vdd_core=1.2",
         *(f'.include "{netlist}"' for netlist in netlists),
         body])
-    (folder / f"{name}.sp").write_text(deck)
-    shutil.copyfile(models / ".spiceinit", folder / ".spiceinit")
-    done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True,
+    return run_ngspice(folder, deck, figures)
+
+
+def run_ngspice(folder, deck, figures):
+    """One batch run of a deck beside the kit's .spiceinit; the named figures it prints."""
+    init = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
+    (folder / "deck.sp").write_text(deck)
+    shutil.copyfile(init, folder / ".spiceinit")
+    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
                           stdin=subprocess.DEVNULL,
                           env=dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1"))
     assert done.returncode == 0, done.stdout + done.stderr

@@ -2,7 +2,6 @@
 #  test_frame.py    built cells and frame checks against the template
 # ----------------------------------------------------------------------------
 
-import tomllib
 from pathlib import Path
 
 import klayout.db as db
@@ -12,9 +11,10 @@ from pcells import hvcells_pcells as pc
 from pcells import layers
 from pcells import template as tpl
 
+from conftest import CELLS
+
 ROOT = Path(__file__).resolve().parents[1]
 GDS = ROOT / "build" / "gds"
-CELLS = tomllib.loads((ROOT / "signoff" / "hvcells.toml").read_text())["library"]["cells"]
 
 
 def built(name):

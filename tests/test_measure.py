@@ -4,14 +4,13 @@
 
 import os
 import re
-import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
 
 from char import arcs, config, logic, measure, spice
 from char.libread import parse as parse_liberty, table
+from conftest import run_ngspice
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
@@ -119,6 +118,51 @@ def test_garbled_waveform_fails(tmp_path, text, message):
 def test_missing_waveform_fails(tmp_path):
     with pytest.raises(spice.SimulationError, match="can't read the waveform"):
         measure.read_wave(tmp_path / "none.data")
+
+
+# ============================================================================
+#  RESULT rows and points
+# ============================================================================
+
+def write_clean_wave(folder, i, j, slew, load):
+    """A waveform of the point with one clean edge each way, as wrdata writes it."""
+    _, t2, stop = measure.schedule(slew, load)
+    ramp = measure.ramp_of(slew)
+    times = [k * stop / 2000 for k in range(2001)]
+    inputs = [3.3 * min(max((t - measure.T1) / ramp, 0), 1) if t < t2
+              else 3.3 * (1 - min(max((t - t2) / ramp, 0), 1)) for t in times]
+    lines = [" time v(in) v(out_Y)"] + [f" {t:.12e} {v:.12e} {3.3 - v:.12e}" for t, v in zip(times, inputs)]
+    (folder / measure.wave_name(i, j)).write_text("\n".join(lines) + "\n")
+
+
+def row(i, j):
+    return [i, j, 1000, -2e-14, 2e-14, -1e-14, -1e-14]
+
+
+def test_points_are_read(tmp_path):
+    write_clean_wave(tmp_path, 0, 0, 0.25, 0.002)
+    found = measure.read_points([row(0, 0)], tmp_path, INVERTING, tt(), (0.25,), (0.002,), {(0, 0): 1e-12})
+    assert found[(0, 0)].step == 1e-12
+    assert found[(0, 0)].in_rise.slew == pytest.approx(0.25e-9, rel=1e-3)
+
+
+@pytest.mark.parametrize("rows, message", [
+    ([[0, 0, 1000, -2e-14]], "RESULT row with 4 values"),
+    ([row(0, 1)], "not asked for once"),
+    ([row(0, 0), row(0, 0)], "not asked for once"),
+    ([], "0 RESULT rows for 1 points"),
+])
+def test_garbled_result_rows_fail(tmp_path, rows, message):
+    write_clean_wave(tmp_path, 0, 0, 0.25, 0.002)
+    with pytest.raises(spice.SimulationError, match=message):
+        measure.read_points(rows, tmp_path, INVERTING, tt(), (0.25,), (0.002,), {(0, 0): 1e-12})
+
+
+def test_missing_grid_point_fails():
+    edge = measure.Edge(1e-10, 1e-10)
+    points = {(0, 0): measure.Point(1e-12, 1000, edge, edge, 0, 0, 0, 0, 1e-9, 1e-9)}
+    with pytest.raises(spice.SimulationError, match="1 points for 2 grid points"):
+        measure.arc_tables(points, INVERTING, tt(), (0.1, 0.2), (0.01,), 0.0)
 
 
 # ============================================================================
@@ -247,19 +291,12 @@ def test_rise_and_fall_energy_agree_with_a_second_simulation(tmp_path):
     deck = (CASES / "inv_energy.sp").read_text()
     deck = deck.replace("@MODELS@", str(KIT / "libs.tech" / "ngspice" / "models"))
     deck = deck.replace("@NETLIST@", str(NETLIST))
-    (tmp_path / "deck.sp").write_text(deck)
-    shutil.copyfile(KIT / "libs.tech" / "ngspice" / ".spiceinit", tmp_path / ".spiceinit")
-    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path, capture_output=True, text=True,
-                          stdin=subprocess.DEVNULL,
-                          env=dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1"))
-    assert done.returncode == 0, done.stdout + done.stderr
-    found = dict(re.findall(r"^(e_out_rise_pj|e_out_fall_pj)\s*=\s*(\S+)", done.stdout, re.M))
-    assert set(found) == {"e_out_rise_pj", "e_out_fall_pj"}, done.stdout
+    found = run_ngspice(tmp_path, deck, ("e_out_rise_pj", "e_out_fall_pj"))
 
     power = parse_liberty(TT_LIB.read_text()).one("cell", "hv_inv_1").one("pin", "Y").one("internal_power")
     rise = table(power.one("rise_power"))[1][1]
     fall = table(power.one("fall_power"))[1][1]
     # 2 fJ is a few per cent of the rising edge's energy, and a swap would move both by |rise - fall|
     assert abs(rise - fall) > 0.02
-    assert float(found["e_out_rise_pj"]) == pytest.approx(rise, abs=0.002)
-    assert float(found["e_out_fall_pj"]) == pytest.approx(fall, abs=0.002)
+    assert found["e_out_rise_pj"] == pytest.approx(rise, abs=0.002)
+    assert found["e_out_fall_pj"] == pytest.approx(fall, abs=0.002)

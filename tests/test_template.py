@@ -6,16 +6,16 @@ import dataclasses
 import re
 import subprocess
 import sys
-import tomllib
 from pathlib import Path
 
 import pytest
 
 from pcells import template as tpl
 
+from conftest import CELLS
+
 ROOT = Path(__file__).resolve().parents[1]
 GARBLED = Path(__file__).resolve().parent / "cases" / "template_garbled.toml"
-CELLS = tomllib.loads((ROOT / "signoff" / "hvcells.toml").read_text())["library"]["cells"]
 
 
 def variant(tmp_path, key, line):
