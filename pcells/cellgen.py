@@ -117,10 +117,19 @@ def _microns(text):
     return round(float(text) * 1e6, 3)
 
 
+def drawn_devices(cell):
+    """(name, model, w, l) of each drawn device, its fingers' widths summed."""
+    merged = {}
+    for name, model, w, l in cell.devices:
+        key = (name.upper(), model, l)
+        merged[key] = merged.get(key, 0.0) + w
+    return [(name, model, round(w, 3), l) for (name, model, l), w in merged.items()]
+
+
 def check_devices(cell, schematic):
-    """Every schematic device drawn once, with its model and size."""
+    """Every schematic device drawn, with its model and size; fingers may share a name."""
     wanted = sorted(schematic_devices(schematic))
-    drawn = sorted((name.upper(), model, w, l) for name, model, w, l in cell.devices)
+    drawn = sorted(drawn_devices(cell))
     if wanted != drawn:
         missing = sorted(set(wanted) - set(drawn))
         extra = sorted(set(drawn) - set(wanted))
