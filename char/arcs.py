@@ -16,6 +16,7 @@ class ArcJob:
     ports: list
     netlist: Path
     folder: Path
+    drivers: tuple = ()
     points: dict = field(default_factory=dict)
     runs: int = 0
 
@@ -32,12 +33,30 @@ def ports_of(spec, netlist):
     return ports
 
 
-def arc_jobs(spec, corner, netlist, ports, folder):
+def side_drivers(spec, extracted):
+    """Drivers of the side inputs that spec names, each from its extracted netlist."""
+    drivers = []
+    for pin, name in sorted(spec.drivers.items()):
+        driver = config.cell(name)
+        if len(driver.inputs) != 1 or len(driver.outputs) != 1:
+            raise config.ConfigError(f"{spec.name}: driver {name} of {pin} must have one input and one output")
+        netlist = Path(extracted) / f"{name}.spice"
+        if not netlist.is_file():
+            raise spice.SimulationError(f"{netlist}: no extracted netlist of the driver {name}")
+        netlist = netlist.resolve()
+        output = driver.outputs[0]
+        drivers.append(measure.Driver(pin, name, netlist, tuple(ports_of(driver, netlist)),
+                                      driver.inputs[0], output, logic.parse(driver.functions[output]),
+                                      spec.driver_load))
+    return tuple(drivers)
+
+
+def arc_jobs(spec, corner, netlist, ports, folder, drivers=()):
     jobs = []
     for output in spec.outputs:
         for arc in logic.arcs(spec.inputs, output, spec.functions[output]):
             tag = f"{arc.related}_{arc.output}" + "".join(f"_{p}{v}" for p, v in arc.side)
-            jobs.append(ArcJob(corner, spec, arc, ports, netlist, folder / tag))
+            jobs.append(ArcJob(corner, spec, arc, ports, netlist, folder / tag, drivers))
     return jobs
 
 
@@ -45,7 +64,7 @@ def run_pass(job, steps, slews, loads):
     """One ngspice run of the points named in steps; their figures by point."""
     folder = job.folder / f"pass{job.runs + 1}"
     deck = measure.arc_deck(job.spec.name, job.ports, job.netlist, job.corner, job.arc,
-                            slews, loads, steps)
+                            slews, loads, steps, job.drivers)
     rows = spice.run(folder, deck)
     try:
         return measure.read_points(rows, folder, job.arc, job.corner, slews, loads, steps)

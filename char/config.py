@@ -41,6 +41,8 @@ class CellSpec:
     inputs: list
     outputs: list
     functions: dict = field(default_factory=dict)
+    drivers: dict = field(default_factory=dict)      # side input: driving cell
+    driver_load: float = 0.0                         # pF on each driven side net
 
 
 def _read_toml(path):
@@ -86,7 +88,31 @@ def cell(name, folder=None):
     missing = [pin for pin in outputs if pin not in functions]
     if missing:
         raise ConfigError(f"{folder}/cell.toml: outputs {missing} have no function")
-    return CellSpec(name, data.get("kind", "logic"), inputs, outputs, dict(functions))
+    drivers, load = side_drivers(data.get("char", {}), inputs, f"{folder}/cell.toml")
+    return CellSpec(name, data.get("kind", "logic"), inputs, outputs, dict(functions), drivers, load)
+
+
+def side_drivers(table, inputs, where):
+    """Driving cells of side inputs and the load on their nets, from [char]."""
+    if not isinstance(table, dict):
+        raise ConfigError(f"{where}: [char] must be a table")
+    unknown = set(table) - {"side_drivers", "side_net_load_ff"}
+    if unknown:
+        raise ConfigError(f"{where}: [char] has unknown keys {sorted(unknown)}")
+    drivers = table.get("side_drivers", {})
+    if not isinstance(drivers, dict) or not all(isinstance(cell, str) for cell in drivers.values()):
+        raise ConfigError(f"{where}: side_drivers must map input pins to cell names")
+    if not drivers:
+        if "side_net_load_ff" in table:
+            raise ConfigError(f"{where}: side_net_load_ff is given without side_drivers")
+        return {}, 0.0
+    strangers = sorted(set(drivers) - set(inputs))
+    if strangers:
+        raise ConfigError(f"{where}: side_drivers names {strangers}, which are no inputs")
+    load = table.get("side_net_load_ff")
+    if isinstance(load, bool) or not isinstance(load, (int, float)) or not load >= 0:
+        raise ConfigError(f"{where}: side_net_load_ff must be a number of fF, not {load!r}")
+    return dict(drivers), load / 1000
 
 
 def check_index(values, what):

@@ -98,6 +98,9 @@ def header(corner, slews, loads):
 def cell(spec, area, leakage, tables, loads):
     """Cell group: pg_pins, leakage per state, pins, timing and internal power."""
     lines = [f"  cell ({spec.name}) {{", f"    area : {area:.4f};"]
+    for pin, driver in sorted(spec.drivers.items()):
+        lines.append(f"    /* side input {pin} is held through {driver} with "
+                     f"{spec.driver_load * 1000:g} fF on its net */")
     if spec.kind == "tap":
         lines += ["    dont_touch : true;", "    dont_use : true;"]
     for supply in SUPPLIES:

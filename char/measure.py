@@ -8,7 +8,7 @@ from pathlib import Path
 
 from . import spice
 from .config import SUPPLIES
-from .logic import condition, states
+from .logic import condition, evaluate, states
 
 NS = 1e-9
 PF = 1e-12
@@ -44,6 +44,26 @@ class ArcTables:
     fall_power: list = field(default_factory=list)
     input_rise_cap: float = 0.0                          # pF
     input_fall_cap: float = 0.0
+
+
+@dataclass(frozen=True)
+class Driver:
+    """A one-input cell that holds a side input, with a load on the driven net."""
+    pin: str            # side input of the cell under test
+    cell: str
+    netlist: Path
+    ports: tuple
+    input: str
+    output: str
+    function: tuple     # parsed function of output
+    load: float         # pF
+
+    def input_level(self, value):
+        """Driver input (0 or 1) that puts value on its output."""
+        levels = [level for level in (0, 1) if evaluate(self.function, {self.input: level}) == value]
+        if not levels:
+            raise spice.SimulationError(f"{self.cell} can't drive {self.pin} to {value}")
+        return levels[0]
 
 
 @dataclass
@@ -145,16 +165,40 @@ def wave_name(i, j):
     return f"wave_{i}_{j}.data"
 
 
-def arc_deck(cell, ports, netlist, corner, arc, slews, loads, steps):
-    """One ngspice deck that runs the (slew, load) points of an arc named in steps."""
+def driver_lines(driver, value):
+    """A side input held at value through its driving cell, which has its own VDDH."""
+    nodes = {driver.input: f"drive_{driver.pin}", driver.output: f"side_{driver.pin}",
+             "VDDH": "vddh_drive", "VDD": "vdd", "VSS": "vss"}
+    missing = [port for port in driver.ports if port not in nodes]
+    if missing:
+        raise spice.SimulationError(f"{driver.cell} has ports {missing} that a driver can't tie")
+    level = "{vdd}" if driver.input_level(value) else "0"
+    return [f"vside_{driver.pin} drive_{driver.pin} 0 {level}",
+            f"xdrive_{driver.pin} {' '.join(nodes[port] for port in driver.ports)} {driver.cell}",
+            f"cnet_{driver.pin} side_{driver.pin} 0 {driver.load * PF:g}"]
+
+
+def arc_deck(cell, ports, netlist, corner, arc, slews, loads, steps, drivers=()):
+    """One ngspice deck that runs the (slew, load) points of an arc named in steps.
+
+    Side inputs named in drivers are held through their driving cell; the
+    others, and the switching input, come from ideal sources."""
     lines = [spice.header(corner, f"arc {arc.related} to {arc.output} of {cell} at {corner.name}")]
     lines.append(f'.include "{netlist}"')
+    side = dict(arc.side)
+    drivers = {driver.pin: driver for driver in drivers if driver.pin in side}
+    for path in sorted({str(driver.netlist) for driver in drivers.values()}):
+        lines.append(f'.include "{path}"')
+    if drivers:
+        lines.append("vvddh_drive vddh_drive 0 {vdd}")
     lines.append(".param slew=1n cload=1f hold=1n")
     lines.append(".param ramp='slew/0.6' t2='{:g}+ramp+hold'".format(T1))
     lines.append(f"vin in 0 pwl(0 0 {T1:g} 0 '{T1:g}+ramp' {{vdd}} 't2' {{vdd}} 't2+ramp' 0)")
-    side = dict(arc.side)
     for pin, value in side.items():
-        lines.append(f"vside_{pin} side_{pin} 0 {'{vdd}' if value else '0'}")
+        if pin in drivers:
+            lines += driver_lines(drivers[pin], value)
+        else:
+            lines.append(f"vside_{pin} side_{pin} 0 {'{vdd}' if value else '0'}")
     named = {arc.related: "in", **{pin: f"side_{pin}" for pin in side}}
     lines.append(instance(cell, ports, named, "out_"))
     lines.append(f"cload out_{arc.output} 0 {{cload}}")

@@ -10,45 +10,64 @@ bench or the sign-off setup was found to fail, with its severity, its fix
 and the test or run that must catch it. Severity is high (H) or medium (M).
 A part that is not built is named by its row of signoff/pending.
 
-Two cells are drawn on the double-height frame, hv_inv_1 and hv_tap_1, and
-char/ writes their Liberty at tt, wcs and bcf. The results of
-``signoff run signoff/hvcells.toml`` for each cell are given in the table
-below.
+Four cells are drawn on the double-height frame, hv_inv_1, hv_nand2_1,
+hv_andxor3_1 and hv_tap_1, and char/ writes their Liberty at tt, wcs and
+bcf. The results of ``signoff run signoff/hvcells.toml`` (run of
+2026-12-20) for each cell are given in the table below.
 
 .. list-table::
    :header-rows: 1
-   :widths: 16 42 42
+   :widths: 16 21 21 21 21
 
    * - Check
      - hv_inv_1
+     - hv_nand2_1
+     - hv_andxor3_1
      - hv_tap_1
    * - drc, lvs, pex, lef
+     - Pass
+     - Pass
      - Pass
      - Pass
    * - abutment
      - Pass, with sg13g2_fill_1, sg13g2_inv_1 and sg13g2_dlhq_1 beside it in
        every flip
      - Pass, as for hv_inv_1
+     - Pass, as for hv_inv_1
+     - Pass, as for hv_inv_1
    * - original
      - Pass, differs from all 168 kit cells
+     - Pass
+     - Pass
      - Not compared, because the cell has no device
    * - logic
+     - Pass at the six corners
+     - Pass at the six corners
      - Pass at the six corners
      - The bench tap stands in, and its row tap_bodies_tied is met with
        0 untied regions
    * - liberty
      - Pass at tt, wcs and bcf
      - Pass at tt, wcs and bcf
+     - Pass at tt, wcs and bcf
+     - Pass at tt, wcs and bcf
    * - arcs
      - Pass at tt, wcs and bcf
+     - Pass at tt, wcs and bcf
+     - Open under a 'tool:' row. 18 of its delay and slew items read 5 to
+       13 % below the tables, because signoff holds B and C with ideal
+       sources and char holds them through hv_inv_1. tests/test_andxor3.py
+       stands in
      - The bench tap stands in
 
 For the library as a whole, the rebuilt check passes on lef/hvcells.lef,
-the three Liberty files and the two Verilog models. The faults check passes because the planted fault
-tap_ties_removed leaves 2 untied regions and fails tap_bodies_tied. The run
-ends SIGNOFF OPEN, with the routed check, the spec rows weak_node_hit_rate
-and andxor3_q_restored, and the area goals of the undrawn cells on the
-pending list. tests/test_frame.py measures the built GDS against the
+the three Liberty files and the four Verilog models. The faults check
+passes on both planted faults. tap_ties_removed leaves 2 untied regions and
+fails tap_bodies_tied, and delete_p4p5 leaves node Q of hv_andxor3_1 at
+63.8 % to 73.8 % of VDDH and fails andxor3_q_restored at all six corners.
+The run ends SIGNOFF OPEN, with the routed check, the arcs of hv_andxor3_1,
+the spec row weak_node_hit_rate and the area goals of the undrawn cells on
+the pending list. tests/test_frame.py measures the built GDS against the
 template spec, and ``make test`` prints a step line with the time of each
 step.
 
@@ -318,9 +337,10 @@ the first landing was simulated again by decks written apart from char/.
 
 The cases below were found by reading etch-warden architecture, sections 4
 to 6. Cases 1 and 3 follow from the description of hv_andxor3_1 and its
-characterisation, and case 2 from the counts of the weak-node proof. Neither
-hv_andxor3_1 nor the weak-node deck is built, and none of the cases has
-been simulated. The cases are listed in the table below.
+characterisation, and case 2 from the counts of the weak-node proof.
+hv_andxor3_1 is built and cases 1 and 3 have been simulated. The weak-node
+deck is not built, and case 2 has not been simulated. The cases are listed
+in the table below.
 
 .. list-table::
    :header-rows: 1
@@ -337,10 +357,13 @@ been simulated. The cases are listed in the table below.
      - Pins B and C carry Q's current. Tables with ideal side pins give too
        short an A-to-X delay, which timing analysis cannot correct.
      - H
-     - Characterise with B and C driven through hv_inv_1 at a stated net
-       load, and check the arcs with the same drivers.
-     - Not built (hvcells:goals:hv_andxor3_1.area_um2,
-       hvcells:spec:andxor3_q_restored).
+     - char/ holds B and C through hv_inv_1 with 5 fF on each net. signoff's
+       arcs check can't hold them so, and is open under a 'tool:' row
+       (hvcells:arcs:hv_andxor3_1/*).
+     - tests/test_andxor3.py, every arc at tt and A at wcs and bcf with the
+       drivers, within 2 % of the tables. With ideal sources the A-to-X
+       rise reads more than 4 % faster than the table, and the test fails
+       if it does not.
    * - 2
      - Pooled hit rate hides the HV library
      - HV cells are less than 4 % of the pooled cases, so the pooled rate
@@ -357,8 +380,9 @@ been simulated. The cases are listed in the table below.
      - One arc for each single side state with its own delay. char/ writes
        arcs this way.
      - tests/test_char.py checks that pin C of (A & B) ^ C gets one arc
-       for each side state. Not simulated
-       (hvcells:goals:hv_andxor3_1.area_um2).
+       for each side state. In the run of 2026-12-20 the arcs check passes
+       on hv_nand2_1, and on hv_andxor3_1 it is open under the row of
+       case 1.
 
 In case 1, with B = 1, C = 0 and A rising, Q discharges only through N3 and
 N4 into pin C, and with B = C = 1 it is charged only from pins B and C. In

@@ -81,6 +81,9 @@ def macro(layout, cell, template, ports):
             point = text.text_trans.disp
             hits = [polygon for polygon in shapes.each() if polygon.inside(point)]
             if not hits:
+                # An inner net is labelled only so that its name survives extraction.
+                if text.text_string not in ports:
+                    continue
                 raise AbstractError(f"{cell.name}: label {text.text_string} lies on no {metal} pin")
             key = (text.text_string, metal)
             pins[key] = pins.get(key, db.Region()) + db.Region(hits)

@@ -92,6 +92,13 @@ def test_label_in_notch_of_pin_is_refused(template):
         abstract.macro(layout, cell, template, {"A": "INPUT"})
 
 
+def test_label_of_inner_net_is_left_out(template):
+    layout, cell = small_cell([("A", PAD_A)])
+    cell.shapes(layers.label_layer(layout, "Metal1")).insert(db.DText("Q", 0.70, 5.00))
+    text = abstract.macro(layout, cell, template, {"A": "INPUT"})
+    assert pin_order(text) == ["A"]
+
+
 def test_port_without_pin_is_refused(tmp_path, template):
     layout, cell = small_cell([("A", PAD_A)])
     ports = ports_from_schematic(tmp_path, ["A", "Y"])

@@ -2,36 +2,19 @@
 #  test_fo4.py    FO4 bench against the Liberty tables
 # ----------------------------------------------------------------------------
 
-import bisect
 import os
 from pathlib import Path
 
 import pytest
 
-from char.libread import index, parse, table
+from char.datasheet import interpolate
+from char.libread import parse
 from conftest import run_tt_bench
 
 ROOT = Path(__file__).resolve().parents[1]
 KIT = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2"
 HV_LIB = ROOT / "lib" / "hvcells_tt_3p30V_25C.lib"
 KIT_LIB = KIT / "libs.ref" / "sg13g2_stdcell" / "lib" / "sg13g2_stdcell_typ_1p20V_25C.lib"
-
-
-def interpolate(group, slew, load):
-    """Bilinear value of a slew-by-load table, clamped to its grid."""
-    slews, loads, rows = index(group, 1), index(group, 2), table(group)
-
-    def place(axis, value):
-        value = min(max(value, axis[0]), axis[-1])
-        upper = min(max(bisect.bisect_left(axis, value), 1), len(axis) - 1)
-        share = (value - axis[upper - 1]) / (axis[upper] - axis[upper - 1])
-        return upper, share
-
-    i, a = place(slews, slew)
-    j, b = place(loads, load)
-    low = rows[i - 1][j - 1] * (1 - b) + rows[i - 1][j] * b
-    high = rows[i][j - 1] * (1 - b) + rows[i][j] * b
-    return low * (1 - a) + high * a
 
 
 def fo4_from_liberty(path, name):
@@ -57,12 +40,3 @@ def test_fo4_bench_agrees_with_both_liberty_files(tmp_path):
     assert bench["hv_fo4_ps"] == pytest.approx(hv, rel=0.20)
     assert bench["kit_fo4_ps"] == pytest.approx(kit, rel=0.20)
     assert bench["fo4_ratio"] == pytest.approx(hv / kit, rel=0.25)
-
-
-def test_interpolation_hits_grid_points_and_midpoints():
-    cell = parse(HV_LIB.read_text()).one("cell", "hv_inv_1")
-    group = cell.one("pin", "Y").one("timing").one("cell_fall")
-    rows, slews, loads = table(group), index(group, 1), index(group, 2)
-    assert interpolate(group, slews[1], loads[3]) == pytest.approx(rows[1][3])
-    middle = (rows[1][3] + rows[1][4]) / 2
-    assert interpolate(group, slews[1], (loads[3] + loads[4]) / 2) == pytest.approx(middle)

@@ -1,0 +1,116 @@
+# ----------------------------------------------------------------------------
+#  datasheet.py    cell figures beside the kit's, from Liberty
+# ----------------------------------------------------------------------------
+
+import argparse
+import bisect
+import re
+import sys
+from pathlib import Path
+
+from .libread import LibertyError, index, parse, table
+
+# common point of comparison: input transition (ns) and output load (pF)
+SLEW = 0.08
+LOAD = 0.01
+
+_POWER = {"W": 1.0, "mW": 1e-3, "uW": 1e-6, "nW": 1e-9, "pW": 1e-12, "fW": 1e-15}
+
+
+def interpolate(group, slew, load):
+    """Bilinear value of a slew-by-load table, clamped to its grid."""
+    slews, loads, rows = index(group, 1), index(group, 2), table(group)
+
+    def place(axis, value):
+        value = min(max(value, axis[0]), axis[-1])
+        upper = min(max(bisect.bisect_left(axis, value), 1), len(axis) - 1)
+        share = (value - axis[upper - 1]) / (axis[upper] - axis[upper - 1])
+        return upper, share
+
+    i, a = place(slews, slew)
+    j, b = place(loads, load)
+    low = rows[i - 1][j - 1] * (1 - b) + rows[i - 1][j] * b
+    high = rows[i][j - 1] * (1 - b) + rows[i][j] * b
+    return low * (1 - a) + high * a
+
+
+def units(library):
+    """Seconds per time unit, farads per load unit and watts per leakage unit."""
+    attributes = library.attributes
+    time = re.fullmatch(r"1(ns|ps)", attributes.get("time_unit", ""))
+    power = re.fullmatch(r"1(\w+)", attributes.get("leakage_power_unit", ""))
+    load = attributes.get("capacitive_load_unit")
+    if not time or not power or power[1] not in _POWER or not load:
+        raise LibertyError("the library lacks a readable time, leakage or load unit")
+    scale, unit = load[0]
+    farads = {"pf": 1e-12, "ff": 1e-15}.get(unit.lower())
+    if farads is None:
+        raise LibertyError(f"unknown load unit {unit}")
+    return {"ns": 1e-9, "ps": 1e-12}[time[1]], float(scale) * farads, _POWER[power[1]]
+
+
+def worst_delay(cell, slew, load):
+    """Largest rise or fall delay of any arc at slew (s) and load (F), in s; library units apply."""
+    delays = []
+    for pin in cell.find("pin"):
+        for timing in pin.find("timing"):
+            for kind in ("cell_rise", "cell_fall"):
+                delays += [interpolate(group, slew, load) for group in timing.find(kind)]
+    if not delays:
+        raise LibertyError(f"cell {cell.names[0]} has no delay table")
+    return max(delays)
+
+
+def worst_leakage(cell):
+    """Largest leakage of any state, else the cell's own figure, in library units."""
+    values = [float(group.attributes["value"]) for group in cell.find("leakage_power")
+              if "value" in group.attributes]
+    if values:
+        return max(values)
+    if "cell_leakage_power" not in cell.attributes:
+        raise LibertyError(f"cell {cell.names[0]} has no leakage")
+    return float(cell.attributes["cell_leakage_power"])
+
+
+def figures(library, name, slew=SLEW, load=LOAD):
+    """Area (um2), worst delay (ps) and worst leakage (pW) of a cell."""
+    time, farads, watts = units(library)
+    cell = library.one("cell", name)
+    delay = worst_delay(cell, slew * 1e-9 / time, load * 1e-12 / farads) * time
+    return float(cell.attributes["area"]), delay * 1e12, worst_leakage(cell) * watts * 1e12
+
+
+def rows(ours, kit, pairs):
+    lines = [
+        "| Cell | Area (um2) | Delay (ps) | Leakage (pW) | Kit cell | Area (um2) | Delay (ps) | Leakage (pW) |",
+        "|------|-----------:|-----------:|-------------:|----------|-----------:|-----------:|-------------:|"]
+    for mine, theirs in pairs:
+        a = figures(ours, mine)
+        b = figures(kit, theirs)
+        lines.append(f"| {mine} | {a[0]:.2f} | {a[1]:.1f} | {a[2]:.3g} | {theirs} | {b[0]:.2f} | "
+                     f"{b[1]:.1f} | {b[2]:.3g} |")
+    return lines
+
+
+def main():
+    parser = argparse.ArgumentParser(prog="python -m char.datasheet",
+                                     description="area, worst delay and worst leakage beside the kit's cells")
+    parser.add_argument("--lib", required=True)
+    parser.add_argument("--kit", required=True)
+    parser.add_argument("pairs", nargs="+", help="OURS=KIT cell pairs")
+    args = parser.parse_args()
+    try:
+        pairs = [tuple(pair.split("=")) for pair in args.pairs]
+        if any(len(pair) != 2 for pair in pairs):
+            raise LibertyError("pairs are written OURS=KIT")
+        ours = parse(Path(args.lib).read_text())
+        kit = parse(Path(args.kit).read_text())
+        print("\n".join(rows(ours, kit, pairs)))
+    except (OSError, LibertyError, ValueError) as error:
+        print(f"datasheet: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -53,21 +53,63 @@ may add only rows whose reason starts with 'tool:'.
 ## 4 Cells
 
 The cells drawn so far are listed below. Areas are from the sign-off run of
-2026-12-19 (signoff 1.6c, SIGNOFF OPEN), and the kit's figure is the area of
+2026-12-20 (signoff 1.6c, SIGNOFF OPEN), and the kit's figure is the area of
 sg13g2_inv_1 in the kit's LEF.
 
-| Cell         | Function | Sites | Size (um)   | Area (um2) | Ratio to sg13g2_inv_1 (5.44 um2) |
-|--------------|----------|------:|-------------|-----------:|---------------------------------:|
-| hv_inv_1     | Y = !A   |    15 | 7.20 x 7.56 |      54.43 |                             10.0 |
-| hv_tap_1     | ties     |    11 | 5.28 x 7.56 |      39.92 |                              7.3 |
+| Cell         | Function          | Sites | Size (um)   | Area (um2) | Ratio to sg13g2_inv_1 (5.44 um2) |
+|--------------|-------------------|------:|-------------|-----------:|---------------------------------:|
+| hv_inv_1     | Y = !A            |    15 | 7.20 x 7.56 |      54.43 |                             10.0 |
+| hv_nand2_1   | Y = !(A & B)      |    16 | 7.68 x 7.56 |      58.06 |                             10.7 |
+| hv_andxor3_1 | X = (A & B) ^ C   |    20 | 9.60 x 7.56 |      72.58 |                             13.3 |
+| hv_tap_1     | ties              |    11 | 5.28 x 7.56 |      39.92 |                              7.3 |
 
 hv_inv_1 has two NMOS fingers of 0.44/0.45 um, one near each VSS rail, and
 one PMOS of 2.66/0.40 um that crosses under the middle rail. Its switching
-threshold is near VDDH/2 at tt. Every logic cell carries its own substrate
-ties under both VSS rails and a VDDH NWell tie in its island, as the kit's
-cells do. hv_tap_1 holds the same ties with no devices and is placed at the
-ends of HV row segments and in gaps wider than the tie distance of the
-SG13G2 Layout Rules (section 7.2, LU.a and LU.b).
+threshold is near VDDH/2 at tt. hv_nand2_1 repeats the NMOS stack in each
+row and places two 2.66/0.40 um PMOS side by side on a shared drain. Every
+logic cell carries its own substrate ties under both VSS rails and a VDDH
+NWell tie in its island, as the kit's cells do. hv_tap_1 holds the same ties
+with no devices and is placed at the ends of HV row segments and in gaps
+wider than the tie distance of the SG13G2 Layout Rules (section 7.2, LU.a
+and LU.b).
+
+hv_andxor3_1 is the 16-transistor hybrid gate of A Novel 3-Input AND/XOR
+Gate Circuit for Reed-Muller Logic Applications (section 3), rebuilt for
+the thick-oxide devices. Node Q holds !((A & B) ^ C) and drives the output
+inverter. The schematic keeps the device names of the paper.
+
+| Devices            | Path                                                         |
+|--------------------|--------------------------------------------------------------|
+| XP1, XP2, XP3      | A or B low, and C low, pull Q up from VDDH                   |
+| XN1, XN2           | C high and A low pull Q down to VSS                          |
+| XN3, XN4, XN5      | with A high, Q is passed from C (B high) or from B (C high)  |
+| XP4, XP5           | with A and C high, Q is restored from B                      |
+| XPA, XNA, XPC, XNC | the inverters that make A_N and C_N                          |
+| XPX, XNX           | the output inverter                                          |
+
+B and C feed node Q through channels, so a driver on those nets carries
+Q's current. At ABC = 111, N3 to N5 alone pass Q one threshold short of
+VDDH, and XP4 with XP5 restore it. The restore bench (benches/restore.sp)
+loads Q with 10 MOhm to VSS at ABC = 111. In the sign-off run of 2026-12-20
+Q reads between 99.86 % (wcs) and 99.95 % (bcf) of VDDH at the six corners.
+With XP4 and XP5 deleted by the planted fault delete_p4p5 it reads 63.8 %
+(wcl) to 73.8 % (ml), and the spec row andxor3_q_restored (at least 90 %)
+fails. Node M floats at ABC = 000 and is pulled high only through NMOS at
+011, 100 and 111. Neither state reaches the output.
+
+The figures at tt are given below beside the kit's cells of the nearest
+function, all read from the typical Liberty files by `python -m
+char.datasheet` (run of 2026-12-20 on the committed lib/ files). Delay is the
+slowest arc and edge at an input transition of 0.08 ns and a load of
+0.01 pF, interpolated in the kit's tables. Leakage is the worst input state.
+The kit's cells run from 1.2 V and the HV cells from 3.3 V. sg13g2_xor2_1 is
+a two-input XOR and stands beside hv_andxor3_1 only for scale.
+
+| Cell         | Area (um2) | Delay (ps) | Leakage (pW) | Kit cell       | Area (um2) | Delay (ps) | Leakage (pW) |
+|--------------|-----------:|-----------:|-------------:|----------------|-----------:|-----------:|-------------:|
+| hv_inv_1     |      54.43 |       74.6 |         1.12 | sg13g2_inv_1   |       5.44 |       68.9 |         82.5 |
+| hv_nand2_1   |      58.06 |      105.4 |         2.24 | sg13g2_nand2_1 |       7.26 |       95.7 |          165 |
+| hv_andxor3_1 |      72.58 |      303.6 |         2.43 | sg13g2_xor2_1  |      14.52 |      154.4 |          195 |
 
 The figures of hv_inv_1 at tt are given below beside the kit's inverter.
 The FO4 delays come from one ngspice run of benches/fo4.sp (`make fo4`) and
@@ -130,10 +172,21 @@ and loads of 0.002, 0.01, 0.03, 0.08 and 0.2 pF. Delays are taken at 50 %
 and transitions from 20 % to 80 % of VDDH, driven by a straight ramp. A
 non-unate arc is written as one timing group for each single side state,
 with that state's `when` and its own delay, so that setup analysis finds the
-slowest state and hold analysis the fastest. A cell whose side inputs carry
-channel current (hv_andxor3_1) will be characterised with those inputs
-driven through hv_inv_1. Leakage is written for every input state, and the
-cell's figure is the largest of them.
+slowest state and hold analysis the fastest. Leakage is written for every
+input state, and the cell's figure is the largest of them.
+
+The side inputs B and C of hv_andxor3_1 carry node Q's channel current, so
+char holds them through hv_inv_1 with 5 fF on each net, from a supply of
+their own, while the switching input follows the straight ramp of the
+index. The cell's cell.toml names the drivers, and the Liberty states them
+in a comment of the cell. At tt, 20 ps and 30 fF, the A to X rise with B
+high and C low is 314.4 ps in the table and 289.1 ps with ideal sources on
+B and C (sign-off run of 2026-12-20). signoff's
+arcs check holds side inputs with ideal sources and has no key for a
+driver, so its items for hv_andxor3_1 stay open under a 'tool:' row of
+signoff/pending. tests/test_andxor3.py stands in. It simulates every arc of
+the cell at tt, and A to X at wcs and bcf, with the drivers in a deck
+written apart from char, and holds the tables to 2 % at 0.08 ns and 0.01 pF.
 
 The time step follows the output edge. Each point is first run with a
 largest step of 1/25 of the input ramp (at most 20 ps), and a point whose
@@ -157,5 +210,7 @@ by signoff's rebuilt check, and copied over them by `make specify`.
 
 Every figure not yet met and every part of the plan not yet built is a row
 of signoff/pending, which `make test` prints. The routed block, the four
-decks with their planted faults, the paper and critical-charge benches, and
-the remaining cells are open.
+decks with their planted faults (delete_p4p5 is caught by the restore row,
+and its weak-node part waits for the deck), the paper and critical-charge
+benches, and the remaining cells are open. The arcs of hv_andxor3_1 are
+open under a 'tool:' row, as section 6 explains.
