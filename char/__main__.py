@@ -12,7 +12,7 @@ from pathlib import Path
 from pcells import layers
 
 from . import config, liberty, logic, measure, spice
-from .arcs import arc_jobs, ports_of, run_arcs, side_drivers
+from .arcs import arc_jobs, drivers_of, ports_of, run_arcs
 
 ROOT = config.ROOT
 
@@ -48,7 +48,7 @@ def characterise(names, corners, extracted, gds, out, workers, runs_root):
             ports = ports_of(spec, netlist)
             leakage_jobs.append((corner, spec, folder / "leakage",
                                  measure.leakage_deck(spec.name, ports, netlist, corner, spec.inputs)))
-            jobs += arc_jobs(spec, corner, netlist, ports, folder, side_drivers(spec, extracted))
+            jobs += arc_jobs(spec, corner, netlist, ports, folder, drivers_of(spec, extracted))
 
     started = time.time()
     with ThreadPoolExecutor(max_workers=workers) as pool:

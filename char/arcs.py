@@ -33,7 +33,7 @@ def ports_of(spec, netlist):
     return ports
 
 
-def side_drivers(spec, extracted):
+def drivers_of(spec, extracted):
     """Drivers of the side inputs that spec names, each from its extracted netlist."""
     drivers = []
     for pin, name in sorted(spec.drivers.items()):

@@ -31,6 +31,14 @@ def template():
     return tpl.load()
 
 
+def corner(name):
+    """A Liberty corner of signoff/hvcells.limits.toml, as char reads it."""
+    from char import config
+    found = [one for one in config.corners() if one.name == name]
+    assert len(found) == 1, f"no single Liberty corner {name}"
+    return found[0]
+
+
 def run_tt_bench(folder, name, figures):
     """A bench of benches/ on the extracted inverters at tt; its named figures."""
     models = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice"

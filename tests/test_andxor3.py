@@ -8,17 +8,11 @@ from pathlib import Path
 import pytest
 
 from char.libread import parse, table
-from conftest import run_ngspice
+from conftest import corner as liberty_corner, run_ngspice
 
 ROOT = Path(__file__).resolve().parents[1]
 KIT = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2"
 EXTRACTED = ROOT / "build" / "extracted"
-
-CORNERS = {
-    "tt":  ("tt", 25, 3.3, "lib/hvcells_tt_3p30V_25C.lib"),
-    "wcs": ("ss", 125, 2.97, "lib/hvcells_ss_2p97V_125C.lib"),
-    "bcf": ("ff", -40, 3.63, "lib/hvcells_ff_3p63V_m40C.lib"),
-}
 
 # (switching input, side state, output rises with the input)
 ARCS = [
@@ -49,10 +43,10 @@ def side_lines(side, drivers=True):
 def arc_deck(corner, pin, side, rises, drivers=True):
     for cell in ("hv_andxor3_1", "hv_inv_1"):
         assert (EXTRACTED / f"{cell}.spice").is_file(), f"no extracted {cell}; run make extract"
-    process, temp, vdd, _ = CORNERS[corner]
+    where = liberty_corner(corner)
     deck = (ROOT / "tests" / "cases" / "andxor3_driven.sp").read_text()
-    values = {"@MODELS@": str(KIT / "libs.tech" / "ngspice" / "models"), "@PROCESS@": process,
-              "@TEMP@": str(temp), "@VDD@": str(vdd), "@INPUT@": pin.lower(),
+    values = {"@MODELS@": str(KIT / "libs.tech" / "ngspice" / "models"), "@PROCESS@": where.process,
+              "@TEMP@": f"{where.temp:g}", "@VDD@": f"{where.vdd:g}", "@INPUT@": pin.lower(),
               "@CELL@": str(EXTRACTED / "hv_andxor3_1.spice"),
               "@INVERTER@": str(EXTRACTED / "hv_inv_1.spice"),
               "@SIDES@": side_lines(side, drivers),
@@ -64,7 +58,7 @@ def arc_deck(corner, pin, side, rises, drivers=True):
 
 
 def timing_of(corner, pin, side):
-    cell = parse((ROOT / CORNERS[corner][3]).read_text()).one("cell", "hv_andxor3_1")
+    cell = parse((ROOT / liberty_corner(corner).lib).read_text()).one("cell", "hv_andxor3_1")
     when = " & ".join(name if value else f"!{name}" for name, value in sorted(side.items()))
     found = [timing for timing in cell.one("pin", "X").find("timing")
              if timing.attributes["related_pin"] == pin and timing.attributes.get("when") == when]

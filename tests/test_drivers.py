@@ -7,12 +7,13 @@ from pathlib import Path
 import pytest
 
 from char import config, logic, measure, spice
+from conftest import corner
 
 PORTS = ["A", "B", "C", "X", "VDD", "VDDH", "VSS"]
 
 
 def tt():
-    return config.Corner("tt", "tt", 3.3, 1.2, 25, "lib/hvcells_tt_3p30V_25C.lib")
+    return corner("tt")
 
 
 def inverter(pin, load=0.005):
@@ -66,7 +67,7 @@ def test_driver_without_its_netlist_fails(tmp_path):
     from char import arcs
     spec = config.CellSpec("hv_x", "logic", ["A", "B"], ["X"], {"X": "A & B"}, {"B": "hv_inv_1"}, 0.005)
     with pytest.raises(spice.SimulationError, match="no extracted netlist of the driver hv_inv_1"):
-        arcs.side_drivers(spec, tmp_path)
+        arcs.drivers_of(spec, tmp_path)
 
 
 # ============================================================================

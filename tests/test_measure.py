@@ -10,7 +10,7 @@ import pytest
 
 from char import arcs, config, logic, measure, spice
 from char.libread import parse as parse_liberty, table
-from conftest import run_ngspice
+from conftest import corner, run_ngspice
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
@@ -21,7 +21,7 @@ INVERTING = logic.Arc("A", "Y", "negative_unate", ())
 
 
 def tt():
-    return [corner for corner in config.corners() if corner.name == "tt"][0]
+    return corner("tt")
 
 
 class Serial:
