@@ -54,10 +54,10 @@ bcf. The results of ``signoff run signoff/hvcells.toml`` (run of
    * - arcs
      - Pass at tt, wcs and bcf
      - Pass at tt, wcs and bcf
-     - Open under a 'tool:' row. 18 of its delay and slew items read 5 to
-       13 % below the tables, because signoff holds B and C with ideal
-       sources and char holds them through hv_inv_1. tests/test_andxor3.py
-       stands in
+     - Open under a 'tool:' row. In 18 of its delay and slew items the
+       tables exceed signoff's runs by 5.1 to 13.4 %, because signoff holds
+       B and C with ideal sources and char holds them through hv_inv_1.
+       tests/test_andxor3.py stands in
      - The bench tap stands in
 
 For the library as a whole, the rebuilt check passes on lef/hvcells.lef,
