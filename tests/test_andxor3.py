@@ -8,6 +8,7 @@ from pathlib import Path
 import pytest
 
 from char.libread import parse, table
+from char.logic import condition
 from conftest import corner as liberty_corner, run_ngspice
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -59,7 +60,7 @@ def arc_deck(corner, pin, side, rises, drivers=True):
 
 def timing_of(corner, pin, side):
     cell = parse((ROOT / liberty_corner(corner).lib).read_text()).one("cell", "hv_andxor3_1")
-    when = " & ".join(name if value else f"!{name}" for name, value in sorted(side.items()))
+    when = condition(side)
     found = [timing for timing in cell.one("pin", "X").find("timing")
              if timing.attributes["related_pin"] == pin and timing.attributes.get("when") == when]
     assert len(found) == 1, f"{len(found)} timing groups of {pin} with when {when}"
