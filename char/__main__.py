@@ -11,7 +11,7 @@ from pathlib import Path
 
 from pcells import layers
 
-from . import config, liberty, logic, measure, spice
+from . import config, liberty, logic, measure, sequential, spice
 from .arcs import arc_jobs, drivers_of, ports_of, run_arcs
 
 ROOT = config.ROOT
@@ -37,7 +37,7 @@ def characterise(names, corners, extracted, gds, out, workers, runs_root):
     loads = config.check_index(config.LOADS, "load")
     specs = [config.cell(name) for name in names]
     areas = {spec.name: area(spec.name, gds) for spec in specs}
-    jobs, leakage_jobs = [], []
+    jobs, leakage_jobs, flops = [], [], []
     for corner in corners:
         for spec in specs:
             netlist = Path(extracted) / f"{spec.name}.spice"
@@ -46,23 +46,41 @@ def characterise(names, corners, extracted, gds, out, workers, runs_root):
             netlist = netlist.resolve()
             folder = Path(runs_root) / corner.name / spec.name
             ports = ports_of(spec, netlist)
+            if spec.kind == "flip_flop":
+                flop = FlopJobs(corner, spec, sequential.flip_flop(spec), ports, netlist, folder)
+                flops.append(flop)
+                jobs += flop.arcs
+                for stored in (0, 1):
+                    leakage_jobs.append((corner, spec, folder / f"leakage_q{stored}", flop.leakage_deck(stored)))
+                continue
             leakage_jobs.append((corner, spec, folder / "leakage",
                                  measure.leakage_deck(spec.name, ports, netlist, corner, spec.inputs)))
             jobs += arc_jobs(spec, corner, netlist, ports, folder, drivers_of(spec, extracted))
 
     started = time.time()
     with ThreadPoolExecutor(max_workers=workers) as pool:
+        # the constraint searches are long chains of short runs, so they start first
+        searches = [flop.submit(pool) for flop in flops]
+        pin_runs = [pool.submit(spice.run, flop.folder / "pins", flop.pin_deck(slews)) for flop in flops]
         leakage_rows = list(pool.map(lambda job: spice.run(job[2], job[3]), leakage_jobs))
         run_arcs(jobs, slews, loads, pool)
+        for flop, search, pins in zip(flops, searches, pin_runs):
+            flop.constraints = [table.result() for table in search]
+            flop.trials = sum(table.runs for table in flop.constraints)
+            flop.pin_rows = pins.result()
 
     out = Path(out)
     out.mkdir(parents=True, exist_ok=True)
     for corner in corners:
         cells = []
         for spec in specs:
-            rows = [found for job, found in zip(leakage_jobs, leakage_rows)
-                    if job[0] is corner and job[1] is spec][0]
-            leakage = measure.leakage_states(rows, corner, spec.inputs)
+            found = [rows for job, rows in zip(leakage_jobs, leakage_rows)
+                     if job[0] is corner and job[1] is spec]
+            if spec.kind == "flip_flop":
+                flop = [flop for flop in flops if flop.corner is corner and flop.spec is spec][0]
+                cells.append(flop.result(areas[spec.name], found, slews, loads))
+                continue
+            leakage = measure.leakage_states(found[0], corner, spec.inputs)
             mean_leakage = sum(power for _, power in leakage) / len(leakage)
             tables = [measure.arc_tables(job.points, job.arc, corner, slews, loads, mean_leakage)
                       for job in jobs if job.corner is corner and job.spec is spec]
@@ -74,15 +92,56 @@ def characterise(names, corners, extracted, gds, out, workers, runs_root):
     for corner in corners:
         mine = [job for job in jobs if job.corner is corner]
         points = [point for job in mine for point in job.points.values()]
-        states = sum(len(logic.states(spec.inputs)) for spec in specs)
-        print(f"char: {corner.name}: {sum(job.runs for job in mine) + len(specs)} ngspice runs, "
-              f"{sum(job.runs for job in mine)} of them arc passes, "
-              f"{len(points)} points, {states} operating points")
+        trials = sum(flop.trials for flop in flops if flop.corner is corner)
+        others = len([job for job in leakage_jobs if job[0] is corner]) + \
+            len([flop for flop in flops if flop.corner is corner])
+        print(f"char: {corner.name}: {sum(job.runs for job in mine) + trials + others} ngspice runs, "
+              f"{sum(job.runs for job in mine)} of them arc passes and {trials} constraint trials, "
+              f"{len(points)} points")
     shares = [point.time_points / measure.point_budget(measure.schedule(slews[i], loads[j])[2], point.step)
-              for job in jobs for (i, j), point in job.points.items()]
-    print(f"char: largest share of a transient's time-point bound used: {max(shares, default=0):.2f}")
-    print(f"char: {sum(job.runs for job in jobs) + len(leakage_jobs)} ngspice runs "
-          f"on {workers} workers in {time.time() - started:.0f} s")
+              for job in jobs if isinstance(job.arc if hasattr(job, "arc") else None, logic.Arc)
+              for (i, j), point in job.points.items()]
+    print(f"char: largest share of a combinational transient's time-point bound used: "
+          f"{max(shares, default=0):.2f}")
+    total = sum(job.runs for job in jobs) + len(leakage_jobs) + sum(flop.trials + 1 for flop in flops)
+    print(f"char: {total} ngspice runs on {workers} workers in {time.time() - started:.0f} s")
+
+
+class FlopJobs:
+    """Every run of one flip-flop at one corner."""
+
+    def __init__(self, corner, spec, ff, ports, netlist, folder):
+        self.corner, self.spec, self.ff = corner, spec, ff
+        self.ports, self.netlist, self.folder = ports, netlist, folder
+        self.arcs = [sequential.SequentialArcJob(corner, spec, ff, related, output, ports, netlist,
+                                                 folder / f"{related}_{output}")
+                     for related in (ff.clock, ff.reset) for output in (ff.state, ff.inverse)]
+        self.constraints = []
+        self.trials = 0
+        self.pin_rows = None
+
+    def leakage_deck(self, stored):
+        return sequential.leakage_deck(self.spec.name, self.ports, self.netlist, self.corner, self.ff,
+                                       self.spec.inputs, stored)
+
+    def pin_deck(self, slews):
+        return sequential.pin_deck(self.spec.name, self.ports, self.netlist, self.corner, self.ff, slews)
+
+    def submit(self, pool):
+        """Every constraint table as a chain of its own in the pool; their futures."""
+        return [pool.submit(sequential.constraint_table, self.spec.name, self.ports, self.netlist,
+                            self.corner, self.ff, kind, role, edge,
+                            self.folder / "constraints" / f"{kind}_{role}_{edge}")
+                for kind, role, edge in sequential.CONSTRAINTS]
+
+    def result(self, area, leakage_rows, slews, loads):
+        leakage = sequential.leakage_from(dict(zip((0, 1), leakage_rows)), self.corner, self.ff,
+                                          self.spec.inputs)
+        mean_leakage = sequential.mean(power for _, power in leakage)
+        arcs = [sequential.sequential_tables(job, slews, loads, mean_leakage) for job in self.arcs]
+        pins = sequential.pin_energy(self.pin_rows, self.folder / "pins", self.corner, self.ff, slews,
+                                     mean_leakage)
+        return (self.spec, area, leakage, (self.ff, arcs, pins, self.constraints))
 
 
 def main():

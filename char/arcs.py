@@ -24,6 +24,13 @@ class ArcJob:
     def title(self):
         return f"{self.spec.name} {self.arc.related} to {self.arc.output} at {self.corner.name}"
 
+    def deck(self, steps, slews, loads):
+        return measure.arc_deck(self.spec.name, self.ports, self.netlist, self.corner, self.arc,
+                                slews, loads, steps, self.drivers)
+
+    def read(self, rows, folder, steps, slews, loads):
+        return measure.read_points(rows, folder, self.arc, self.corner, slews, loads, steps)
+
 
 def ports_of(spec, netlist):
     ports = spice.subckt_ports(netlist, spec.name)
@@ -63,11 +70,9 @@ def arc_jobs(spec, corner, netlist, ports, folder, drivers=()):
 def run_pass(job, steps, slews, loads):
     """One ngspice run of the points named in steps; their figures by point."""
     folder = job.folder / f"pass{job.runs + 1}"
-    deck = measure.arc_deck(job.spec.name, job.ports, job.netlist, job.corner, job.arc,
-                            slews, loads, steps, job.drivers)
-    rows = spice.run(folder, deck)
+    rows = spice.run(folder, job.deck(steps, slews, loads))
     try:
-        return measure.read_points(rows, folder, job.arc, job.corner, slews, loads, steps)
+        return job.read(rows, folder, steps, slews, loads)
     except spice.SimulationError as error:
         raise spice.SimulationError(f"{job.title}: {error}") from None
 

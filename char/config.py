@@ -43,6 +43,8 @@ class CellSpec:
     functions: dict = field(default_factory=dict)
     drivers: dict = field(default_factory=dict)      # side input: driving cell
     driver_load: float = 0.0                         # pF on each driven side net
+    ff: dict = field(default_factory=dict)           # clocked_on, next_state, clear
+    storage: dict = field(default_factory=dict)      # latch: nets that hold its state
 
 
 def _read_toml(path):
@@ -89,7 +91,16 @@ def cell(name, folder=None):
     if missing:
         raise ConfigError(f"{folder}/cell.toml: outputs {missing} have no function")
     drivers, load = side_drivers(data.get("char", {}), inputs, f"{folder}/cell.toml")
-    return CellSpec(name, data.get("kind", "logic"), inputs, outputs, dict(functions), drivers, load)
+    kind = data.get("kind", "logic")
+    ff, storage = data.get("ff", {}), data.get("storage", {})
+    if (kind == "flip_flop") != bool(ff):
+        raise ConfigError(f"{folder}/cell.toml: a flip_flop needs an [ff] table, and only it")
+    if not isinstance(ff, dict) or not all(isinstance(v, str) for v in ff.values()):
+        raise ConfigError(f"{folder}/cell.toml: [ff] must map keys to pin expressions")
+    if not isinstance(storage, dict) or not all(
+            isinstance(nets, list) and all(isinstance(net, str) for net in nets) for nets in storage.values()):
+        raise ConfigError(f"{folder}/cell.toml: [storage] must map latches to lists of nets")
+    return CellSpec(name, kind, inputs, outputs, dict(functions), drivers, load, dict(ff), dict(storage))
 
 
 def side_drivers(table, inputs, where):

@@ -80,6 +80,64 @@ def figures(library, name, slew=SLEW, load=LOAD):
     return float(cell.attributes["area"]), delay * 1e12, worst_leakage(cell) * watts * 1e12
 
 
+def constraint(group, pin_slew, clock_slew):
+    """Bilinear value of a constraint table; a one-row table is read along its only index."""
+    if "index_2" not in group.attributes:
+        return interpolate_vector(group, pin_slew)
+    return interpolate(group, pin_slew, clock_slew)
+
+
+def interpolate_vector(group, slew):
+    axis, values = index(group, 1), table(group)[0]
+    slew = min(max(slew, axis[0]), axis[-1])
+    upper = min(max(bisect.bisect_left(axis, slew), 1), len(axis) - 1)
+    share = (slew - axis[upper - 1]) / (axis[upper] - axis[upper - 1])
+    return values[upper - 1] * (1 - share) + values[upper] * share
+
+
+def worst_constraint(cell, kind, slew):
+    """Largest rise or fall constraint of a timing_type at slew on both pins, library units."""
+    values = []
+    for pin in cell.find("pin"):
+        for timing in pin.find("timing"):
+            if timing.attributes.get("timing_type") != kind:
+                continue
+            for edge in ("rise_constraint", "fall_constraint"):
+                values += [constraint(group, slew, slew) for group in timing.find(edge)]
+    if not values:
+        raise LibertyError(f"cell {cell.names[0]} has no {kind} table")
+    return max(values)
+
+
+def flop_figures(library, name, slew=SLEW, load=LOAD):
+    """Area (um2), clock to output, setup and hold (ps), and worst leakage (pW) of a flip-flop."""
+    time, farads, watts = units(library)
+    cell = library.one("cell", name)
+    delay = worst_delay(cell, slew * 1e-9 / time, load * 1e-12 / farads) * time
+    setup = worst_constraint(cell, "setup_rising", slew * 1e-9 / time) * time
+    hold = worst_constraint(cell, "hold_rising", slew * 1e-9 / time) * time
+    return (float(cell.attributes["area"]), delay * 1e12, setup * 1e12, hold * 1e12,
+            worst_leakage(cell) * watts * 1e12)
+
+
+def flop_rows(ours, kit, pairs):
+    lines = [
+        "| Cell | Area (um2) | Clock to output (ps) | Setup (ps) | Hold (ps) | Leakage (pW) | Kit cell "
+        "| Area (um2) | Clock to output (ps) | Setup (ps) | Hold (ps) | Leakage (pW) |",
+        "|------|-----------:|-----------:|-----------:|-----------:|-------------:|----------"
+        "|-----------:|-----------:|-----------:|-----------:|-------------:|"]
+    for mine, theirs in pairs:
+        a = flop_figures(ours, mine)
+        b = flop_figures(kit, theirs)
+        lines.append(f"| {mine} | {a[0]:.2f} | {a[1]:.1f} | {a[2]:.1f} | {a[3]:.1f} | {a[4]:.3g} | {theirs} "
+                     f"| {b[0]:.2f} | {b[1]:.1f} | {b[2]:.1f} | {b[3]:.1f} | {b[4]:.3g} |")
+    return lines
+
+
+def is_flop(library, name):
+    return bool(library.one("cell", name).find("ff"))
+
+
 def rows(ours, kit, pairs):
     lines = [
         "| Cell | Area (um2) | Delay (ps) | Leakage (pW) | Kit cell | Area (um2) | Delay (ps) | Leakage (pW) |",
@@ -105,7 +163,14 @@ def main():
             raise LibertyError("pairs are written OURS=KIT")
         ours = parse(Path(args.lib).read_text())
         kit = parse(Path(args.kit).read_text())
-        print("\n".join(rows(ours, kit, pairs)))
+        logic = [pair for pair in pairs if not is_flop(ours, pair[0])]
+        flops = [pair for pair in pairs if is_flop(ours, pair[0])]
+        if logic:
+            print("\n".join(rows(ours, kit, logic)))
+        if logic and flops:
+            print()
+        if flops:
+            print("\n".join(flop_rows(ours, kit, flops)))
     except (OSError, LibertyError, ValueError) as error:
         print(f"datasheet: {error}", file=sys.stderr)
         return 1

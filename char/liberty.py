@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------------
 
 from .config import SUPPLIES
+from .sequential import CONSTRAINT_SLEWS
 
 
 def _row(values, digits=5):
@@ -92,7 +93,129 @@ def header(corner, slews, loads):
         f'    index_1 ("{_row(slews)}");',
         f'    index_2 ("{_row(loads)}");',
         "  }",
+        "  power_lut_template (pin_energy_5) {",
+        "    variable_1 : input_transition_time;",
+        f'    index_1 ("{_row(slews)}");',
+        "  }",
+        "  lu_table_template (constraint_3x3) {",
+        "    variable_1 : constrained_pin_transition;",
+        "    variable_2 : related_pin_transition;",
+        f'    index_1 ("{_row(CONSTRAINT_SLEWS)}");',
+        f'    index_2 ("{_row(CONSTRAINT_SLEWS)}");',
+        "  }",
+        "  lu_table_template (width_3) {",
+        "    variable_1 : constrained_pin_transition;",
+        f'    index_1 ("{_row(CONSTRAINT_SLEWS)}");',
+        "  }",
     ]
+
+
+def _pg_pins():
+    lines = []
+    for supply in SUPPLIES:
+        kind = "primary_ground" if supply == "VSS" else "primary_power"
+        lines += [f"    pg_pin ({supply}) {{", f"      voltage_name : {supply};",
+                  f"      pg_type : {kind};", "    }"]
+    return lines
+
+
+def _leakage(leakage):
+    lines = [f"    cell_leakage_power : {nanowatts(worst(power for _, power in leakage))};"]
+    for when, power in leakage:
+        lines.append("    leakage_power () {")
+        if when:
+            lines.append(f'      when : "{when}";')
+        lines += [f"      value : {nanowatts(power)};", "      related_pg_pin : VDDH;", "    }"]
+    return lines
+
+
+def _vector(indent, name, template, index, values):
+    pad = " " * indent
+    return [f"{pad}{name} ({template}) {{", f'{pad}  index_1 ("{_row(index)}");',
+            f'{pad}  values ("{_row(values)}");', f"{pad}}}"]
+
+
+def _constraint(indent, name, table):
+    if len(table.values) == 1:
+        return _vector(indent, name, "width_3", table.clock_slews, table.values[0])
+    return _table(indent, name, "constraint_3x3", table.pin_slews, table.clock_slews, table.values)
+
+
+def flip_flop_cell(spec, area, leakage, tables, slews, loads):
+    """Cell group of a flip-flop: ff, leakage by state, constraints, edge and reset arcs.
+
+    tables holds the flip-flop's pins, its arc tables, its pin energy and its
+    constraint tables."""
+    ff, arcs, pins, constraints = tables
+    lines = [f"  cell ({spec.name}) {{", f"    area : {area:.4f};"] + _pg_pins()
+    lines += ["    ff (IQ, IQN) {", f'      clocked_on : "{ff.clock}";',
+              f'      next_state : "{ff.data}";', f'      clear : "!{ff.reset}";', "    }"]
+    lines += _leakage(leakage)
+
+    def checks(pin):
+        found = []
+        for table in constraints:
+            if ff.pin(table.role) != pin:
+                continue
+            related = pin if table.kind == "min_pulse_width" else ff.clock
+            name = f"{table.edge}_constraint"
+            found += ["      timing () {", f'        related_pin : "{related}";',
+                      f"        timing_type : {table.kind};"]
+            found += _constraint(8, name, table) + ["      }"]
+        return found
+
+    def energy(pin, rise, fall):
+        found = ["      internal_power () {", "        related_pg_pin : VDDH;"]
+        found += _vector(8, "rise_power", "pin_energy_5", slews, pins.energy[rise])
+        found += _vector(8, "fall_power", "pin_energy_5", slews, pins.energy[fall])
+        return found + ["      }"]
+
+    for pin in spec.inputs:
+        if pin == ff.clock:
+            related = [t for t in arcs if t.related == pin]
+            rise = worst(t.input_rise_cap for t in related)
+            fall = worst(t.input_fall_cap for t in related)
+        else:
+            rise, fall = pins.capacitance[(pin, "rise")], pins.capacitance[(pin, "fall")]
+        lines += [f"    pin ({pin}) {{", "      direction : input;",
+                  "      related_power_pin : VDDH;", "      related_ground_pin : VSS;",
+                  f"      capacitance : {worst((rise, fall)):.6f};",
+                  f"      rise_capacitance : {rise:.6f};",
+                  f"      fall_capacitance : {fall:.6f};"]
+        if pin == ff.clock:
+            lines.append("      clock : true;")
+        if pin == ff.data:
+            lines.append("      nextstate_type : data;")
+        lines += checks(pin)
+        role = {ff.clock: "clock", ff.data: "data", ff.reset: "reset"}[pin]
+        lines += energy(pin, f"{role}_rise", f"{role}_fall")
+        lines.append("    }")
+
+    for pin in spec.outputs:
+        lines += [f"    pin ({pin}) {{", "      direction : output;",
+                  f'      function : "{spec.functions[pin]}";',
+                  "      related_power_pin : VDDH;", "      related_ground_pin : VSS;",
+                  f"      max_capacitance : {loads[-1]:g};"]
+        mine = [t for t in arcs if t.output == pin]
+        for t in mine:
+            lines += ["      timing () {", f'        related_pin : "{t.related}";',
+                      f"        timing_sense : {t.sense};", f"        timing_type : {t.timing_type};"]
+            for name in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
+                rows = getattr(t, name)
+                if rows is not None:
+                    lines += _table(8, name, "delay_5x5", slews, loads, rows)
+            lines.append("      }")
+        for t in mine:
+            lines += ["      internal_power () {", f'        related_pin : "{t.related}";',
+                      "        related_pg_pin : VDDH;"]
+            for name in ("rise_power", "fall_power"):
+                rows = getattr(t, name)
+                if rows is not None:
+                    lines += _table(8, name, "energy_5x5", slews, loads, rows)
+            lines.append("      }")
+        lines.append("    }")
+    lines.append("  }")
+    return lines
 
 
 def cell(spec, area, leakage, tables, loads):
@@ -157,6 +280,9 @@ def library(corner, slews, loads, cells):
     """Whole library text from (spec, area, leakage, tables) of each cell."""
     lines = header(corner, slews, loads)
     for spec, area, leakage, tables in cells:
-        lines += cell(spec, area, leakage, tables, loads)
+        if spec.kind == "flip_flop":
+            lines += flip_flop_cell(spec, area, leakage, tables, slews, loads)
+        else:
+            lines += cell(spec, area, leakage, tables, loads)
     lines.append("}")
     return "\n".join(lines) + "\n"

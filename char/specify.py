@@ -31,6 +31,67 @@ def condition(when):
                        for term in (part.strip() for part in when.split("&")))
 
 
+def _middle(group):
+    """Middle entry of a 3 x 3 or 1 x 3 constraint table."""
+    rows = table(group)
+    row = rows[len(rows) // 2]
+    return row[len(row) // 2]
+
+
+def _edge_paths(cell, pin, timing, related):
+    """Paths of a sequential arc; a clear or preset arc has one edge only."""
+    kind = timing.attributes.get("timing_type")
+    name = pin.names[0]
+    if kind == "rising_edge":
+        data = cell.one("ff").attributes.get("next_state", "")
+        if not data.isidentifier():
+            raise LibertyError(f"{cell.names[0]}: next_state {data!r} is not one pin")
+        polarity = "-:" if pin.attributes.get("function") == "IQN" else "+:"
+        rise, fall = _point(timing.one("cell_rise")), _point(timing.one("cell_fall"))
+        return [f"    (posedge {related} => ({name} {polarity} {data})) = ({rise:.3f}, {fall:.3f});"]
+    if kind in ("clear", "preset"):
+        delay = _point(timing.one("cell_fall" if kind == "clear" else "cell_rise"))
+        polarity = "+:" if kind == "clear" else "-:"
+        return [f"    (negedge {related} => ({name} {polarity} {related})) = ({delay:.3f}, {delay:.3f});"]
+    raise LibertyError(f"{name}: no specify path for timing_type {kind}")
+
+
+def _checks(cell):
+    """Timing checks of every constraint group, at the middle of its table."""
+    found = {}
+    for pin in cell.find("pin"):
+        for timing in pin.find("timing"):
+            kind = timing.attributes.get("timing_type", "combinational")
+            if kind in ("combinational", "rising_edge", "clear", "preset"):
+                continue
+            for edge in ("rise", "fall"):
+                for group in timing.find(f"{edge}_constraint"):
+                    key = (kind, pin.names[0], timing.attributes.get("related_pin"), edge)
+                    if key in found:
+                        raise LibertyError(f"{cell.names[0]}: {key} is given twice")
+                    found[key] = _middle(group)
+    lines = []
+    pairs = {}
+    for (kind, pin, related, edge), value in sorted(found.items()):
+        sense = "posedge" if edge == "rise" else "negedge"
+        if kind in ("setup_rising", "hold_rising"):
+            pairs.setdefault(("setuphold", pin, related, sense), {})[kind] = value
+        elif kind in ("recovery_rising", "removal_rising"):
+            pairs.setdefault(("recrem", pin, related, sense), {})[kind] = value
+        elif kind == "min_pulse_width":
+            lines.append(f"    $width({sense} {pin}, {value:.3f});")
+        else:
+            raise LibertyError(f"{cell.names[0]}: no timing check for {kind}")
+    for (check, pin, related, sense), values in sorted(pairs.items()):
+        first, second = ("setup_rising", "hold_rising") if check == "setuphold" else \
+            ("recovery_rising", "removal_rising")
+        if set(values) != {first, second}:
+            raise LibertyError(f"{cell.names[0]}: {pin} has {sorted(values)}, not both of {first} and {second}")
+        lines.append(f"    ${check}(posedge {related}, {sense} {pin}, "
+                     f"{values[first]:.3f}, {values[second]:.3f});")
+    return lines
+
+
 def block(cell, lib_name):
     """Specify lines for one cell group."""
     lines = [BEGIN.format(lib=lib_name), "  specify"]
@@ -39,11 +100,16 @@ def block(cell, lib_name):
             related = timing.attributes.get("related_pin")
             if not related:
                 raise LibertyError(f"{cell.names[0]}/{pin.names[0]}: timing without related_pin")
+            if timing.attributes.get("timing_type", "combinational") != "combinational":
+                if pin.attributes.get("direction") == "output":
+                    lines += _edge_paths(cell, pin, timing, related)
+                continue
             rise = _point(timing.one("cell_rise"))
             fall = _point(timing.one("cell_fall"))
             path = f"({related} => {pin.names[0]}) = ({rise:.3f}, {fall:.3f});"
             when = timing.attributes.get("when")
             lines.append(f"    if ({condition(when)}) {path}" if when else f"    {path}")
+    lines += _checks(cell)
     lines += ["  endspecify", END]
     return lines
 

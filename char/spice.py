@@ -34,13 +34,17 @@ def kit_root():
     return kit
 
 
-def header(corner, title):
-    """Title, models, temperature and supplies of a corner."""
+def header(corner, title, thin_oxide=False):
+    """Title, models, temperature and supplies of a corner.
+
+    The thin-oxide models are left out unless asked for, because reading
+    them takes about 0.35 s of every run; a netlist that needs them then
+    fails with a missing model."""
     models = kit_root() / "libs.tech" / "ngspice" / "models"
+    libraries = ["cornerMOShv.lib"] + (["cornerMOSlv.lib"] if thin_oxide else [])
     return "\n".join([
         f"* {title}",
-        f".lib {models / 'cornerMOShv.lib'} mos_{corner.process}",
-        f".lib {models / 'cornerMOSlv.lib'} mos_{corner.process}",
+        *(f".lib {models / name} mos_{corner.process}" for name in libraries),
         f".temp {corner.temp:g}",
         f".param vdd={corner.vdd:g} vdd_core={corner.vdd_core:g}",
         ".option reltol=1e-4",

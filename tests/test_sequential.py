@@ -1,0 +1,220 @@
+# ----------------------------------------------------------------------------
+#  test_sequential.py    flip-flop stimulus, judging and leakage states
+# ----------------------------------------------------------------------------
+
+import pytest
+
+from char import sequential as sq
+from char.config import CellSpec, ConfigError
+from char.spice import SimulationError
+
+VDD = 3.3
+
+
+def spec(**changes):
+    fields = dict(name="dff", kind="flip_flop", inputs=["CLK", "D", "RESET_B"], outputs=["Q", "Q_N"],
+                  functions={"Q": "IQ", "Q_N": "IQN"},
+                  ff={"clocked_on": "CLK", "next_state": "D", "clear": "!RESET_B"},
+                  storage={"master": ["MA", "MB", "MF"], "slave": ["SA", "SB", "SF"]})
+    fields.update(changes)
+    return CellSpec(**fields)
+
+
+FF = sq.flip_flop(spec())
+
+
+# ============================================================================
+#  Pins from cell.toml
+# ============================================================================
+
+def test_flip_flop_pins():
+    assert (FF.clock, FF.data, FF.reset, FF.state, FF.inverse) == ("CLK", "D", "RESET_B", "Q", "Q_N")
+
+
+@pytest.mark.parametrize("changes", [
+    {"ff": {"clocked_on": "CLK", "next_state": "D", "clear": "RESET_B"}},
+    {"ff": {"clocked_on": "CK", "next_state": "D", "clear": "!RESET_B"}},
+    {"ff": {"clocked_on": "CLK", "next_state": "D"}},
+    {"functions": {"Q": "IQ", "Q_N": "IQ"}},
+    {"storage": {"master": ["MA"]}},
+])
+def test_flip_flop_refuses_what_it_cannot_characterise(changes):
+    with pytest.raises(ConfigError):
+        sq.flip_flop(spec(**changes))
+
+
+# ============================================================================
+#  Stimulus
+# ============================================================================
+
+def test_pulse_wider_than_its_ramp_reaches_the_rail():
+    wave = sq.Wave(VDD)
+    wave.pulse(1e-9, 0.5e-9, 0.2e-9, True)
+    assert max(v for _, v in wave.points) == VDD
+    assert [t for t, v in wave.points if v == VDD] == pytest.approx([1.1e-9, 1.4e-9])
+
+
+def test_narrow_pulse_keeps_its_half_swing_width():
+    wave = sq.Wave(VDD)
+    wave.pulse(1e-9, 0.1e-9, 0.4e-9, True)
+    (t0, v0), (t1, v1), (t2, v2) = wave.points[1:]
+    assert v0 == v2 == 0.0 and 0.5 * VDD < v1 < VDD
+    # half swing is crossed 0.1 ns apart on the two slopes
+    up = t0 + (t1 - t0) * (VDD / 2) / v1
+    down = t1 + (t2 - t1) * (v1 - VDD / 2) / v1
+    assert down - up == pytest.approx(0.1e-9)
+
+
+def test_narrow_low_pulse_from_high():
+    wave = sq.Wave(VDD, high=True)
+    wave.pulse(1e-9, 0.1e-9, 0.4e-9, False)
+    assert 0 < wave.points[2][1] < 0.5 * VDD
+
+
+def test_overlapping_edges_are_refused():
+    wave = sq.Wave(VDD)
+    wave.edge(1e-9, 0.2e-9, True)
+    with pytest.raises(sq.SearchError):
+        wave.edge(1.05e-9, 0.2e-9, False)
+
+
+@pytest.mark.parametrize("kind, role, edge, prior, final", [
+    ("setup_rising", "data", "rise", 0, 1),
+    ("setup_rising", "data", "fall", 1, 0),
+    ("hold_rising", "data", "rise", 1, 0),
+    ("hold_rising", "data", "fall", 0, 1),
+    ("recovery_rising", "reset", "rise", 0, 1),
+    ("removal_rising", "reset", "rise", 0, 0),
+    ("min_pulse_width", "clock", "rise", 0, 1),
+    ("min_pulse_width", "clock", "fall", 0, 1),
+    ("min_pulse_width", "reset", "fall", 1, 0),
+])
+@pytest.mark.parametrize("value", [-0.3e-9, 0.0, 0.4e-9])
+def test_constraint_cases_place_the_edge_under_test(kind, role, edge, prior, final, value):
+    if kind == "min_pulse_width" and value <= 0:
+        return
+    case = sq.constraint_case(FF, kind, role, edge, 0.25, 2.0, value, VDD)
+    assert (case.prior, case.final) == (prior, final)
+    assert case.check < case.stop and 0 < case.step <= sq.CONSTRAINT_STEP_MAX
+    for wave in case.waves.values():
+        times = [t for t, _ in wave.points]
+        assert times == sorted(times)
+        assert times[-1] < case.stop
+
+
+def test_setup_offset_is_between_half_swing_points():
+    case = sq.constraint_case(FF, "setup_rising", "data", "rise", 0.25, 2.0, 0.1e-9, VDD)
+    data = case.waves["D"].points
+    clock = case.waves["CLK"].points
+    data_middle = (data[-2][0] + data[-1][0]) / 2
+    clock_middle = (clock[-2][0] + clock[-1][0]) / 2
+    assert clock_middle - data_middle == pytest.approx(0.1e-9)
+
+
+def test_unknown_constraint_is_refused():
+    with pytest.raises(ConfigError):
+        sq.constraint_case(FF, "skew_rising", "data", "rise", 0.25, 0.25, 0.0, VDD)
+
+
+# ============================================================================
+#  Judging a trial
+# ============================================================================
+
+def wave(points):
+    times = [t for t, _ in points]
+    return times, [0.0] * len(times), [v for _, v in points]
+
+
+CASE = sq.Case({}, {}, check=1.0, prior=0, final=1, stop=5.0, step=0.01)
+
+
+def test_clean_transition_works():
+    assert sq.judge(wave([(0, 0), (1, 0), (2, VDD), (5, VDD)]), CASE, VDD)
+
+
+def test_wrong_final_value_fails():
+    assert not sq.judge(wave([(0, 0), (1, 0), (5, 0)]), CASE, VDD)
+
+
+def test_unsettled_output_fails():
+    assert not sq.judge(wave([(0, 0), (1, 0), (2, VDD), (5, 0.85 * VDD)]), CASE, VDD)
+
+
+def test_glitch_before_the_right_value_fails():
+    points = [(0, 0), (1, 0), (1.5, VDD), (2, 0), (3, VDD), (5, VDD)]
+    assert not sq.judge(wave(points), CASE, VDD)
+
+
+def test_wrong_prior_state_is_an_error():
+    with pytest.raises(SimulationError, match="before the trial"):
+        sq.judge(wave([(0, VDD), (1, VDD), (5, VDD)]), CASE, VDD)
+
+
+# ============================================================================
+#  Leakage states
+# ============================================================================
+
+def test_a_cleared_flip_flop_holds_only_zero():
+    states = sq.leakage_states(FF, ["CLK", "D", "RESET_B"])
+    assert len(states) == 12
+    assert all(stored == 0 for state, stored in states if state["RESET_B"] == 0)
+    assert sum(1 for state, stored in states if state["RESET_B"]) == 8
+
+
+def test_latch_levels_alternate_along_each_loop():
+    levels = sq.start_levels(FF, 1, 0, 1, 1, VDD)
+    assert levels == {"MA": 0.0, "MB": VDD, "MF": 0.0, "SA": VDD, "SB": 0.0, "SF": VDD}
+
+
+def test_open_master_follows_data():
+    levels = sq.start_levels(FF, 0, 0, 1, 1, VDD)
+    assert (levels["MA"], levels["MB"], levels["SA"]) == (VDD, 0.0, VDD)
+
+
+def test_cleared_levels():
+    assert sq.start_levels(FF, 1, 1, 0, 0, VDD)["MA"] == VDD
+    with pytest.raises(ConfigError):
+        sq.start_levels(FF, 0, 1, 0, 1, VDD)
+
+
+def leakage_rows(q_of):
+    rows = {0: [], 1: []}
+    for index, (state, stored) in enumerate(sq.leakage_states(FF, ["CLK", "D", "RESET_B"])):
+        rows[stored].append([index, -1e-12, -1e-13, q_of(stored)])
+    return rows
+
+
+def test_leakage_states_name_the_stored_value():
+    corner = type("Corner", (), {"vdd": VDD, "vdd_core": 1.2})()
+    found = sq.leakage_from(leakage_rows(lambda stored: stored * VDD), corner, FF, ["CLK", "D", "RESET_B"])
+    assert len(found) == 12
+    assert found[-1][0] == "CLK & D & RESET_B & Q & !Q_N"
+    assert found[-1][1] == pytest.approx(1e-12 * VDD + 1e-13 * 1.2)
+
+
+def test_a_state_that_loses_its_value_is_an_error():
+    corner = type("Corner", (), {"vdd": VDD, "vdd_core": 1.2})()
+    with pytest.raises(SimulationError, match="does not hold"):
+        sq.leakage_from(leakage_rows(lambda stored: 0.0), corner, FF, ["CLK", "D", "RESET_B"])
+
+
+def test_missing_leakage_rows_are_an_error():
+    corner = type("Corner", (), {"vdd": VDD, "vdd_core": 1.2})()
+    rows = leakage_rows(lambda stored: stored * VDD)
+    rows[1].pop()
+    with pytest.raises(SimulationError):
+        sq.leakage_from(rows, corner, FF, ["CLK", "D", "RESET_B"])
+
+
+# ============================================================================
+#  Search order of a table
+# ============================================================================
+
+def test_every_point_after_the_first_starts_from_a_point_already_found():
+    order = sq.table_order(3, 3)
+    assert [point for point, _ in order] == sorted(point for point, _ in order)
+    done = set()
+    for point, neighbour in order:
+        assert neighbour is None or neighbour in done
+        done.add(point)
+    assert len(done) == 9 and order[0] == ((0, 0), None)
