@@ -29,6 +29,13 @@ def pin(cell, metal, net, x0, y0, x1, y1, label_at=None):
     cell.shapes(layers.label_layer(layout, metal)).insert(text)
 
 
+def label(cell, metal, net, x, y):
+    """Text on a metal's label purpose with no pin shape, so that an inner net keeps its name."""
+    text = db.DText(net, db.DTrans(db.DVector(x, y)))
+    text.size = 0.2
+    cell.shapes(layers.label_layer(cell.layout(), metal)).insert(text)
+
+
 def contact_row(start, stop):
     """Contact positions (low edges) that fit in [start, stop], centred, at the least pitch."""
     pitch = r.CONT + r.CONT_SPACE
@@ -85,3 +92,69 @@ def via_stack(cell, x, y, top="Metal3", pad_height=0.50, pad_width=0.30):
         drawn.append((upper,) + box(cell, upper, x - pad_width / 2, y - pad_height / 2,
                                     x + pad_width / 2, y + pad_height / 2))
     return drawn
+
+
+# ============================================================================
+#  Vias and wires
+# ============================================================================
+
+# Metal1 landings as (left, bottom, right, top) about a via
+UPRIGHT = (0.105, 0.145, 0.105, 0.145)
+ACROSS = (0.145, 0.105, 0.145, 0.105)
+TALL = (0.105, 0.145, 0.105, 0.29)
+
+
+def square(cell, layer, x, y, size):
+    return box(cell, layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+
+def around(cell, layer, x, y, sides):
+    left, bottom, right, top = sides
+    return box(cell, layer, x - left, y - bottom, x + right, y + top)
+
+
+def via1(cell, x, y, landing=UPRIGHT, across=False):
+    """Via1 on a Metal1 landing; across puts the Metal2 end caps left and right."""
+    square(cell, "Via1", x, y, r.VIA)
+    around(cell, "Metal1", x, y, landing)
+    cap = r.VIA / 2 + r.MN_ENDCAP_VIA
+    side = r.VIA / 2 + r.MN_OVER_VIA
+    around(cell, "Metal2", x, y, (cap, side, cap, side) if across else (side, cap, side, cap))
+
+
+def via2(cell, x, y):
+    """Via2 on a Metal2 pad of the least area."""
+    square(cell, "Via2", x, y, r.VIA)
+    around(cell, "Metal2", x, y, (0.15, 0.25, 0.15, 0.25))
+    cap = r.VIA / 2 + r.MN_ENDCAP_VIA
+    side = r.VIA / 2 + r.MN_OVER_VIA
+    around(cell, "Metal3", x, y, (side, cap, side, cap))
+
+
+def poly_via(cell, x, y, landing=UPRIGHT, across=False):
+    """Contact on poly with Via1 stacked on it."""
+    square(cell, "Cont", x, y, r.CONT)
+    via1(cell, x, y, landing, across)
+
+
+def wire(cell, layer, x0, y0, x1, y1, width=0.20):
+    """Straight wire on one axis, reaching half its width past both ends."""
+    half = width / 2
+    return box(cell, layer, min(x0, x1) - half, min(y0, y1) - half,
+               max(x0, x1) + half, max(y0, y1) + half)
+
+
+def centre(span):
+    return (span[0] + span[1]) / 2
+
+
+def routed_metals(cell):
+    """Metal2 and above drawn so far, as (layer, x0, y0, x1, y1)."""
+    layout = cell.layout()
+    boxes = []
+    for name in ("Metal2", "Metal3", "Metal4", "Metal5"):
+        region = db.Region(cell.begin_shapes_rec(layers.layer(layout, name)))
+        for polygon in region.merged().each():
+            b = polygon.bbox().to_dtype(layout.dbu)
+            boxes.append((name, b.left, b.bottom, b.right, b.top))
+    return boxes

@@ -5,11 +5,9 @@
 import sys
 from pathlib import Path
 
-import klayout.db as db
-
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 
-from pcells import cellgen, draw, layers              # noqa: E402
+from pcells import cellgen, draw                      # noqa: E402
 from pcells import hvcells_pcells as pc               # noqa: E402
 from pcells import rules as r                         # noqa: E402
 
@@ -38,71 +36,6 @@ P2_VIA = 5.25             # below P2's contact, to let C_N pass above
 TIE_VIA = 5.65
 C_N_HIGH = 5.66
 Q_HIGH = 5.74
-
-# Metal1 landings as (left, bottom, right, top) about a via
-UPRIGHT = (0.105, 0.145, 0.105, 0.145)
-ACROSS = (0.145, 0.105, 0.145, 0.105)
-TALL = (0.105, 0.145, 0.105, 0.29)
-
-
-# ============================================================================
-#  Drawing helpers
-# ============================================================================
-
-def square(cell, layer, x, y, size):
-    return cell.box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
-
-
-def around(cell, layer, x, y, sides):
-    left, bottom, right, top = sides
-    return cell.box(layer, x - left, y - bottom, x + right, y + top)
-
-
-def via1(cell, x, y, landing=UPRIGHT, across=False):
-    """Via1 on a Metal1 landing; across puts the Metal2 end caps left and right."""
-    square(cell, "Via1", x, y, r.VIA)
-    around(cell, "Metal1", x, y, landing)
-    cap = r.VIA / 2 + r.MN_ENDCAP_VIA
-    side = r.VIA / 2 + r.MN_OVER_VIA
-    around(cell, "Metal2", x, y, (cap, side, cap, side) if across else (side, cap, side, cap))
-
-
-def via2(cell, x, y):
-    """Via2 on a Metal2 pad of the least area."""
-    square(cell, "Via2", x, y, r.VIA)
-    around(cell, "Metal2", x, y, (0.15, 0.25, 0.15, 0.25))
-    cap = r.VIA / 2 + r.MN_ENDCAP_VIA
-    side = r.VIA / 2 + r.MN_OVER_VIA
-    around(cell, "Metal3", x, y, (side, cap, side, cap))
-
-
-def poly_via(cell, x, y, landing=UPRIGHT, across=False):
-    """Contact on poly with Via1 stacked on it."""
-    square(cell, "Cont", x, y, r.CONT)
-    via1(cell, x, y, landing, across)
-
-
-def wire(cell, layer, x0, y0, x1, y1, width=0.20):
-    """Straight wire on one axis, reaching half its width past both ends."""
-    half = width / 2
-    return cell.box(layer, min(x0, x1) - half, min(y0, y1) - half,
-                    max(x0, x1) + half, max(y0, y1) + half)
-
-
-def centre(span):
-    return (span[0] + span[1]) / 2
-
-
-def routed_metals(cell):
-    """Metal2 and above drawn so far, as (layer, x0, y0, x1, y1)."""
-    boxes = []
-    for name in ("Metal2", "Metal3", "Metal4", "Metal5"):
-        region = db.Region(cell.top.begin_shapes_rec(layers.layer(cell.layout, name)))
-        for polygon in region.merged().each():
-            b = polygon.bbox().to_dtype(cell.layout.dbu)
-            boxes.append((name, b.left, b.bottom, b.right, b.top))
-    return boxes
-
 
 # ============================================================================
 #  Layout
@@ -271,74 +204,72 @@ def build(template):
     x_q_chain = chain.column_centre(0)
     cell.box("Metal1", min(x_q, x_q_chain) - half, p_top - 0.2, max(x_q, x_q_chain) + half,
              c_bottom + 0.2)
-    label = db.DText("Q", db.DTrans(db.DVector(x_q, (p_top + c_bottom) / 2)))
-    label.size = 0.2
-    cell.top.shapes(layers.label_layer(cell.layout, "Metal1")).insert(label)
+    draw.label(cell.top, "Metal1", "Q", x_q, (p_top + c_bottom) / 2)
 
     # ------------------------------------------------------------------------
     #  Signals below the middle rail
     # ------------------------------------------------------------------------
 
     tap_low = n_high + r.POLY_CONT_TO_ACTIV + r.CONT / 2
-    n_mid = centre(n_run)
+    n_mid = draw.centre(n_run)
 
     # B: N4's gate runs on as the strip that takes B to P2
-    b_x = centre(passing.gates[0])
+    b_x = draw.centre(passing.gates[0])
     strip_half = STRIP_W / 2 + 0.025
     cell.box("GatPoly", b_x - strip_half, n_high, b_x + strip_half, B_HIGH + cap)
-    square(cell, "Cont", b_x, tap_low, r.CONT)
+    draw.square(cell.top, "Cont", b_x, tap_low, r.CONT)
     n5_b = passing.column_centre(2)
     cell.box("Metal1", n5_b - half, n_run[0] - r.M1_ENDCAP, n5_b + half, tap_low + half)
     cell.pin("Metal1", "B", b_x - r.CONT / 2, tap_low - half, n5_b + half, tap_low + half)
 
     # C: PC and NC, N5's gate and N4's drain
     n4_c = passing.column_centre(0)
-    via1(cell, n4_c, n_mid, ACROSS, across=True)
+    draw.via1(cell.top, n4_c, n_mid, draw.ACROSS, across=True)
     cell.box("Metal1", n4_c - half, n_run[0] - 0.13, n4_c + half, n_top)
     n5_gate = passing.gates[1]
-    n5_x = centre(n5_gate)
+    n5_x = draw.centre(n5_gate)
     cell.box("GatPoly", n5_gate[0], n_high, n5_gate[1], TAP_MID + cap)
-    poly_via(cell, n5_x, TAP_MID, TALL)
-    c_x = centre((pair.gates[1][0], inv.gates[1][1]))
-    poly_via(cell, c_x, TAP_MID)
+    draw.poly_via(cell.top, n5_x, TAP_MID, draw.TALL)
+    c_x = draw.centre((pair.gates[1][0], inv.gates[1][1]))
+    draw.poly_via(cell.top, c_x, TAP_MID)
     cell.pin("Metal1", "C", c_x - 0.105, tap_low - 0.03, c_x + 0.105, TAP_MID + 0.145)
-    wire(cell, "Metal2", n4_c, n_mid, n5_x, n_mid)
-    wire(cell, "Metal2", n5_x, n_mid, n5_x, TAP_MID)
-    wire(cell, "Metal2", n5_x, TAP_MID, c_x, TAP_MID)
+    draw.wire(cell.top, "Metal2", n4_c, n_mid, n5_x, n_mid)
+    draw.wire(cell.top, "Metal2", n5_x, n_mid, n5_x, TAP_MID)
+    draw.wire(cell.top, "Metal2", n5_x, TAP_MID, c_x, TAP_MID)
 
     # A: PA and NA, P1 and N3
     a_x = inv.gates[0][1] - cap
-    poly_via(cell, a_x, tap_low)
+    draw.poly_via(cell.top, a_x, tap_low)
     cell.pin("Metal1", "A", a_x - 0.105, tap_low - 0.145, a_x + 0.105, A_PIN_TOP)
-    p1_x = centre(p1.gates[0])
+    p1_x = draw.centre(p1.gates[0])
     cell.box("GatPoly", p1.gates[0][0], tap_low - cap, p1.gates[0][1], row_low)
-    poly_via(cell, p1_x, tap_low, TALL)
-    n3_x = centre(n3.gates[0])
+    draw.poly_via(cell.top, p1_x, tap_low, draw.TALL)
+    n3_x = draw.centre(n3.gates[0])
     cell.box("GatPoly", n3.gates[0][0], n_high, n3.gates[0][1], tap_low + cap)
-    poly_via(cell, n3_x, tap_low, TALL)
-    wire(cell, "Metal2", a_x, tap_low, n3_x, tap_low)
+    draw.poly_via(cell.top, n3_x, tap_low, draw.TALL)
+    draw.wire(cell.top, "Metal2", a_x, tap_low, n3_x, tap_low)
 
     # Q to N3, over the X strap
     q_x = xpx.gates[0][0] + 0.16
-    poly_via(cell, q_x, TAP_MID, TALL)
+    draw.poly_via(cell.top, q_x, TAP_MID, draw.TALL)
     n3_q = n3.column_centre(0)
     cell.box("Metal1", n3_q - half, n_run[0] - r.M1_ENDCAP, n3_q + half, TAP_MID + 0.145)
-    via1(cell, n3_q, TAP_MID)
-    wire(cell, "Metal2", q_x, TAP_MID, n3_q, TAP_MID)
+    draw.via1(cell.top, n3_q, TAP_MID)
+    draw.wire(cell.top, "Metal2", q_x, TAP_MID, n3_q, TAP_MID)
 
     # M from N4 and N5 to N3
     for x in (passing.column_centre(1), n3.column_centre(1)):
         cell.box("Metal1", x - half, M_LOW - 0.15, x + half, n_run[1])
-        via1(cell, x, M_LOW, ACROSS, across=True)
-    wire(cell, "Metal2", passing.column_centre(1), M_LOW, n3.column_centre(1), M_LOW)
+        draw.via1(cell.top, x, M_LOW, draw.ACROSS, across=True)
+    draw.wire(cell.top, "Metal2", passing.column_centre(1), M_LOW, n3.column_centre(1), M_LOW)
 
     # A_N from the strap to the strip that takes it to N2
     a_n_x = b_x - strip_half - STRIP_SPACE - STRIP_W / 2
     a_n_top = flip(n_high) - r.POLY_CONT_TO_ACTIV - r.CONT / 2
     cell.box("GatPoly", a_n_x - STRIP_W / 2, A_N_LOW - cap, a_n_x + STRIP_W / 2, a_n_top + cap)
-    poly_via(cell, a_n_x, A_N_LOW, TALL)
-    via1(cell, a_n_strap, A_N_LOW)
-    wire(cell, "Metal2", a_n_x, A_N_LOW, a_n_strap, A_N_LOW)
+    draw.poly_via(cell.top, a_n_x, A_N_LOW, draw.TALL)
+    draw.via1(cell.top, a_n_strap, A_N_LOW)
+    draw.wire(cell.top, "Metal2", a_n_x, A_N_LOW, a_n_strap, A_N_LOW)
 
     # ------------------------------------------------------------------------
     #  Signals above the middle rail
@@ -349,23 +280,23 @@ def build(template):
     p2_x = p2_gate[0] + cap + 0.01
     p2_y = p_high + r.POLY_CONT_TO_ACTIV + r.CONT / 2
     cell.box("GatPoly", p2_gate[0], p_high, p2_gate[1], p2_y + cap)
-    square(cell, "Cont", p2_x, p2_y, r.CONT)
-    via1(cell, p2_x, P2_VIA, (0.17, 0.105, 0.15, p2_y + 0.13 - P2_VIA), across=True)
-    poly_via(cell, b_x, B_HIGH, (0.145, 0.22, 0.145, 0.21), across=True)
-    wire(cell, "Metal2", b_x, B_HIGH, p2_x, B_HIGH)
-    wire(cell, "Metal2", p2_x, B_HIGH, p2_x, P2_VIA)
+    draw.square(cell.top, "Cont", p2_x, p2_y, r.CONT)
+    draw.via1(cell.top, p2_x, P2_VIA, (0.17, 0.105, 0.15, p2_y + 0.13 - P2_VIA), across=True)
+    draw.poly_via(cell.top, b_x, B_HIGH, (0.145, 0.22, 0.145, 0.21), across=True)
+    draw.wire(cell.top, "Metal2", b_x, B_HIGH, p2_x, B_HIGH)
+    draw.wire(cell.top, "Metal2", p2_x, B_HIGH, p2_x, P2_VIA)
 
     # A_N from the strip to N2
-    n2_x = centre(chain.gates[1])
+    n2_x = draw.centre(chain.gates[1])
     cell.box("GatPoly", chain.gates[1][0], a_n_top - cap, chain.gates[1][1], flip(n_high))
-    poly_via(cell, n2_x, a_n_top, (0.195, 0.105, 0.195, 0.13), across=True)
-    poly_via(cell, a_n_x, a_n_top, (0.145, 0.20, 0.145, 0.13), across=True)
-    wire(cell, "Metal2", a_n_x, a_n_top, n2_x, a_n_top)
+    draw.poly_via(cell.top, n2_x, a_n_top, (0.195, 0.105, 0.195, 0.13), across=True)
+    draw.poly_via(cell.top, a_n_x, a_n_top, (0.145, 0.20, 0.145, 0.13), across=True)
+    draw.wire(cell.top, "Metal2", a_n_x, a_n_top, n2_x, a_n_top)
 
     # Q from the strap to the gates of the output inverter
     q_tap = xpx.gates[0][0] + 0.16
-    square(cell, "Cont", q_tap, Q_HIGH, r.CONT)
-    around(cell, "Metal1", q_tap, Q_HIGH, (0.08, 0.13, 0.08, 0.13))
+    draw.square(cell.top, "Cont", q_tap, Q_HIGH, r.CONT)
+    draw.around(cell.top, "Metal1", q_tap, Q_HIGH, (0.08, 0.13, 0.08, 0.13))
     cell.box("Metal1", x_q - half, Q_HIGH - r.CONT / 2, q_tap, Q_HIGH + r.CONT / 2)
 
     # ========================================================================
@@ -377,8 +308,8 @@ def build(template):
 
     # B to P4
     p4_b = restore.column_centre(0)
-    via1(cell, p4_b, P4_B)
-    wire(cell, "Metal2", p4_b, P4_B, p4_b, B_HIGH)
+    draw.via1(cell.top, p4_b, P4_B)
+    draw.wire(cell.top, "Metal2", p4_b, P4_B, p4_b, B_HIGH)
 
     # A_N to P4: under the upper row, down beside PA, onto the strap
     p4_gate = restore.gates[0]
@@ -388,29 +319,30 @@ def build(template):
     cell.box("GatPoly", p4_gate[0], exit_low, p4_gate[1], row_high)
     cell.box("GatPoly", lane[0], exit_low, p4_gate[1], exit_high)
     cell.box("GatPoly", lane[0], A_N_LANE - cap, lane[1], exit_high)
-    cell.box("GatPoly", centre(lane) - STRIP_W / 2, A_N_LANE - cap, centre(lane) + STRIP_W / 2,
+    lane_x = draw.centre(lane)
+    cell.box("GatPoly", lane_x - STRIP_W / 2, A_N_LANE - cap, lane_x + STRIP_W / 2,
              A_N_LANE + cap)
-    square(cell, "Cont", centre(lane), A_N_LANE, r.CONT)
-    cell.box("Metal1", centre(lane) - half, A_N_LANE - half, a_n_strap, A_N_LANE + half)
+    draw.square(cell.top, "Cont", lane_x, A_N_LANE, r.CONT)
+    cell.box("Metal1", lane_x - half, A_N_LANE - half, a_n_strap, A_N_LANE + half)
 
     # C_N to P5 by a strip of its own at the right, on Metal3 below the rail
     p5_gate = restore.gates[1]
     p5_x = p5_gate[0] + cap
     c_n_x = n3.gates[0][1] + r.GAT_SPACE + STRIP_W / 2
     cell.box("GatPoly", p5_gate[0], row_high + WP, p5_gate[1], C_N_HIGH + cap)
-    poly_via(cell, p5_x, C_N_HIGH, (0.105, 0.145, 0.105, 0.30), across=True)
+    draw.poly_via(cell.top, p5_x, C_N_HIGH, (0.105, 0.145, 0.105, 0.30), across=True)
     cell.box("GatPoly", c_n_x - STRIP_W / 2, C_N_LOW - cap, c_n_x + STRIP_W / 2, C_N_HIGH + cap)
-    poly_via(cell, c_n_x, C_N_HIGH, (0.145, 0.20, 0.145, 0.13), across=True)
-    wire(cell, "Metal2", c_n_x, C_N_HIGH, p5_x, C_N_HIGH)
-    poly_via(cell, c_n_x, C_N_LOW, TALL)
-    via2(cell, c_n_x, C_N_LOW)
-    via1(cell, c_n_strap, C_N_LOW)
-    via2(cell, c_n_strap, C_N_LOW)
-    wire(cell, "Metal3", c_n_x, C_N_LOW, c_n_strap, C_N_LOW)
+    draw.poly_via(cell.top, c_n_x, C_N_HIGH, (0.145, 0.20, 0.145, 0.13), across=True)
+    draw.wire(cell.top, "Metal2", c_n_x, C_N_HIGH, p5_x, C_N_HIGH)
+    draw.poly_via(cell.top, c_n_x, C_N_LOW, draw.TALL)
+    draw.via2(cell.top, c_n_x, C_N_LOW)
+    draw.via1(cell.top, c_n_strap, C_N_LOW)
+    draw.via2(cell.top, c_n_strap, C_N_LOW)
+    draw.wire(cell.top, "Metal3", c_n_x, C_N_LOW, c_n_strap, C_N_LOW)
 
     # ========================================================================
 
-    pc.check_frame(t, width, [island, notch], [thick_oxide], metals + routed_metals(cell))
+    pc.check_frame(t, width, [island, notch], [thick_oxide], metals + draw.routed_metals(cell.top))
     cell.place("HvFrame", 0.0, 0.0, width=width, islands=pc.format_boxes([island, notch]),
                thick_oxide=pc.format_boxes([thick_oxide]))
     return cell
