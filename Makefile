@@ -39,7 +39,7 @@ all: gds lef lib verilog
 gds: $(GDS)
 
 define gds_rule
-build/gds/$(1).gds: cells/$(1)/$(1).py cells/$(1)/$(1).spice $(PCELLS)
+build/gds/$(1).gds: cells/$(1)/$(1).py cells/$(1)/$(1).spice cells/$(1)/cell.toml spec/upset.toml $(PCELLS)
 	$(PYTHON) cells/$(1)/$(1).py --out $$@
 endef
 $(foreach cell,$(CELLS),$(eval $(call gds_rule,$(cell))))

@@ -11,7 +11,9 @@ import klayout.db as db
 
 from . import draw
 from . import hvcells_pcells as pc
+from . import rules as r
 from . import template as tpl
+from . import upset
 
 ROOT = tpl.ROOT
 
@@ -27,6 +29,7 @@ class Cell:
         self.layout.dbu = 0.001
         self.top = self.layout.create_cell(name)
         self.devices = []
+        self.diffusions = {}
 
     def place(self, pcell, x, y, mirror=False, **params):
         sub = self.layout.create_cell(pcell, pc.LIBRARY, params)
@@ -36,9 +39,11 @@ class Cell:
         self.top.insert(db.DCellInstArray(sub.cell_index(), trans))
 
     def mos(self, name, x, y, kind, w, l, gates=1, contacted="", skip=(0.0, 0.0),
-            nets=None, mirror=False, **options):
+            nets=None, mirror=False, stretch=(), **options):
         """Place an HvMos; record its device for the schematic check; return its geometry."""
-        geometry = pc.mos_geometry(kind, w, l, gates, contacted, *skip)
+        geometry = pc.mos_geometry(kind, w, l, gates, contacted, *skip, stretch=stretch)
+        if stretch:
+            options["stretch"] = ",".join(f"{value:g}" for value in stretch)
         self.place("HvMos", x, y, mirror, kind=kind, w=w, l=l, gates=gates,
                    contacted=contacted, skip_from=skip[0], skip_to=skip[1], **options)
         model = "sg13_hv_nmos" if kind == "nmos" else "sg13_hv_pmos"
@@ -46,12 +51,25 @@ class Cell:
             self.devices.append((gate_name, model, round(w, 3), round(l, 3)))
         if mirror:
             g = geometry
-            return pc.MosGeometry(
+            placed = pc.MosGeometry(
                 g.kind, g.w, g.l, (g.activ[0] + x, y - g.activ[3], g.activ[2] + x, y - g.activ[1]),
                 [(a + x, b + x) for a, b in g.gates],
                 [(a + x, b + x, c) for a, b, c in g.columns],
                 [(y - b, y - a) for a, b in g.contact_spans])
-        return geometry.moved(x, y)
+        else:
+            placed = geometry.moved(x, y)
+        if nets is not None:
+            self.record(placed, nets)
+        return placed
+
+    def record(self, geometry, nets):
+        """Note the diffusion box of each net of a stack, left to right, for the upset check."""
+        if len(nets) != len(geometry.columns):
+            raise ValueError(f"{len(nets)} nets given for {len(geometry.columns)} diffusions")
+        _, y0, _, y1 = geometry.activ
+        for net, (x0, x1, _) in zip(nets, geometry.columns):
+            box = (r.snap(x0), r.snap(y0), r.snap(x1), r.snap(y1))
+            self.diffusions.setdefault(net, []).append(box)
 
     def box(self, layer, x0, y0, x1, y1):
         return draw.box(self.top, layer, x0, y0, x1, y1)
@@ -142,14 +160,21 @@ def main(name, build):
     parser.add_argument("--out", default=str(ROOT / "build" / "gds" / f"{name}.gds"))
     parser.add_argument("--spec", default=str(tpl.SPEC))
     parser.add_argument("--schematic", default=str(ROOT / "cells" / name / f"{name}.spice"))
+    parser.add_argument("--cell-file", default=str(ROOT / "cells" / name / "cell.toml"))
+    parser.add_argument("--upset-spec", default=str(upset.SPEC))
     args = parser.parse_args()
     try:
         template = tpl.load(args.spec)
         cell = build(template)
         check_devices(cell, args.schematic)
+        pairs, distance = upset.check_cell(name, cell.diffusions, args.cell_file, args.schematic,
+                                           args.upset_spec)
     except (tpl.TemplateError, RuntimeError, ValueError, OSError) as error:
         print(f"{name}: {error}", file=sys.stderr)
         return 1
+    for pair in pairs:
+        print(f"{name}: upset pair {pair.nets[0]}/{pair.nets[1]} drains {pair.distance:.3f} um "
+              f"apart (least {distance:.2f} um)")
     cell.write(args.out)
     print(f"{name}: wrote {args.out}")
     return 0

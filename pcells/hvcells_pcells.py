@@ -54,8 +54,11 @@ class MosGeometry:
             [(a + dy, b + dy) for a, b in self.contact_spans])
 
 
-def mos_geometry(kind, w, l, gates=1, contacted="", skip_from=0.0, skip_to=0.0):
-    """Device geometry with the active area's lower left corner at the origin."""
+def mos_geometry(kind, w, l, gates=1, contacted="", skip_from=0.0, skip_to=0.0, stretch=()):
+    """Device geometry with the active area's lower left corner at the origin.
+
+    stretch widens each diffusion by the given amount, to hold two nets of an
+    upset pair apart along one stack."""
     if kind not in ("nmos", "pmos"):
         raise ValueError(f"unknown device kind {kind!r}")
     if gates < 1:
@@ -63,6 +66,9 @@ def mos_geometry(kind, w, l, gates=1, contacted="", skip_from=0.0, skip_to=0.0):
     contacted = contacted or "c" * (gates + 1)
     if len(contacted) != gates + 1 or set(contacted) - {"c", "n"}:
         raise ValueError(f"contacted must name {gates + 1} diffusions as c or n, not {contacted!r}")
+    stretch = tuple(stretch) or (0.0,) * (gates + 1)
+    if len(stretch) != gates + 1 or min(stretch) < 0:
+        raise ValueError(f"stretch must give {gates + 1} widths of zero or more, not {stretch!r}")
     end_contacted = r.ACT_OVER_CONT + r.CONT + r.CONT_TO_GATE
     mid_contacted = 2 * r.CONT_TO_GATE + r.CONT
     columns, gate_boxes, x = [], [], 0.0
@@ -72,6 +78,7 @@ def mos_geometry(kind, w, l, gates=1, contacted="", skip_from=0.0, skip_to=0.0):
             width = end_contacted if end else mid_contacted
         else:
             width = 0.23 if end else r.GAT_SPACE_HV
+        width += stretch[index]
         columns.append((r.snap(x), r.snap(x + width), mark == "c"))
         x += width
         if index < gates:
@@ -129,13 +136,16 @@ class HvMos(db.PCellDeclarationHelper):
         self.param("endcap_bottom", self.TypeDouble, "Poly below (um)", default=r.GAT_ENDCAP)
         self.param("endcap_top", self.TypeDouble, "Poly above (um)", default=r.GAT_ENDCAP)
         self.param("psd_y", self.TypeDouble, "pSD beyond Activ in y (um)", default=r.PSD_OVER_PGATE_HV)
+        self.param("stretch", self.TypeString, "Extra width of each diffusion (um, comma list)",
+                   default="")
 
     def display_text_impl(self):
         return f"HvMos({self.kind} w={self.w} l={self.l} x{self.gates})"
 
     def produce_impl(self):
+        stretch = [float(value) for value in self.stretch.split(",") if value.strip()]
         geometry = mos_geometry(self.kind, self.w, self.l, self.gates, self.contacted,
-                                self.skip_from, self.skip_to)
+                                self.skip_from, self.skip_to, stretch)
         draw_mos(self.cell, geometry, self.endcap_bottom, self.endcap_top, self.psd_y)
 
 
@@ -200,6 +210,89 @@ class HvNTie(db.PCellDeclarationHelper):
 
     def produce_impl(self):
         draw_ntie(self.cell, self.width, self.height, self.skip_from, self.skip_to)
+
+
+# ============================================================================
+#  Guard ring
+# ============================================================================
+
+RING_BAR = 0.30              # holds a row of contacts
+
+
+def ring_bars(width, height, bar):
+    """Left, right, bottom and top bars of a ring with its lower left corner at the origin."""
+    return [(0.0, 0.0, bar, height), (width - bar, 0.0, width, height),
+            (bar, 0.0, width - bar, bar), (bar, height - bar, width - bar, height)]
+
+
+def draw_guard_ring(cell, kind, width, height, bar=RING_BAR, contacts="b", skip_from=0.0,
+                    skip_to=0.0):
+    """Closed ring of tie Activ: P+ for a substrate ring, N+ for a ring inside NWell.
+
+    Contacts and Metal1 go on the sides that contacts names (l, r, b, t); the
+    vertical sides leave out the span from skip_from to skip_to."""
+    if kind not in ("p", "n"):
+        raise ValueError(f"ring kind must be p or n, not {kind!r}")
+    if set(contacts) - set("lrbt"):
+        raise ValueError(f"contacts must name sides as l, r, b or t, not {contacts!r}")
+    inner = 2 * (r.ACT_SPACE + r.ACT_WIDTH)
+    if bar < r.ACT_WIDTH or width - 2 * bar < inner or height - 2 * bar < inner:
+        raise ValueError(f"ring {width} x {height} with {bar} um bars is too small")
+    for box in ring_bars(width, height, bar):
+        draw.box(cell, "Activ", *box)
+    if kind == "p":
+        grow = r.PSD_OVER_PACTIV
+        for x0, y0, x1, y1 in ring_bars(width + 2 * grow, height + 2 * grow, bar + 2 * grow):
+            draw.box(cell, "pSD", x0 - grow, y0 - grow, x1 - grow, y1 - grow)
+
+    half = r.CONT / 2 + 0.05
+    middle = bar / 2
+    if bar < r.CONT + 2 * r.ACT_OVER_CONT - 1e-9 and contacts:
+        raise ValueError(f"{bar} um bars can't hold contacts")
+    runs = []
+    for side in "bt":
+        if side not in contacts:
+            continue
+        y = middle if side == "b" else height - middle
+        placed = draw.contact_row(r.ACT_OVER_CONT, width - r.ACT_OVER_CONT)
+        for x in placed:
+            draw.box(cell, "Cont", x, y - r.CONT / 2, x + r.CONT, y + r.CONT / 2)
+        if placed:
+            runs.append((placed[0] - r.M1_ENDCAP, y - half, placed[-1] + r.CONT + r.M1_ENDCAP,
+                         y + half))
+    low = bar + r.CONT_SPACE - r.ACT_OVER_CONT if "b" in contacts else r.ACT_OVER_CONT
+    high = height - (bar + r.CONT_SPACE - r.ACT_OVER_CONT if "t" in contacts else r.ACT_OVER_CONT)
+    for side in "lr":
+        if side not in contacts:
+            continue
+        x = middle if side == "l" else width - middle
+        spans = draw.split_span(low, high, [(skip_from, skip_to)])
+        for start, stop in _runs(draw.contacts(cell, x, spans)):
+            runs.append((x - half, start - r.M1_ENDCAP, x + half, stop + r.M1_ENDCAP))
+    for box in runs:
+        draw.box(cell, "Metal1", *box)
+
+
+class HvGuardRing(db.PCellDeclarationHelper):
+    """Closed guard ring of tied Activ round upset-critical devices."""
+
+    def __init__(self):
+        super().__init__()
+        self.param("kind", self.TypeString, "Ring kind (p substrate, n well)", default="p",
+                   choices=[["p", "p"], ["n", "n"]])
+        self.param("width", self.TypeDouble, "Outer width (um)", default=2.0)
+        self.param("height", self.TypeDouble, "Outer height (um)", default=2.0)
+        self.param("bar", self.TypeDouble, "Bar width (um)", default=RING_BAR)
+        self.param("contacts", self.TypeString, "Contacted sides (l, r, b, t)", default="b")
+        self.param("skip_from", self.TypeDouble, "No side contacts from y (um)", default=0.0)
+        self.param("skip_to", self.TypeDouble, "No side contacts to y (um)", default=0.0)
+
+    def display_text_impl(self):
+        return f"HvGuardRing({self.kind} {self.width} x {self.height})"
+
+    def produce_impl(self):
+        draw_guard_ring(self.cell, self.kind, self.width, self.height, self.bar, self.contacts,
+                        self.skip_from, self.skip_to)
 
 
 # ============================================================================
@@ -287,6 +380,7 @@ class HvCellsPCells(db.Library):
         self.layout().register_pcell("HvMos", HvMos())
         self.layout().register_pcell("HvSubTie", HvSubTie())
         self.layout().register_pcell("HvNTie", HvNTie())
+        self.layout().register_pcell("HvGuardRing", HvGuardRing())
         self.layout().register_pcell("HvFrame", HvFrame())
         self.register(LIBRARY)
 

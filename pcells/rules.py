@@ -30,6 +30,7 @@ NW_TO_NACTIV_HV = 0.62      # NW.d1
 NW_OVER_TIE = 0.24          # NW.e
 NW_OVER_TIE_HV = 0.62       # NW.e1
 NW_TO_SUBTIE = 0.24         # NW.f
+NW_TO_SUBTIE_HV = 0.62      # NW.f1
 
 # pSD
 PSD_WIDTH = 0.31            # pSD.a

@@ -1,0 +1,183 @@
+# ----------------------------------------------------------------------------
+#  upset.py    spacing of upset-critical drain pairs
+# ----------------------------------------------------------------------------
+
+import math
+import re
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+from . import template as tpl
+
+SPEC = tpl.ROOT / "spec" / "upset.toml"
+
+
+class UpsetError(ValueError):
+    """An upset spec or pair list that can't be read, or a placement that breaks it."""
+
+
+@dataclass(frozen=True)
+class Pair:
+    nets: tuple
+    reason: str
+
+
+@dataclass(frozen=True)
+class Measured:
+    nets: tuple
+    distance: float
+    boxes: tuple
+
+
+# ============================================================================
+#  Inputs
+# ============================================================================
+
+def _read_toml(path, what):
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise UpsetError(f"{path}: can't read the {what} ({error.strerror})") from None
+    try:
+        return tomllib.loads(text)
+    except tomllib.TOMLDecodeError as error:
+        raise UpsetError(f"{path}: the {what} is not valid TOML ({error})") from None
+
+
+def load_distance(path=SPEC):
+    """Least drain distance of a pair (um) from the upset spec."""
+    data = _read_toml(path, "upset spec")
+    if "pair_distance_um" not in data:
+        raise UpsetError(f"{path}: key pair_distance_um is missing")
+    value = data["pair_distance_um"]
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        raise UpsetError(f"{path}: pair_distance_um must be a number, not {value!r}")
+    if not math.isfinite(value) or value <= 0:
+        raise UpsetError(f"{path}: pair_distance_um must be a finite positive number")
+    return float(value)
+
+
+def load_pairs(path):
+    """The [[upset_pair]] entries of a cell.toml; an empty list where it has none."""
+    data = _read_toml(path, "cell file")
+    entries = data.get("upset_pair", [])
+    if not isinstance(entries, list):
+        raise UpsetError(f"{path}: upset_pair must be an array of tables")
+    pairs = []
+    for index, entry in enumerate(entries, start=1):
+        where = f"{path}: upset_pair {index}"
+        if not isinstance(entry, dict):
+            raise UpsetError(f"{where} is not a table")
+        unknown = set(entry) - {"nets", "reason"}
+        if unknown:
+            raise UpsetError(f"{where} has unknown keys {sorted(unknown)}")
+        nets = entry.get("nets")
+        if (not isinstance(nets, list) or len(nets) != 2
+                or not all(isinstance(net, str) and net for net in nets)):
+            raise UpsetError(f"{where} must name exactly two nets, not {nets!r}")
+        if nets[0] == nets[1]:
+            raise UpsetError(f"{where} names {nets[0]} twice")
+        reason = entry.get("reason")
+        if not isinstance(reason, str) or not reason.strip():
+            raise UpsetError(f"{where} has no reason")
+        pairs.append(Pair(tuple(nets), reason))
+    return pairs
+
+
+_DEVICE = re.compile(r"^\s*x\S+\s+(.*)$", re.IGNORECASE)
+
+
+def schematic_nets(path, name):
+    """Ports and device terminals of .subckt NAME in a SPICE schematic."""
+    path = Path(path)
+    try:
+        lines = path.read_text().splitlines()
+    except OSError as error:
+        raise UpsetError(f"{path}: can't read the schematic ({error.strerror})") from None
+    nets, inside = set(), False
+    for line in lines:
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        keyword = words[0].lower()
+        if keyword == ".subckt" and len(words) > 1 and words[1] == name:
+            nets.update(words[2:])
+            inside = True
+        elif keyword == ".ends":
+            inside = False
+        elif inside:
+            match = _DEVICE.match(line)
+            if match:
+                terms = match.group(1).split()
+                model = next((index for index, word in enumerate(terms)
+                              if word.startswith("sg13_")), None)
+                if model is not None:
+                    nets.update(terms[:model])
+    if not nets:
+        raise UpsetError(f"{path}: no .subckt {name}")
+    return nets
+
+
+# ============================================================================
+#  Measurement
+# ============================================================================
+
+def box_distance(a, b):
+    """Euclidean distance between two boxes (x0, y0, x1, y1); zero where they touch."""
+    dx = max(0.0, b[0] - a[2], a[0] - b[2])
+    dy = max(0.0, b[1] - a[3], a[1] - b[3])
+    return math.hypot(dx, dy)
+
+
+def measure(pairs, diffusions):
+    """Least distance between the drawn diffusions of each pair's two nets."""
+    results = []
+    for pair in pairs:
+        first, second = pair.nets
+        for net in pair.nets:
+            if not diffusions.get(net):
+                raise UpsetError(f"pair {first}/{second}: no diffusion of {net} was drawn")
+        least = None
+        for a in diffusions[first]:
+            for b in diffusions[second]:
+                distance = box_distance(a, b)
+                if least is None or distance < least[0]:
+                    least = (distance, (a, b))
+        results.append(Measured(pair.nets, least[0], least[1]))
+    return results
+
+
+def check(pairs, diffusions, distance, nets=None):
+    """Refuse a pair with a net the schematic lacks, or drains nearer than the distance."""
+    if nets is not None:
+        for pair in pairs:
+            missing = [net for net in pair.nets if net not in nets]
+            if missing:
+                first, second = pair.nets
+                raise UpsetError(
+                    f"pair {first}/{second}: {', '.join(missing)} not in the schematic")
+    results = measure(pairs, diffusions)
+    for result in results:
+        # compared on the 1 nm database grid, so that a drawn 2.000 um passes a 2.0 um spec
+        if round(result.distance, 3) < round(distance, 3):
+            a, b = result.boxes
+            raise UpsetError(
+                f"pair {result.nets[0]}/{result.nets[1]}: drains {result.distance:.3f} um apart, "
+                f"under the {distance:.2f} um of the upset spec ({_text(a)} and {_text(b)})")
+    return results
+
+
+def _text(box):
+    return "(" + ", ".join(f"{value:.3f}" for value in box) + ")"
+
+
+def check_cell(name, diffusions, cell_file, schematic, spec=SPEC):
+    """The pairs of a cell.toml checked against the drawn diffusions, and the spec's distance."""
+    pairs = load_pairs(cell_file)
+    if not pairs:
+        return [], None
+    distance = load_distance(spec)
+    nets = schematic_nets(schematic, name)
+    return check(pairs, diffusions, distance, nets), distance
