@@ -1,0 +1,508 @@
+# ----------------------------------------------------------------------------
+#  hv_dfrbp_1.py    layout of the 3.3 V flip-flop with reset
+# ----------------------------------------------------------------------------
+
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
+
+from pcells import cellgen, draw                      # noqa: E402
+from pcells import hvcells_pcells as pc               # noqa: E402
+from pcells import rules as r                         # noqa: E402
+
+NAME = "hv_dfrbp_1"
+SITES = 43
+WN, LN = 0.44, 0.45       # every NMOS, and each finger of XNQ and XNQN
+WP, LP = 1.00, 0.40       # every PMOS but the output pair
+WQ = 2.66                 # XPQ and XPQN, spanning the middle rail
+BAR = pc.RING_BAR
+RING_GAP = r.ACT_SPACE    # ring bar to the devices it holds, across the stacks
+WIDEN = 0.04              # on a PMOS diffusion whose Metal2 runs beside a gate's
+END = 0.03                # on an end diffusion, for the same reason
+STRIP_W = 0.30            # poly that carries a net past the middle rail
+
+# vertical plan (um)
+N_RING_LOW = (0.70, 2.61)           # master NMOS ring
+N_ROW_LOW = 1.43
+N_RING_HIGH = (3.78, 6.86)          # slave and clock NMOS ring
+N_ROW_SLAVE = 5.68
+N_ROW_CLOCK = 4.51
+P_RING = (1.52, 6.04)
+P_ROW_LOW = 2.26
+P_ROW_HIGH = 4.30
+Q_LOW = 2.45                        # output PMOS, as in hv_inv_1
+OUT_N_LOW = 0.77
+
+# wiring heights (um)
+RB_LOW = 1.05             # RESET_B under the PMOS ring
+MB_LOW = 1.47             # MB under the PMOS ring
+RB_TOP = 2.52             # RESET_B over the master NMOS ring
+MB_TOP = 2.94             # MB over the master NMOS ring
+K1_PAD = 2.76             # XPK1's gate contact, below the middle rail
+Q_BEND = (1.60, 6.55)     # Q strap in each half
+QN_BEND = (1.60, 5.80)    # Q_N strap in each half
+JOGS = {"SB": 1.40, "SA": 1.98}
+
+# Metal3 holds five tracks a half between a rail band and a VDDH rail, so the
+# clocks run on Metal4 from a row of stacked vias that shares one track.
+LOW_TRACKS = {"MF": 0.37, "MA": 0.78, "D_N": 1.19, "D": 1.60, "CLK_N": 2.13, "CLK_P": 2.13}
+LOW_METAL4 = {"CLK_N": 2.60, "CLK_P": 1.65}
+HIGH_TRACKS = {"CLK_P": 5.24, "CLK_N": 5.24, "SA": 5.74, "SB": 6.15, "RB": 6.56, "CLK": 6.97}
+HIGH_METAL4 = {"CLK_N": 5.72, "CLK_P": 4.75}
+STACK_PAD = 0.38          # Metal3 under a Via3, square at the least area
+
+
+# ============================================================================
+#  Layout
+# ============================================================================
+
+def build(template):
+    t = template
+    width = SITES * t.site_width
+    cell = cellgen.Cell(NAME, t)
+    mid = t.row_height
+    half = r.CONT / 2 + 0.05
+    cap = r.CONT / 2 + r.POLY_OVER_CONT
+
+    def flip(y):
+        return t.height - y
+
+    rail_clear = t.rail_width / 2 + r.M1_SPACE_WIDE + r.M1_ENDCAP
+
+    def skip(y0):
+        return (mid - rail_clear - y0, mid + rail_clear - y0)
+
+    # ------------------------------------------------------------------------
+    #  Stacks
+    # ------------------------------------------------------------------------
+
+    master_n = pc.mos_geometry("nmos", WN, LN, 6, "ccccncc", stretch=(0, 0, 0, 0, 0.05, 0, 0))
+    slave_n = pc.mos_geometry("nmos", WN, LN, 5, "cncccc", stretch=(0, 0.05, 0, 0, 0, 0))
+    # Only diffusions whose Metal2 meets a gate contact's Metal2 are widened.
+    # The master's VDDH beside XPM0 is widened as well, to hold MB 2.04 um from MA.
+    master_wide = (0, WIDEN, WIDEN, WIDEN, WIDEN, 0, END)
+    front_wide = (0, WIDEN, WIDEN, 0, END)
+    back_wide = (0, WIDEN, 0, 0)
+    master_p = pc.mos_geometry("pmos", WP, LP, 6, stretch=master_wide)
+    front_p = pc.mos_geometry("pmos", WP, LP, 4, stretch=front_wide)
+    back_p = pc.mos_geometry("pmos", WP, LP, 3, stretch=back_wide)
+    out_p = pc.mos_geometry("pmos", WQ, LP, 2)
+    out_n = pc.mos_geometry("nmos", WN, LN, 2)
+
+    # Substrate rings of the NMOS, one a half. A ring is a substrate tie inside
+    # ThickGateOx, so NW.f1 holds it off the NWell that a kit neighbour brings
+    # past its side, not only the ThickGateOx keep-out.
+    n_left = pc.tpl.neighbour_overhang(t) + r.NW_TO_SUBTIE_HV
+    n_inner = n_left + BAR + RING_GAP
+    n_right = n_inner + max(master_n.activ[2], slave_n.activ[2]) + RING_GAP + BAR
+
+    # well ring of the PMOS, across the middle rail
+    p_left = n_right + r.NW_TO_SUBTIE_HV + r.NW_OVER_TIE_HV
+    p_inner = p_left + BAR + RING_GAP
+    upper_p = front_p.activ[2] + r.ACT_SPACE + back_p.activ[2]
+    p_right = p_inner + max(master_p.activ[2], upper_p) + RING_GAP + BAR
+
+    # output inverters beside the ring, their NMOS in the keep-out
+    x_out = p_right + r.ACT_SPACE
+    well_right = x_out + out_p.activ[2] + r.NW_OVER_PACTIV_HV
+    x_out_n = p_right + r.NW_OVER_TIE_HV + r.NW_TO_NACTIV_HV
+    keepout = pc.tpl.island_keepout(t)
+    if width - well_right < keepout - 1e-6:
+        raise ValueError(f"the NWell ends {width - well_right:.3f} um from the right side")
+    if x_out_n + out_n.activ[2] > width - t.tgo_keepout - r.TGO_OVER_ACTIV + 1e-6:
+        raise ValueError("the output NMOS leaves the ThickGateOx")
+
+    islands = [(p_left - r.NW_OVER_TIE_HV, P_RING[0] - r.NW_OVER_TIE_HV,
+                p_right + r.NW_OVER_TIE_HV, P_RING[1] + r.NW_OVER_TIE_HV),
+               (x_out - r.NW_OVER_PACTIV_HV, Q_LOW - r.NW_OVER_PACTIV_HV,
+                well_right, Q_LOW + WQ + r.NW_OVER_PACTIV_HV)]
+    thick_oxide = (t.tgo_keepout, t.tgo_keepout, width - t.tgo_keepout, flip(t.tgo_keepout))
+
+    # ------------------------------------------------------------------------
+    #  Devices
+    # ------------------------------------------------------------------------
+
+    mn = cell.mos(["XND", "XNT1", "XNT2", "XNM1", "XNM2", "XNM0"], n_inner, N_ROW_LOW, "nmos",
+                  WN, LN, 6, "ccccncc", stretch=(0, 0, 0, 0, 0.05, 0, 0),
+                  nets=["VSS", "D_N", "MA", "MF", "MN", "VSS", "MB"])
+    x = n_right - BAR - RING_GAP - slave_n.activ[2]
+    sn = cell.mos(["XNS1", "XNS2", "XNS0", "XNT4", "XNT3"], x, N_ROW_SLAVE, "nmos", WN, LN,
+                  5, "cncccc", stretch=(0, 0.05, 0, 0, 0, 0),
+                  nets=["SB", "SN", "VSS", "SF", "SA", "MB"])
+    # CLK_P stands apart from the CLK_N gate beside it, so that both take stacked vias
+    kn = cell.mos(["XNK0", "XNK1"], n_inner, N_ROW_CLOCK, "nmos", WN, LN, 2,
+                  stretch=(0, 0, 0.18), nets=["CLK_N", "VSS", "CLK_P"])
+
+    mp = cell.mos(["XPM0", "XPD", "XPT1", "XPT2", "XPM1", "XPM2"], p_inner, P_ROW_LOW, "pmos",
+                  WP, LP, 6, stretch=master_wide, skip=skip(P_ROW_LOW),
+                  nets=["MB", "VDDH", "D_N", "MA", "MF", "VDDH", "MF"])
+    fp = cell.mos(["XPT3", "XPT4", "XPS0", "XPK0"], p_inner, P_ROW_HIGH, "pmos", WP, LP, 4,
+                  stretch=front_wide, skip=skip(P_ROW_HIGH),
+                  nets=["MB", "SA", "SF", "VDDH", "CLK_N"])
+    x = p_inner + front_p.activ[2] + r.ACT_SPACE
+    bp = cell.mos(["XPS2", "XPS1", "XPK1"], x, P_ROW_HIGH, "pmos", WP, LP, 3,
+                  stretch=back_wide, skip=skip(P_ROW_HIGH),
+                  nets=["VDDH", "SB", "VDDH", "CLK_P"])
+
+    qp = cell.mos(["XPQ", "XPQN"], x_out, Q_LOW, "pmos", WQ, LP, 2,
+                  skip=skip(Q_LOW))
+    qn_low = cell.mos(["XNQ", "XNQN"], x_out_n, OUT_N_LOW, "nmos", WN, LN, 2)
+    cell.mos(["XNQ", "XNQN"], x_out_n, flip(OUT_N_LOW), "nmos", WN, LN, 2, mirror=True)
+
+    # one pSD over both PMOS rows, whose own pSD would leave a narrow slot
+    cell.box("pSD", p_inner - r.PSD_OVER_PACTIV_NW, P_ROW_LOW + WP,
+             p_right - BAR - RING_GAP + r.PSD_OVER_PACTIV_NW, P_ROW_HIGH)
+
+    # ------------------------------------------------------------------------
+    #  Guard rings
+    # ------------------------------------------------------------------------
+
+    # The substrate rings take contacts only where no gate contact lies near
+    # their bars, and the well ring only on its right side and over two of
+    # its sources, so that wires can cross the bare bars on Metal1.
+    ring_width = n_right - n_left
+    cell.place("HvGuardRing", n_left, N_RING_LOW[0], kind="p", width=ring_width,
+               height=N_RING_LOW[1] - N_RING_LOW[0], contacts="b")
+    low = N_RING_HIGH[0]
+    cell.place("HvGuardRing", n_left, low, kind="p", width=ring_width,
+               height=N_RING_HIGH[1] - low, contacts="l", skip_from=0.0,
+               skip_to=mid + rail_clear - low)
+    low = P_RING[0]
+    cell.place("HvGuardRing", p_left, low, kind="n", width=p_right - p_left,
+               height=P_RING[1] - low, contacts="r", skip_from=0.0,
+               skip_to=mid + rail_clear - low)
+    for x in (fp.column_centre(3), bp.column_centre(2)):
+        draw.square(cell.top, "Cont", x, P_RING[1] - BAR / 2, r.CONT)
+        cell.box("Metal1", x - r.CONT / 2, P_RING[1] - BAR / 2 - 0.13, x + r.CONT / 2,
+                 P_RING[1] - BAR / 2 + 0.47)
+
+    # ------------------------------------------------------------------------
+    #  Wiring helpers
+    # ------------------------------------------------------------------------
+
+    wire_half = r.MN_WIDTH / 2
+    reach = r.VIA / 2 + r.MN_ENDCAP_VIA         # wire end past a via centre
+    low_landing = (0.105, 0.29, 0.105, 0.145)
+    small_landing = (0.08, 0.13, 0.08, 0.13)
+
+    def m1(x0, y0, x1, y1, width=0.21):
+        """Metal1 path on one axis between two points."""
+        w = width / 2
+        return cell.box("Metal1", min(x0, x1) - w, min(y0, y1) - w, max(x0, x1) + w,
+                        max(y0, y1) + w)
+
+    def run(layer, x0, y0, x1, y1, grow=0):
+        """Metal2 to Metal4 wire between two via centres, with end caps past both.
+
+        A short wire is lengthened to the least area past its second end where
+        grow is 1, past its first where -1, else past both."""
+        if abs(x1 - x0) < 1e-9:
+            extra = max(0.0, r.MN_AREA / r.MN_WIDTH - abs(y1 - y0) - 2 * reach)
+            upward = (y1 >= y0) == (grow > 0)
+            below = extra / 2 if not grow else (0.0 if upward else extra)
+            above = extra / 2 if not grow else (extra if upward else 0.0)
+            low, high = sorted((y0, y1))
+            box = cell.box(layer, x0 - wire_half, low - reach - below, x0 + wire_half,
+                           high + reach + above)
+        else:
+            low, high = sorted((x0, x1))
+            extra = max(0.0, (r.MN_AREA / r.MN_WIDTH - (high - low) - 2 * reach) / 2)
+            box = cell.box(layer, low - reach - extra, y0 - wire_half, high + reach + extra,
+                           y0 + wire_half)
+        return box
+
+    # Unlike draw.via1 and draw.via2 these draw no Metal2 pad, because the
+    # wires give the enclosure and a pad would crowd the next column's wire.
+    def via1(x, y, landing=draw.UPRIGHT):
+        draw.square(cell.top, "Via1", x, y, r.VIA)
+        draw.around(cell.top, "Metal1", x, y, landing)
+
+    def via2(x, y):
+        draw.square(cell.top, "Via2", x, y, r.VIA)
+
+    def gate_pad(gate, edge, y, landing=None):
+        """Poly from the gate's edge to a contact at y, with its Metal1 landing."""
+        x = draw.centre(gate)
+        low, high = sorted((edge, y + (cap if y > edge else -cap)))
+        cell.box("GatPoly", gate[0], low, gate[1], high)
+        draw.square(cell.top, "Cont", x, y, r.CONT)
+        if landing is None:
+            # NMOS landings reach back over the row, PMOS ones away from it
+            toward, away = (0.29, 0.145) if gate[1] - gate[0] > LP + 1e-6 else (0.145, 0.285)
+            landing = ((0.105, toward, 0.105, away) if y > edge else (0.105, away, 0.105, toward))
+        draw.around(cell.top, "Metal1", x, y, landing)
+        return x
+
+    def drop(x, y, track, landing=draw.UPRIGHT):
+        """Via1 at a pin, Metal2 to a Metal3 track, Via2 there."""
+        via1(x, y, landing)
+        via2(x, track)
+        run("Metal2", x, track, x, y, grow=1)
+
+    def column(x, y0, y1):
+        """Narrow Metal1 down or up a diffusion, clear of the gate contacts beside it."""
+        m1(x, y0, x, y1, 0.20)
+
+    def strip(x, contacts):
+        """Poly strip past the middle rail with a contact at each height."""
+        cell.box("GatPoly", x - STRIP_W / 2, min(contacts) - cap, x + STRIP_W / 2,
+                 max(contacts) + cap)
+        for y in contacts:
+            draw.square(cell.top, "Cont", x, y, r.CONT)
+            draw.around(cell.top, "Metal1", x, y, small_landing)
+
+    # ------------------------------------------------------------------------
+    #  Lower half: master latch and the D inverter
+    # ------------------------------------------------------------------------
+
+    # gate contacts above the NMOS row and below the PMOS row
+    n_pad = N_ROW_LOW + WN + r.POLY_CONT_TO_ACTIV + r.CONT / 2
+    p_pad = P_ROW_LOW - r.POLY_CONT_TO_ACTIV - r.CONT / 2
+    n_gate = {net: gate_pad(mn.gates[i], N_ROW_LOW + WN, n_pad)
+              for i, net in enumerate(["D", "CLK_N", "CLK_P", "MB", "RB", "MA"])}
+    p_gate = {net: gate_pad(mp.gates[i], P_ROW_LOW, p_pad)
+              for i, net in enumerate(["MA", "D", "CLK_P", "CLK_N", "MB", "RB"])}
+    n_mid = draw.centre(mn.runs()[0])
+    p_via = P_ROW_LOW + 0.24
+
+    # sources to VSS through the ring's contacted bar
+    bar_y = N_RING_LOW[0] + BAR / 2
+    for index in (0, 5):
+        column(mn.column_centre(index), bar_y, n_mid)
+    for x in (n_left + 0.5, n_right - 0.5):
+        cell.box("Metal1", x - half, 0.0, x + half, bar_y)
+
+    # sources to VDDH
+    for index in (1, 5):
+        x = mp.column_centre(index)
+        via1(x, p_via + 0.35)
+        via2(x, t.vddh_centres[0])
+        run("Metal2", x, p_via + 0.35, x, t.vddh_centres[0])
+
+    # gates and diffusions down to their tracks
+    low_ends = {net: [] for net in LOW_TRACKS}
+    high_ends = {net: [] for net in HIGH_TRACKS}
+    for net in ("D", "CLK_N", "CLK_P"):
+        drop(n_gate[net], n_pad, LOW_TRACKS[net])
+        drop(p_gate[net], p_pad, LOW_TRACKS[net])
+        low_ends[net] += [n_gate[net], p_gate[net]]
+    drop(n_gate["MA"], n_pad, LOW_TRACKS["MA"])
+    drop(p_gate["MA"], p_pad, LOW_TRACKS["MA"])
+    low_ends["MA"] += [n_gate["MA"], p_gate["MA"]]
+    for net, index in (("D_N", 1), ("MA", 2), ("MF", 3)):
+        x = mn.column_centre(index)
+        column(x, n_mid - 0.25, n_mid)
+        drop(x, n_mid, LOW_TRACKS[net])
+        low_ends[net].append(x)
+    for net, index in (("D_N", 2), ("MA", 3), ("MF", 4), ("MF", 6)):
+        x = mp.column_centre(index)
+        drop(x, p_via, LOW_TRACKS[net])
+        low_ends[net].append(x)
+
+    # MB on Metal1: under the PMOS row, across its strip, over the NMOS ring
+    mb_strip = n_right + 0.30
+    rb_strip = p_left - 0.30
+    x = mp.column_centre(0)
+    column(x, MB_LOW, p_via)
+    m1(mn.column_centre(6), MB_LOW, p_gate["MB"], MB_LOW)
+    m1(p_gate["MB"], MB_LOW, p_gate["MB"], p_pad)
+    m1(n_gate["MB"], n_pad, n_gate["MB"], MB_TOP)
+    m1(n_gate["MB"], MB_TOP, mb_strip, MB_TOP)
+
+    # RESET_B on Metal1 from the NMOS gate to its strip, and on to the PMOS gate
+    m1(n_gate["RB"], n_pad, n_gate["RB"], RB_TOP)
+    m1(p_gate["RB"], RB_LOW, p_gate["RB"], p_pad)
+    m1(rb_strip, RB_LOW, p_gate["RB"], RB_LOW)
+
+    # ------------------------------------------------------------------------
+    #  Upper half: slave latch and the clock inverters
+    # ------------------------------------------------------------------------
+
+    s_pad = N_ROW_SLAVE + WN + r.POLY_CONT_TO_ACTIV + r.CONT / 2
+    k_pad = N_ROW_CLOCK + WN + r.POLY_CONT_TO_ACTIV + r.CONT / 2
+    u_pad = P_ROW_HIGH + WP + r.POLY_CONT_TO_ACTIV + r.CONT / 2
+    s_gate = {net: gate_pad(sn.gates[i], N_ROW_SLAVE + WN, s_pad)
+              for i, net in enumerate(["SA", "RB", "SB", "CLK_N", "CLK_P"])}
+    k_gate = {net: gate_pad(kn.gates[i], N_ROW_CLOCK + WN, k_pad)
+              for i, net in enumerate(["CLK", "CLK_N"])}
+    u_gate = {}
+    for geometry, nets in ((fp, ["CLK_N", "CLK_P", "SB", "CLK"]), (bp, ["RB", "SA"])):
+        for gate, net in zip(geometry.gates, nets):
+            u_gate.setdefault(net, []).append(gate_pad(gate, P_ROW_HIGH + WP, u_pad))
+
+    # XPK1's gate runs down past the middle rail inside the well ring, beyond
+    # the end of the master row, and takes CLK_N from the lower half.
+    k1_x = gate_pad(bp.gates[2], P_ROW_HIGH, K1_PAD)
+    drop(k1_x, K1_PAD, LOW_TRACKS["CLK_N"])
+    low_ends["CLK_N"].append(k1_x)
+
+    s_mid = draw.centre(sn.runs()[0])
+    k_mid = draw.centre(kn.runs()[0])
+    u_via = P_ROW_HIGH + WP - 0.30
+
+    # VSS: the slave source through a contact on the ring's top bar, the clock
+    # source under its row to the ring's contacted left bar
+    x = sn.column_centre(2)
+    top_bar = N_RING_HIGH[1] - BAR / 2
+    column(x, s_mid, top_bar)
+    draw.square(cell.top, "Cont", x, top_bar, r.CONT)
+    cell.box("Metal1", x - half, top_bar - 0.13, x + half, top_bar + 0.13)
+    under = mid + t.rail_width / 2 + r.M1_SPACE_WIDE + r.M1_WIDTH / 2
+    x = kn.column_centre(1)
+    column(x, under, k_mid)
+    m1(n_left + BAR / 2, under, x, under, r.M1_WIDTH)
+    cell.box("Metal1", n_left + BAR / 2 - half, under, n_left + BAR / 2 + half, t.height)
+
+    # VDDH: sources and the well ring
+    for x in (fp.column_centre(3), bp.column_centre(0), bp.column_centre(2),
+              p_right - BAR / 2):
+        y = t.vddh_centres[1]
+        via1(x, u_via - 0.35 if x < p_right - BAR else y)
+        via2(x, y)
+        run("Metal2", x, u_via - 0.35 if x < p_right - BAR else y, x, y)
+
+    for net, x in s_gate.items():
+        drop(x, s_pad, HIGH_TRACKS[net])
+        high_ends[net].append(x)
+    for net, x in k_gate.items():
+        drop(x, k_pad, HIGH_TRACKS[net])
+        high_ends[net].append(x)
+    for net, xs in u_gate.items():
+        for x in xs:
+            drop(x, u_pad, HIGH_TRACKS[net])
+            high_ends[net].append(x)
+    for geometry, index, net, y in ((sn, 0, "SB", s_mid), (sn, 4, "SA", s_mid),
+                                    (kn, 0, "CLK_N", k_mid + 0.04), (kn, 2, "CLK_P", k_mid),
+                                    (fp, 1, "SA", u_via), (fp, 4, "CLK_N", u_via),
+                                    (bp, 1, "SB", u_via), (bp, 3, "CLK_P", u_via)):
+        x = geometry.column_centre(index)
+        if geometry is kn:
+            column(x, y, y + 0.30)
+        elif geometry is sn:
+            column(x, y, y + 0.25)
+        drop(x, y, HIGH_TRACKS[net])
+        high_ends[net].append(x)
+
+    # SF on Metal1 over both rings, MB on Metal1 across its strip
+    sf_y = t.height - t.rail_width / 2 - r.M1_SPACE_WIDE - 0.105
+    x0, x1 = sn.column_centre(3), fp.column_centre(2)
+    column(x0, s_mid, sf_y)
+    m1(x0, sf_y, x1, sf_y)
+    column(x1, u_via, sf_y)
+    x = fp.column_centre(0)
+    m1(sn.column_centre(5), s_mid, x, s_mid)
+    column(x, u_via, s_mid)
+
+    # ------------------------------------------------------------------------
+    #  Strips across the middle rail
+    # ------------------------------------------------------------------------
+
+    # MB and RESET_B between the rings, the clocks beyond the output NMOS
+    clk_n_strip = x_out_n + out_n.activ[2] + r.GAT_TO_ACTIV + STRIP_W / 2 + 0.02
+    clk_p_strip = clk_n_strip + STRIP_W + r.GAT_SPACE + 0.12
+    strip(mb_strip, (MB_LOW, MB_TOP, s_mid))
+    strip(rb_strip, (RB_LOW, RB_TOP, HIGH_TRACKS["RB"]))
+    strip(clk_n_strip, (LOW_TRACKS["CLK_N"], HIGH_TRACKS["CLK_N"]))
+    strip(clk_p_strip, (LOW_TRACKS["CLK_P"], HIGH_TRACKS["CLK_P"]))
+    m1(n_gate["RB"], RB_TOP, rb_strip, RB_TOP)
+    for net, x in (("CLK_N", clk_n_strip), ("CLK_P", clk_p_strip)):
+        for y, found in ((LOW_TRACKS[net], low_ends), (HIGH_TRACKS[net], high_ends)):
+            via1(x, y, draw.TALL)
+            via2(x, y)
+            run("Metal2", x, y, x, y)
+            found[net].append(x)
+    x = rb_strip
+    via1(x, HIGH_TRACKS["RB"], low_landing)
+    via2(x, HIGH_TRACKS["RB"])
+    run("Metal2", x, HIGH_TRACKS["RB"], x, HIGH_TRACKS["RB"])
+    high_ends["RB"].append(x)
+
+    # ------------------------------------------------------------------------
+    #  Output inverters
+    # ------------------------------------------------------------------------
+
+    # Each gate jogs from the PMOS to its NMOS fingers, SB below SA so that
+    # the two never cross.
+    for index, net in enumerate(("SB", "SA")):
+        p_gate_x, n_gate_x = qp.gates[index], qn_low.gates[index]
+        for low_half in (True, False):
+            def y(value):
+                return value if low_half else flip(value)
+            jog = JOGS[net]
+            thick = 0.20 if low_half else 0.30
+            cell.box("GatPoly", p_gate_x[0], y(jog), p_gate_x[1], y(Q_LOW))
+            cell.box("GatPoly", p_gate_x[0], y(jog), n_gate_x[1], y(jog + thick))
+            cell.box("GatPoly", n_gate_x[0], y(OUT_N_LOW + WN), n_gate_x[1], y(jog + thick))
+
+    # SB and SA contacts on the upper jogs
+    for net, x in (("SB", draw.centre(qp.gates[0]) + 0.03), ("SA", qp.gates[1][0] + 0.20)):
+        y = flip(JOGS[net] + 0.15)
+        draw.square(cell.top, "Cont", x, y, r.CONT)
+        drop(x, y, HIGH_TRACKS[net], low_landing)
+        high_ends[net].append(x)
+
+    q_x, vss_x, qn_x = (qn_low.column_centre(i) for i in range(3))
+    pq_x, vddh_x, pqn_x = (qp.column_centre(i) for i in range(3))
+    low_run, high_run = qp.runs()
+    n_run = draw.centre(qn_low.runs()[0])
+    for half_index, low_half in enumerate((True, False)):
+        def y(value):
+            return value if low_half else flip(value)
+        q_bend, qn_bend = Q_BEND[half_index], QN_BEND[half_index]
+        cell.pin("Metal1", "Q", q_x - 0.105, min(y(n_run), q_bend) - 0.105, q_x + 0.105,
+                 max(y(n_run), q_bend) + 0.105)
+        cell.pin("Metal1", "Q", pq_x - 0.105, q_bend - 0.105, q_x + 0.105, q_bend + 0.105)
+        run_y = low_run[0] if low_half else high_run[1]
+        cell.pin("Metal1", "Q", pq_x - 0.105, min(q_bend, run_y) - 0.105, pq_x + 0.105,
+                 max(q_bend, run_y) + 0.105)
+        cell.pin("Metal1", "Q_N", qn_x - 0.105, min(y(n_run), qn_bend) - 0.105, qn_x + 0.105,
+                 max(y(n_run), qn_bend) + 0.105)
+        cell.pin("Metal1", "Q_N", pqn_x - 0.105, qn_bend - 0.105, qn_x + 0.105, qn_bend + 0.105)
+        cell.pin("Metal1", "Q_N", pqn_x - 0.105, min(qn_bend, run_y) - 0.105, pqn_x + 0.105,
+                 max(qn_bend, run_y) + 0.105)
+        cell.box("Metal1", vss_x - half, min(y(n_run), y(0.0)), vss_x + half, max(y(n_run), y(0.0)))
+    for y in t.vddh_centres:
+        via1(vddh_x, y)
+        via2(vddh_x, y)
+        run("Metal2", vddh_x, y, vddh_x, y)
+
+    # ------------------------------------------------------------------------
+    #  Tracks
+    # ------------------------------------------------------------------------
+
+    for tracks, upper, found in ((LOW_TRACKS, LOW_METAL4, low_ends),
+                                 (HIGH_TRACKS, HIGH_METAL4, high_ends)):
+        for net, y in tracks.items():
+            xs = sorted(found[net])
+            if net not in upper:
+                run("Metal3", xs[0], y, xs[-1], y)
+                continue
+            for x in xs:
+                draw.square(cell.top, "Metal3", x, y, STACK_PAD)
+                draw.square(cell.top, "Via3", x, y, r.VIA)
+                run("Metal4", x, y, x, upper[net])
+            run("Metal4", xs[0], upper[net], xs[-1], upper[net])
+
+    # ------------------------------------------------------------------------
+    #  Pins and storage labels
+    # ------------------------------------------------------------------------
+
+    x = n_gate["D"]
+    cell.pin("Metal1", "D", n_left + 0.40, n_pad - 0.10, x + 0.105, n_pad + 0.10)
+    cell.pin("Metal1", "RESET_B", n_gate["MA"] - 0.10, RB_TOP - 0.10, rb_strip, RB_TOP + 0.10)
+    x = u_gate["CLK"][0]
+    cell.pin("Metal1", "CLK", x - 0.105, u_pad - 0.145, x + 0.105, u_pad + 0.70)
+    for net, geometry, index, y in (("MA", mn, 2, n_mid), ("MF", mn, 3, n_mid),
+                                    ("MB", mn, 6, n_mid), ("SB", sn, 0, s_mid),
+                                    ("SF", sn, 3, s_mid), ("SA", sn, 4, s_mid)):
+        draw.label(cell.top, "Metal1", net, geometry.column_centre(index), y)
+
+    pc.check_frame(t, width, islands, [thick_oxide], draw.routed_metals(cell.top))
+    cell.place("HvFrame", 0.0, 0.0, width=width, islands=pc.format_boxes(islands),
+               thick_oxide=pc.format_boxes([thick_oxide]))
+    return cell
+
+
+if __name__ == "__main__":
+    sys.exit(cellgen.main(NAME, build))
