@@ -57,8 +57,8 @@ def run_tt_bench(folder, name, figures):
     return run_ngspice(folder, deck, figures)
 
 
-def run_ngspice(folder, deck, figures):
-    """One batch run of a deck beside the kit's .spiceinit; the named figures it prints."""
+def ngspice_output(folder, deck):
+    """One batch run of a deck beside the kit's .spiceinit; what it prints."""
     init = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
     (folder / "deck.sp").write_text(deck)
     shutil.copyfile(init, folder / ".spiceinit")
@@ -66,6 +66,12 @@ def run_ngspice(folder, deck, figures):
                           stdin=subprocess.DEVNULL,
                           env=dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1"))
     assert done.returncode == 0, done.stdout + done.stderr
-    found = dict(re.findall(rf"^({'|'.join(figures)})\s*=\s*(\S+)", done.stdout, re.M))
-    assert set(found) == set(figures), done.stdout
+    return done.stdout
+
+
+def run_ngspice(folder, deck, figures):
+    """One batch run of a deck beside the kit's .spiceinit; the named figures it prints."""
+    output = ngspice_output(folder, deck)
+    found = dict(re.findall(rf"^({'|'.join(figures)})\s*=\s*(\S+)", output, re.M))
+    assert set(found) == set(figures), output
     return {figure: float(value) for figure, value in found.items()}
