@@ -50,8 +50,8 @@ def characterise(names, corners, extracted, gds, out, workers, runs_root):
                 flop = FlopJobs(corner, spec, sequential.flip_flop(spec), ports, netlist, folder)
                 flops.append(flop)
                 jobs += flop.arcs
-                for stored in (0, 1):
-                    leakage_jobs.append((corner, spec, folder / f"leakage_q{stored}", flop.leakage_deck(stored)))
+                for index in range(len(sequential.leakage_states(flop.ff, spec.inputs))):
+                    leakage_jobs.append((corner, spec, folder / f"leakage_{index}", flop.leakage_deck(index)))
                 continue
             leakage_jobs.append((corner, spec, folder / "leakage",
                                  measure.leakage_deck(spec.name, ports, netlist, corner, spec.inputs)))
@@ -113,16 +113,15 @@ class FlopJobs:
     def __init__(self, corner, spec, ff, ports, netlist, folder):
         self.corner, self.spec, self.ff = corner, spec, ff
         self.ports, self.netlist, self.folder = ports, netlist, folder
-        self.arcs = [sequential.SequentialArcJob(corner, spec, ff, related, output, ports, netlist,
-                                                 folder / f"{related}_{output}")
-                     for related in (ff.clock, ff.reset) for output in (ff.state, ff.inverse)]
+        self.arcs = [sequential.SequentialArcJob(corner, spec, ff, related, ports, netlist, folder / related)
+                     for related in (ff.clock, ff.reset)]
         self.constraints = []
         self.trials = 0
         self.pin_rows = None
 
-    def leakage_deck(self, stored):
+    def leakage_deck(self, index):
         return sequential.leakage_deck(self.spec.name, self.ports, self.netlist, self.corner, self.ff,
-                                       self.spec.inputs, stored)
+                                       self.spec.inputs, index)
 
     def pin_deck(self, slews):
         return sequential.pin_deck(self.spec.name, self.ports, self.netlist, self.corner, self.ff, slews)
@@ -135,10 +134,11 @@ class FlopJobs:
                 for kind, role, edge in sequential.CONSTRAINTS]
 
     def result(self, area, leakage_rows, slews, loads):
-        leakage = sequential.leakage_from(dict(zip((0, 1), leakage_rows)), self.corner, self.ff,
-                                          self.spec.inputs)
+        leakage = sequential.leakage_from([row for rows in leakage_rows for row in rows], self.corner,
+                                          self.ff, self.spec.inputs)
         mean_leakage = sequential.mean(power for _, power in leakage)
-        arcs = [sequential.sequential_tables(job, slews, loads, mean_leakage) for job in self.arcs]
+        arcs = [sequential.sequential_tables(job, output, slews, loads, mean_leakage)
+                for job in self.arcs for output in (self.ff.state, self.ff.inverse)]
         pins = sequential.pin_energy(self.pin_rows, self.folder / "pins", self.corner, self.ff, slews,
                                      mean_leakage)
         return (self.spec, area, leakage, (self.ff, arcs, pins, self.constraints))

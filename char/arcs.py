@@ -31,6 +31,12 @@ class ArcJob:
     def read(self, rows, folder, steps, slews, loads):
         return measure.read_points(rows, folder, self.arc, self.corner, slews, loads, steps)
 
+    def steps_wanted(self, slews, loads):
+        return measure.steps_wanted(self.points, slews, loads)
+
+    def unresolved(self):
+        return measure.unresolved(self.points)
+
 
 def ports_of(spec, netlist):
     ports = spice.subckt_ports(netlist, spec.name)
@@ -80,7 +86,7 @@ def run_pass(job, steps, slews, loads):
 def run_arcs(jobs, slews, loads, pool):
     """Run every arc in passes until each point's step follows its output edge."""
     for _ in range(measure.PASSES):
-        work = [(job, measure.steps_wanted(job.points, slews, loads)) for job in jobs]
+        work = [(job, job.steps_wanted(slews, loads)) for job in jobs]
         work = [(job, steps) for job, steps in work if steps]
         if not work:
             break
@@ -89,7 +95,7 @@ def run_arcs(jobs, slews, loads, pool):
             job.points.update(points)
             job.runs += 1
     for job in jobs:
-        left = measure.unresolved(job.points)
+        left = job.unresolved()
         if left:
             raise spice.SimulationError(
                 f"{job.title}: after {measure.PASSES} passes the step still spans more than "

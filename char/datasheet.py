@@ -49,11 +49,13 @@ def units(library):
     return {"ns": 1e-9, "ps": 1e-12}[time[1]], float(scale) * farads, _POWER[power[1]]
 
 
-def worst_delay(cell, slew, load):
-    """Largest rise or fall delay of any arc at slew (s) and load (F), in s; library units apply."""
+def worst_delay(cell, slew, load, timing_type=None):
+    """Largest rise or fall delay of any arc, or of one timing_type, at slew and load; library units."""
     delays = []
     for pin in cell.find("pin"):
         for timing in pin.find("timing"):
+            if timing_type and timing.attributes.get("timing_type") != timing_type:
+                continue
             for kind in ("cell_rise", "cell_fall"):
                 delays += [interpolate(group, slew, load) for group in timing.find(kind)]
     if not delays:
@@ -113,7 +115,7 @@ def flop_figures(library, name, slew=SLEW, load=LOAD):
     """Area (um2), clock to output, setup and hold (ps), and worst leakage (pW) of a flip-flop."""
     time, farads, watts = units(library)
     cell = library.one("cell", name)
-    delay = worst_delay(cell, slew * 1e-9 / time, load * 1e-12 / farads) * time
+    delay = worst_delay(cell, slew * 1e-9 / time, load * 1e-12 / farads, "rising_edge") * time
     setup = worst_constraint(cell, "setup_rising", slew * 1e-9 / time) * time
     hold = worst_constraint(cell, "hold_rising", slew * 1e-9 / time) * time
     return (float(cell.attributes["area"]), delay * 1e12, setup * 1e12, hold * 1e12,

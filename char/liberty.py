@@ -153,15 +153,18 @@ def flip_flop_cell(spec, area, leakage, tables, slews, loads):
     lines += _leakage(leakage)
 
     def checks(pin):
-        found = []
+        """One timing group for each check of the pin, holding its rise and fall tables."""
+        found, groups = [], {}
         for table in constraints:
-            if ff.pin(table.role) != pin:
-                continue
-            related = pin if table.kind == "min_pulse_width" else ff.clock
-            name = f"{table.edge}_constraint"
+            if ff.pin(table.role) == pin:
+                groups.setdefault(table.kind, []).append(table)
+        for kind, tables in groups.items():
+            related = pin if kind == "min_pulse_width" else ff.clock
             found += ["      timing () {", f'        related_pin : "{related}";',
-                      f"        timing_type : {table.kind};"]
-            found += _constraint(8, name, table) + ["      }"]
+                      f"        timing_type : {kind};"]
+            for table in sorted(tables, key=lambda table: table.edge != "rise"):
+                found += _constraint(8, f"{table.edge}_constraint", table)
+            found.append("      }")
         return found
 
     def energy(pin, rise, fall):

@@ -10,8 +10,8 @@ from pathlib import Path
 from . import spice
 from .bisect import SearchError, search
 from .config import SUPPLIES, ConfigError
-from .measure import (NS, PF, Edge, Point, coarse_step, crossings, hold_time, instance,
-                      output_edge, point_budget, ramp_of, read_wave, wave_name)
+from .measure import (NS, PF, Point, coarse_step, crossings, hold_time, instance, output_edge,
+                      point_budget, ramp_of, read_wave, steps_wanted, unresolved, wave_name)
 
 # Helper edges (reset release, loading a state) use the fastest index slew.
 FAST_SLEW_NS = 0.02
@@ -349,22 +349,33 @@ def reset_schedule(slew_ns, load_pf):
 
 @dataclass
 class SequentialArcJob:
-    """CLK to an output, or reset to an output, over the slew and load grid."""
+    """CLK, or reset, to both outputs over the slew and load grid.
+
+    Both outputs carry the load of the point, so one run gives the tables of
+    both; points holds the state output's edges and twin the inverse's."""
     corner: object
     spec: object
     ff: FlipFlop
     related: str
-    output: str
     ports: list
     netlist: Path
     folder: Path
     points: dict = field(default_factory=dict)
+    twin: dict = field(default_factory=dict)
     runs: int = 0
-    drivers: tuple = ()
 
     @property
     def title(self):
-        return f"{self.spec.name} {self.related} to {self.output} at {self.corner.name}"
+        return f"{self.spec.name} {self.related} to {self.ff.state} and {self.ff.inverse} at {self.corner.name}"
+
+    def steps_wanted(self, slews, loads):
+        wanted = steps_wanted(self.points, slews, loads)
+        for key, step in steps_wanted(self.twin, slews, loads).items():
+            wanted[key] = min(step, wanted.get(key, step))
+        return wanted
+
+    def unresolved(self):
+        return sorted(set(unresolved(self.points)) | set(unresolved(self.twin)))
 
     @property
     def clocked(self):
@@ -394,10 +405,8 @@ class SequentialArcJob:
         named = {pin: f"pin_{pin}" for pin in (ff.clock, ff.data, ff.reset)}
         lines.append(instance(self.spec.name, self.ports, named, "out_"))
         lines.append(nodeset(levels))
-        lines.append(f"cload out_{self.output} 0 {{cload}}")
-        for port in self.spec.outputs:
-            if port != self.output:
-                lines.append(f"cfree_{port} out_{port} 0 1f")
+        for port in (ff.state, ff.inverse):
+            lines.append(f"cload_{port} out_{port} 0 {{cload}}")
         lines += [".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=12"]
         for (i, j), step in sorted(steps.items()):
             if self.clocked:
@@ -416,7 +425,8 @@ class SequentialArcJob:
                 "delete all",
                 f"stop after {point_budget(stop, step)}",
                 f"tran {step:g} {stop:g} 0 {step:g}",
-                f"wrdata {wave_name(i, j)} v(pin_{moving}) v(out_{self.output})",
+                f"wrdata {wave_name(i, j)} v(pin_{moving}) v(out_{ff.state})",
+                f"wrdata {twin_name(i, j)} v(pin_{moving}) v(out_{ff.inverse})",
                 "let points = length(time)",
                 f"meas tran q1 integ i(v{moving.lower()}) from={times['t1']:g} to={first_end:g}",
                 f"meas tran q2 integ i(v{moving.lower()}) from={charge[0]:g} to={charge[1]:g}",
@@ -429,37 +439,44 @@ class SequentialArcJob:
         return "\n".join(lines)
 
     def read(self, rows, folder, steps, slews, loads):
-        found = {}
-        vdd = self.corner.vdd
-        rises = self.output == self.ff.state
+        """Points of the state output; those of the inverse go to twin."""
+        found, twin = {}, {}
         for row in rows:
             if len(row) != 7:
-                raise spice.SimulationError(f"{self.title}: RESULT row with {len(row)} values, not 7")
+                raise spice.SimulationError(f"RESULT row with {len(row)} values, not 7")
             key = (int(row[0]), int(row[1]))
             if key not in steps or key in found:
-                raise spice.SimulationError(f"{self.title}: RESULT row for point {key}, not asked once")
-            wave = read_wave(Path(folder) / wave_name(*key))
-            points, q1, q2, e1, e2 = row[2:]
-            if self.clocked:
-                times = clocked_schedule(slews[key[0]], loads[key[1]])
-                first = output_edge(wave, vdd, times["t1"], times["falls"], 1, 1 if rises else -1)
-                second = output_edge(wave, vdd, times["t2"], times["stop"], 1, -1 if rises else 1)
-                quiet = crossings(wave[0], wave[2], vdd / 2, times["falls"], times["t2"])
-                if quiet:
-                    raise spice.SimulationError(f"{self.title}: {self.output} moves while CLK falls")
-                found[key] = Point(steps[key], int(points), first, second, q1, q2, e1, e2,
-                                   times["falls"] - times["t1"], times["stop"] - times["t2"])
-            else:
-                times = reset_schedule(slews[key[0]], loads[key[1]])
-                only = output_edge(wave, vdd, times["t1"], times["t2"], -1, -1 if rises else 1)
-                quiet = crossings(wave[0], wave[2], vdd / 2, times["t2"], times["stop"])
-                if quiet:
-                    raise spice.SimulationError(f"{self.title}: {self.output} moves as reset rises")
-                found[key] = Point(steps[key], int(points), only, only, q2, q1, e1, e2,
-                                   times["t2"] - times["t1"], times["stop"] - times["t2"])
+                raise spice.SimulationError(f"RESULT row for point {key}, not asked once")
+            for name, sense, into in ((wave_name(*key), 1, found), (twin_name(*key), -1, twin)):
+                wave = read_wave(Path(folder) / name)
+                into[key] = self._point(row, wave, steps[key], slews[key[0]], loads[key[1]], sense)
         if set(found) != set(steps):
-            raise spice.SimulationError(f"{self.title}: {len(found)} RESULT rows for {len(steps)} points")
+            raise spice.SimulationError(f"{len(found)} RESULT rows for {len(steps)} points")
+        self.twin.update(twin)
         return found
+
+    def _point(self, row, wave, step, slew, load, sense):
+        """Edges of one output; sense is +1 for the state output and -1 for its inverse."""
+        vdd = self.corner.vdd
+        points, q1, q2, e1, e2 = row[2:]
+        if self.clocked:
+            times = clocked_schedule(slew, load)
+            first = output_edge(wave, vdd, times["t1"], times["falls"], 1, sense)
+            second = output_edge(wave, vdd, times["t2"], times["stop"], 1, -sense)
+            if crossings(wave[0], wave[2], vdd / 2, times["falls"], times["t2"]):
+                raise spice.SimulationError("an output moves while CLK falls")
+            return Point(step, int(points), first, second, q1, q2, e1, e2,
+                         times["falls"] - times["t1"], times["stop"] - times["t2"])
+        times = reset_schedule(slew, load)
+        only = output_edge(wave, vdd, times["t1"], times["t2"], -1, -sense)
+        if crossings(wave[0], wave[2], vdd / 2, times["t2"], times["stop"]):
+            raise spice.SimulationError("an output moves as reset rises")
+        return Point(step, int(points), only, only, q2, q1, e1, e2,
+                     times["t2"] - times["t1"], times["stop"] - times["t2"])
+
+
+def twin_name(i, j):
+    return f"twin_{i}_{j}.data"
 
 
 @dataclass
@@ -479,49 +496,47 @@ class SequentialTables:
     input_fall_cap: float = 0.0
 
 
-def sequential_tables(job, slews, loads, leakage_w):
+def sequential_tables(job, output, slews, loads, leakage_w):
+    """Tables of one output from a run of both.
+
+    Every edge measured makes one output rise into the point's load, so that
+    load's energy comes off both outputs' figures for the edge."""
+    points = job.points if output == job.ff.state else job.twin
     expected = {(i, j) for i in range(len(slews)) for j in range(len(loads))}
-    if set(job.points) != expected:
-        raise spice.SimulationError(f"{job.title}: {len(job.points)} points for {len(expected)}")
+    if set(points) != expected:
+        raise spice.SimulationError(f"{job.title}: {len(points)} points for {len(expected)}")
     vdd = job.corner.vdd
-    rises = job.output == job.ff.state
+    rises = output == job.ff.state
     grid = lambda: [[0.0] * len(loads) for _ in slews]      # noqa: E731
     delay_a, delay_b, slew_a, slew_b, power_a, power_b = (grid() for _ in range(6))
-    for (i, j), p in job.points.items():
+    for (i, j), p in points.items():
         for edge in (p.in_rise, p.in_fall):
             if edge.delay <= 0 or edge.slew <= 0:
                 raise spice.SimulationError(f"{job.title}: delay or slew not positive at ({i}, {j})")
         load_energy = loads[j] * PF * vdd * vdd
-        energy_a = -p.e_in_rise * vdd - leakage_w * p.window_rise
-        energy_b = -p.e_in_fall * vdd - leakage_w * p.window_fall
         delay_a[i][j], slew_a[i][j] = p.in_rise.delay / NS, p.in_rise.slew / NS
         delay_b[i][j], slew_b[i][j] = p.in_fall.delay / NS, p.in_fall.slew / NS
-        # the output that rises at the first edge charges the load there
-        first_rises = rises if job.clocked else not rises
-        power_a[i][j] = (energy_a - (load_energy if first_rises else 0.0)) / PF
-        power_b[i][j] = (energy_b - (0.0 if first_rises else load_energy)) / PF
+        power_a[i][j] = (-p.e_in_rise * vdd - leakage_w * p.window_rise - load_energy) / PF
+        power_b[i][j] = (-p.e_in_fall * vdd - leakage_w * p.window_fall - load_energy) / PF
 
-    middle = job.points[(len(slews) // 2, len(loads) // 2)]
+    middle = points[(len(slews) // 2, len(loads) // 2)]
     if job.clocked:
-        tables = SequentialTables(job.related, job.output, "rising_edge", "non_unate")
+        tables = SequentialTables(job.related, output, "rising_edge", "non_unate")
         if rises:
             tables.cell_rise, tables.rise_transition, tables.rise_power = delay_a, slew_a, power_a
             tables.cell_fall, tables.fall_transition, tables.fall_power = delay_b, slew_b, power_b
         else:
             tables.cell_fall, tables.fall_transition, tables.fall_power = delay_a, slew_a, power_a
             tables.cell_rise, tables.rise_transition, tables.rise_power = delay_b, slew_b, power_b
-        tables.input_rise_cap = -middle.q_in_rise / vdd / PF
-        tables.input_fall_cap = middle.q_in_fall / vdd / PF
+    elif rises:
+        # reset falling clears the state output and sets its inverse
+        tables = SequentialTables(job.related, output, "clear", "positive_unate")
+        tables.cell_fall, tables.fall_transition, tables.fall_power = delay_a, slew_a, power_a
     else:
-        # reset falling clears the state output and sets its complement
-        if rises:
-            tables = SequentialTables(job.related, job.output, "clear", "positive_unate")
-            tables.cell_fall, tables.fall_transition, tables.fall_power = delay_a, slew_a, power_a
-        else:
-            tables = SequentialTables(job.related, job.output, "preset", "negative_unate")
-            tables.cell_rise, tables.rise_transition, tables.rise_power = delay_a, slew_a, power_a
-        tables.input_rise_cap = -middle.q_in_rise / vdd / PF
-        tables.input_fall_cap = middle.q_in_fall / vdd / PF
+        tables = SequentialTables(job.related, output, "preset", "negative_unate")
+        tables.cell_rise, tables.rise_transition, tables.rise_power = delay_a, slew_a, power_a
+    tables.input_rise_cap = -middle.q_in_rise / vdd / PF
+    tables.input_fall_cap = middle.q_in_fall / vdd / PF
     return tables
 
 
@@ -623,41 +638,36 @@ def leakage_states(ff, inputs):
     return found
 
 
-def leakage_deck(cell, ports, netlist, corner, ff, inputs, stored):
-    """Operating points of the states that hold stored, each from nodesets of both latches."""
-    lines = [spice.header(corner, f"leakage of {cell} at {corner.name}, Q = {stored}"),
+def leakage_deck(cell, ports, netlist, corner, ff, inputs, index):
+    """Operating point of one state, from nodesets of both latches for that state."""
+    state, stored = leakage_states(ff, inputs)[index]
+    lines = [spice.header(corner, f"leakage of {cell} at {corner.name}, state {index}"),
              f'.include "{netlist}"']
     for pin in inputs:
-        lines.append(f"vpin_{pin} pin_{pin} 0 0")
+        lines.append(f"vpin_{pin} pin_{pin} 0 {corner.vdd if state[pin] else 0:g}")
     lines.append(instance(cell, ports, {}, "pin_"))
-    # one nodeset serves every state of the deck; a latch that its pins drive overrides it
-    lines.append(nodeset(start_levels(ff, 1, stored, 1, stored, corner.vdd)))
-    lines.append(".control")
-    for index, (state, value) in enumerate(leakage_states(ff, inputs)):
-        if value != stored:
-            continue
-        for pin, level in state.items():
-            lines.append(f"alter vpin_{pin} dc={corner.vdd if level else 0:g}")
-        lines += ["op", "let ih = i(vvddh)", "let ic = i(vvdd)", f"let q = v(pin_{ff.state})",
-                  f"echo RESULT {index} $&ih $&ic $&q", "destroy all"]
-    lines += [".endc", ".end", ""]
+    lines.append(nodeset(start_levels(ff, state[ff.clock], state[ff.data], state[ff.reset], stored,
+                                      corner.vdd)))
+    lines += [".control", "op", "let ih = i(vvddh)", "let ic = i(vvdd)", f"let q = v(pin_{ff.state})",
+              f"echo RESULT {index} $&ih $&ic $&q", ".endc", ".end", ""]
     return "\n".join(lines)
 
 
-def leakage_from(rows_by_stored, corner, ff, inputs):
+def leakage_from(rows, corner, ff, inputs):
     """(when, W) of every state, each checked to hold its stored value."""
     states = leakage_states(ff, inputs)
-    rows = {}
-    for stored, found in rows_by_stored.items():
-        for row in found:
-            if len(row) != 4:
-                raise spice.SimulationError(f"leakage row {row} needs four values")
-            rows[int(row[0])] = (stored, row)
-    if sorted(rows) != list(range(len(states))):
-        raise spice.SimulationError(f"leakage rows {sorted(rows)} for {len(states)} states")
+    found = {}
+    for row in rows:
+        if len(row) != 4:
+            raise spice.SimulationError(f"leakage row {row} needs four values")
+        if int(row[0]) in found:
+            raise spice.SimulationError(f"leakage state {int(row[0])} is given twice")
+        found[int(row[0])] = row
+    if sorted(found) != list(range(len(states))):
+        raise spice.SimulationError(f"leakage rows {sorted(found)} for {len(states)} states")
     result = []
     for index, (state, value) in enumerate(states):
-        stored, row = rows[index]
+        row = found[index]
         if abs(row[3] - value * corner.vdd) > 0.1 * corner.vdd:
             raise spice.SimulationError(f"state {state} does not hold Q = {value} at its operating point")
         terms = [pin if state[pin] else f"!{pin}" for pin in inputs]

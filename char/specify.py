@@ -87,8 +87,11 @@ def _checks(cell):
             ("recovery_rising", "removal_rising")
         if set(values) != {first, second}:
             raise LibertyError(f"{cell.names[0]}: {pin} has {sorted(values)}, not both of {first} and {second}")
-        lines.append(f"    ${check}(posedge {related}, {sense} {pin}, "
-                     f"{values[first]:.3f}, {values[second]:.3f});")
+        # $setuphold takes the clock first, $recrem the asynchronous control
+        events = (f"posedge {related}", f"{sense} {pin}")
+        if check == "recrem":
+            events = events[::-1]
+        lines.append(f"    ${check}({events[0]}, {events[1]}, {values[first]:.3f}, {values[second]:.3f});")
     return lines
 
 

@@ -103,3 +103,82 @@ def test_command_fails_on_bad_input(arguments):
     done = subprocess.run([sys.executable, "-m", "char.datasheet", *arguments], cwd=ROOT,
                           capture_output=True, text=True)
     assert done.returncode != 0 and "datasheet:" in done.stderr
+
+
+# ============================================================================
+#  Flip-flops
+# ============================================================================
+
+def flop(setup_rise=0.1, setup_fall=0.2, hold_rise=-0.05, hold_fall=0.03, clock_to_q=0.5, reset_to_q=0.9):
+    def check(kind, rise, fall):
+        table = 'index_1 ("0.02, 2.0"); index_2 ("0.02, 2.0"); values ("{v}, {v}", "{v}, {v}");'
+        return f"""
+      timing () {{
+        related_pin : "CLK";
+        timing_type : {kind};
+        rise_constraint (c) {{ {table.format(v=rise)} }}
+        fall_constraint (c) {{ {table.format(v=fall)} }}
+      }}"""
+
+    def arc(related, kind, delay):
+        table = f'index_1 ("0.01, 0.1"); index_2 ("0.001, 0.1"); values ("{delay}, {delay}", "{delay}, {delay}");'
+        return f"""
+      timing () {{
+        related_pin : "{related}";
+        timing_type : {kind};
+        cell_rise (t) {{ {table} }}
+        cell_fall (t) {{ {table} }}
+      }}"""
+    return parse(f"""library (x) {{
+  time_unit : "1ns";
+  leakage_power_unit : "1nW";
+  capacitive_load_unit (1, pf);
+  cell (f) {{
+    area : 9.5;
+    ff (IQ, IQN) {{ clocked_on : "CLK"; next_state : "D"; }}
+    leakage_power () {{ when : "Q"; value : 2.0; }}
+    pin (D) {{ {check("setup_rising", setup_rise, setup_fall)} {check("hold_rising", hold_rise, hold_fall)} }}
+    pin (Q) {{ {arc("CLK", "rising_edge", clock_to_q)} {arc("RESET_B", "clear", reset_to_q)} }}
+  }}
+}}""")
+
+
+@pytest.mark.parametrize("rise, fall", [(0.1, 0.2), (0.2, 0.1)])
+def test_flop_setup_is_the_worse_edge_in_either_order(rise, fall):
+    area, delay, setup, hold, leakage = datasheet.flop_figures(flop(setup_rise=rise, setup_fall=fall), "f")
+    assert setup == pytest.approx(200.0)
+    assert (area, leakage) == (9.5, pytest.approx(2.0e3))
+
+
+@pytest.mark.parametrize("rise, fall", [(-0.05, 0.03), (0.03, -0.05)])
+def test_flop_hold_is_the_worse_edge_in_either_order(rise, fall):
+    assert datasheet.flop_figures(flop(hold_rise=rise, hold_fall=fall), "f")[3] == pytest.approx(30.0)
+
+
+def test_flop_clock_to_output_leaves_out_the_reset_arc():
+    assert datasheet.flop_figures(flop(clock_to_q=0.5, reset_to_q=0.9), "f")[1] == pytest.approx(500.0)
+
+
+def test_flop_without_a_hold_table_fails():
+    text = flop()
+    for pin in text.one("cell", "f").find("pin"):
+        pin.groups = [g for g in pin.groups if g.attributes.get("timing_type") != "hold_rising"]
+    with pytest.raises(LibertyError, match="hold_rising"):
+        datasheet.flop_figures(text, "f")
+
+
+def test_one_row_constraint_table_is_read_along_its_index():
+    group = parse("""library (x) { cell (f) { pin (CLK) { timing () {
+        timing_type : min_pulse_width;
+        rise_constraint (w) { index_1 ("0.02, 0.25, 2.0"); values ("0.3, 0.4, 0.9"); } } } } }""")
+    table = group.one("cell", "f").one("pin", "CLK").one("timing").one("rise_constraint")
+    assert datasheet.constraint(table, 0.135, 99.0) == pytest.approx(0.35)
+    assert datasheet.constraint(table, 5.0, 0.0) == pytest.approx(0.9)
+
+
+def test_committed_flop_row_names_the_kit_cell():
+    kit = Path(__import__("os").environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "lib" \
+        / "sg13g2_stdcell_typ_1p20V_25C.lib"
+    lines = datasheet.flop_rows(parse(HV_LIB.read_text()), parse(kit.read_text()),
+                                [("hv_dfrbp_1", "sg13g2_dfrbp_1")])
+    assert lines[-1].startswith("| hv_dfrbp_1 | 156.04 |") and "| sg13g2_dfrbp_1 | 52.62 |" in lines[-1]

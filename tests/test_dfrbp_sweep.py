@@ -25,7 +25,7 @@ CLK_SLEW = 0.25
 
 # sweep grid and char's last bisection step (ps)
 STEP      = 0.5
-SPAN      = 15.0
+SPAN      = 8.0
 BISECTION = 2.0
 COUNT     = int(round(2 * SPAN / STEP)) + 1
 
@@ -244,7 +244,7 @@ def test_a_missing_or_doubled_table_fails(old, new):
 #  Reading the sweep
 # ============================================================================
 
-def sweep_text(correct_from, start=-15.0):
+def sweep_text(correct_from, start=-8.0):
     lines = ["Circuit: * dfrbp_sweep", "q_end               =  3.299800e+00"]
     for number in range(COUNT):
         offset = start + number * STEP
@@ -255,59 +255,59 @@ def sweep_text(correct_from, start=-15.0):
 
 
 def test_sweep_lines_give_the_first_correct_offset():
-    assert first_correct(read_sweep(sweep_text(-2.5), -15.0, 3.3, 3.3)) == -2.5
+    assert first_correct(read_sweep(sweep_text(-2.5), -8.0, 3.3, 3.3)) == -2.5
 
 
 @pytest.mark.parametrize("old, new", [
-    ("sweep 7 offset_ps -11.5 crossings 0", "sweep 7 offset_ps -11.5 crossings"),
-    ("offset_ps -11.5 ", "offset_ps -11.5e "),
+    ("sweep 7 offset_ps -4.5 crossings 0", "sweep 7 offset_ps -4.5 crossings"),
+    ("offset_ps -4.5 ", "offset_ps -4.5e "),
     ("sweep 7 ", "sweep 8 "),
-    ("sweep 7 offset_ps -11.5", "sweep 7 offset_ps -11"),
+    ("sweep 7 offset_ps -4.5", "sweep 7 offset_ps -11"),
     ("q_end 0.0001 correct 0\nsweep 8", "q_end 0.0001 correct 0.5\nsweep 8"),
-    ("sweep 7 offset_ps -11.5 crossings 0 q_end 0.0001 correct 0",
-     "sweep 7 offset_ps -11.5 crossings 0 q_end 0.0001 correct 1"),
-    ("sweep 7 offset_ps -11.5 crossings 0 q_end 0.0001 correct 0",
-     "sweep 7 offset_ps -11.5 crossings 1 q_end 0.0001 correct 1"),
-    ("sweep 7 offset_ps -11.5 crossings 0 q_end 0.0001 correct 0",
-     "sweep 7 offset_ps -11.5 crossings 0 q_end $&q_end correct 0"),
-    ("sweep 7 offset_ps -11.5 crossings 0 q_end 0.0001 correct 0",
-     "sweep 7 offset_ps -11.5 crossings 0 q_end nan correct 0"),
+    ("sweep 7 offset_ps -4.5 crossings 0 q_end 0.0001 correct 0",
+     "sweep 7 offset_ps -4.5 crossings 0 q_end 0.0001 correct 1"),
+    ("sweep 7 offset_ps -4.5 crossings 0 q_end 0.0001 correct 0",
+     "sweep 7 offset_ps -4.5 crossings 1 q_end 0.0001 correct 1"),
+    ("sweep 7 offset_ps -4.5 crossings 0 q_end 0.0001 correct 0",
+     "sweep 7 offset_ps -4.5 crossings 0 q_end $&q_end correct 0"),
+    ("sweep 7 offset_ps -4.5 crossings 0 q_end 0.0001 correct 0",
+     "sweep 7 offset_ps -4.5 crossings 0 q_end nan correct 0"),
     ("sweep 7 ", "sweep 7.0 "),
 ])
 def test_a_garbled_sweep_line_fails(old, new):
     text = sweep_text(-2.5)
     assert old in text
     with pytest.raises(SweepError):
-        read_sweep(text.replace(old, new, 1), -15.0, 3.3, 3.3)
+        read_sweep(text.replace(old, new, 1), -8.0, 3.3, 3.3)
 
 
 @pytest.mark.parametrize("number", [0, 7, COUNT - 1])
 def test_a_missing_sweep_line_fails(number):
     lines = [line for line in sweep_text(-2.5).splitlines() if not line.startswith(f"sweep {number} ")]
     with pytest.raises(SweepError):
-        read_sweep("\n".join(lines), -15.0, 3.3, 3.3)
+        read_sweep("\n".join(lines), -8.0, 3.3, 3.3)
 
 
 def test_output_without_sweep_lines_fails():
     with pytest.raises(SweepError):
-        read_sweep("Circuit: * dfrbp_sweep\n", -15.0, 3.3, 3.3)
+        read_sweep("Circuit: * dfrbp_sweep\n", -8.0, 3.3, 3.3)
 
 
 @pytest.mark.parametrize("correct_from", [-100.0, 100.0])
 def test_a_window_with_one_outcome_fails(correct_from):
-    points = read_sweep(sweep_text(correct_from), -15.0, 3.3, 3.3)
+    points = read_sweep(sweep_text(correct_from), -8.0, 3.3, 3.3)
     with pytest.raises(SweepError):
         first_correct(points)
 
 
 def test_a_failure_at_the_largest_offset_fails():
-    points = read_sweep(sweep_text(-2.5), -15.0, 3.3, 3.3)
+    points = read_sweep(sweep_text(-2.5), -8.0, 3.3, 3.3)
     points[-1] = Point(points[-1].offset, 2, 3.2998, False)
     with pytest.raises(SweepError):
         first_correct(points)
 
 
 def test_a_late_failure_moves_the_boundary_past_it():
-    points = read_sweep(sweep_text(-2.5), -15.0, 3.3, 3.3)
-    points[40] = Point(points[40].offset, 2, 3.2998, False)
-    assert first_correct(points) == points[41].offset
+    points = read_sweep(sweep_text(-2.5), -8.0, 3.3, 3.3)
+    points[20] = Point(points[20].offset, 2, 3.2998, False)
+    assert first_correct(points) == points[21].offset

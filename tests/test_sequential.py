@@ -178,32 +178,30 @@ def test_cleared_levels():
 
 
 def leakage_rows(q_of):
-    rows = {0: [], 1: []}
-    for index, (state, stored) in enumerate(sq.leakage_states(FF, ["CLK", "D", "RESET_B"])):
-        rows[stored].append([index, -1e-12, -1e-13, q_of(stored)])
-    return rows
+    return [[index, -1e-12, -1e-13, q_of(stored)]
+            for index, (state, stored) in enumerate(sq.leakage_states(FF, ["CLK", "D", "RESET_B"]))]
+
+
+CORNER = type("Corner", (), {"vdd": VDD, "vdd_core": 1.2})()
 
 
 def test_leakage_states_name_the_stored_value():
-    corner = type("Corner", (), {"vdd": VDD, "vdd_core": 1.2})()
-    found = sq.leakage_from(leakage_rows(lambda stored: stored * VDD), corner, FF, ["CLK", "D", "RESET_B"])
+    found = sq.leakage_from(leakage_rows(lambda stored: stored * VDD), CORNER, FF, ["CLK", "D", "RESET_B"])
     assert len(found) == 12
     assert found[-1][0] == "CLK & D & RESET_B & Q & !Q_N"
     assert found[-1][1] == pytest.approx(1e-12 * VDD + 1e-13 * 1.2)
 
 
 def test_a_state_that_loses_its_value_is_an_error():
-    corner = type("Corner", (), {"vdd": VDD, "vdd_core": 1.2})()
     with pytest.raises(SimulationError, match="does not hold"):
-        sq.leakage_from(leakage_rows(lambda stored: 0.0), corner, FF, ["CLK", "D", "RESET_B"])
+        sq.leakage_from(leakage_rows(lambda stored: 0.0), CORNER, FF, ["CLK", "D", "RESET_B"])
 
 
 def test_missing_leakage_rows_are_an_error():
-    corner = type("Corner", (), {"vdd": VDD, "vdd_core": 1.2})()
     rows = leakage_rows(lambda stored: stored * VDD)
-    rows[1].pop()
+    rows.pop()
     with pytest.raises(SimulationError):
-        sq.leakage_from(rows, corner, FF, ["CLK", "D", "RESET_B"])
+        sq.leakage_from(rows, CORNER, FF, ["CLK", "D", "RESET_B"])
 
 
 # ============================================================================

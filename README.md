@@ -61,6 +61,7 @@ sg13g2_inv_1 in the kit's LEF.
 | hv_inv_1     | Y = !A            |    15 | 7.20 x 7.56 |      54.43 |                             10.0 |
 | hv_nand2_1   | Y = !(A & B)      |    16 | 7.68 x 7.56 |      58.06 |                             10.7 |
 | hv_andxor3_1 | X = (A & B) ^ C   |    20 | 9.60 x 7.56 |      72.58 |                             13.3 |
+| hv_dfrbp_1   | Q, Q_N on rising CLK, RESET_B low clears | 43 | 20.64 x 7.56 | 156.04 | 28.7 |
 | hv_tap_1     | ties              |    11 | 5.28 x 7.56 |      39.92 |                              7.3 |
 
 hv_inv_1 has two NMOS fingers of 0.44/0.45 um, one near each VSS rail, and
@@ -97,6 +98,43 @@ With XP4 and XP5 deleted by the planted fault delete_p4p5 it reads 63.8 %
 fails. Node M floats at ABC = 000 and is pulled high only through NMOS at
 011, 100 and 111. Neither state reaches the output.
 
+hv_dfrbp_1 is a rising-edge D flip-flop with active-low asynchronous reset
+(30 devices). Each latch is a transmission gate, an inverter and a NAND2 on
+RESET_B in a loop. The master is transparent while CLK is low, the slave
+while CLK is high, and two inverters make CLK_N and CLK_P. D passes an
+inverter first, so every input pin sees only gates. Q and Q_N are buffered
+by inverters as strong as hv_inv_1, so no storage net drives a pin. With
+RESET_B low, MF and SB go high, which clears whichever latch holds. The
+storage nets are listed below.
+
+| Latch  | Nets (in loop order) | Holds while the latch is closed |
+|--------|----------------------|---------------------------------|
+| master | MA, MB, MF           | MA = !Q, MB = Q, MF = !Q (CLK high) |
+| slave  | SA, SB, SF           | SA = Q, SB = !Q, SF = Q (CLK low)   |
+
+The cell's cell.toml lists four upset-critical pairs, each with its reason.
+The generator records the drain diffusion of every net as it draws it and
+refuses a placement that brings two nets of a pair nearer than
+pair_distance_um of spec/upset.toml (2.0 um), or a pair that names a net
+the schematic lacks (pcells/upset.py). The least distances of the drawn
+cell, as the generator prints them, are given below.
+
+| Pair   | Least drain distance (um) |
+|--------|--------------------------:|
+| MA, MB |                      2.04 |
+| MF, MB |                      2.03 |
+| SA, SB |                      2.86 |
+| SF, SB |                      2.03 |
+
+Every drain of a storage net lies inside a closed guard ring of tied Activ
+(the project's HvGuardRing PCell). A substrate ring tied to VSS holds the
+master NMOS in the lower half, a second one holds the slave and clock NMOS
+in the upper half, and an NWell ring tied to VDDH, across the middle rail,
+holds every PMOS but the output pair. No poly crosses a ring, so the gates
+inside take their contacts inside it. The clock nets run on Metal4, because
+Metal3 has room for five tracks in each half beside the VDDH rails. Only
+the output inverters stand outside the rings.
+
 The figures at tt are given below beside the kit's cells of the nearest
 function, all read from the typical Liberty files by `python -m
 char.datasheet` (run of 2026-12-20 on the committed lib/ files). Delay is the
@@ -110,6 +148,25 @@ a two-input XOR and stands beside hv_andxor3_1 only for scale.
 | hv_inv_1     |      54.43 |       74.6 |         1.12 | sg13g2_inv_1   |       5.44 |       68.9 |         82.5 |
 | hv_nand2_1   |      58.06 |      105.4 |         2.24 | sg13g2_nand2_1 |       7.26 |       95.7 |          165 |
 | hv_andxor3_1 |      72.58 |      303.6 |         2.43 | sg13g2_xor2_1  |      14.52 |      154.4 |          195 |
+
+The flip-flop's figures at tt are given below beside sg13g2_dfrbp_1, read
+by the same command from the same files. Clock to output is the slowest edge
+of CLK to Q or Q_N at 0.08 ns and 0.01 pF. Setup and hold are the larger of
+the D rise and D fall tables, at 0.08 ns on both pins.
+
+| Cell       | Area (um2) | Clock to output (ps) | Setup (ps) | Hold (ps) | Leakage (pW) | Kit cell       | Area (um2) | Clock to output (ps) | Setup (ps) | Hold (ps) | Leakage (pW) |
+|------------|-----------:|---------------------:|-----------:|----------:|-------------:|----------------|-----------:|---------------------:|-----------:|----------:|-------------:|
+| hv_dfrbp_1 |     156.04 |                932.8 |       94.9 |      96.0 |         5.67 | sg13g2_dfrbp_1 |      52.62 |                243.4 |      123.0 |     -38.8 |          652 |
+
+hv_dfrbp_1 is 3.0 times the area of sg13g2_dfrbp_1 and 1 % smaller than
+the 22.08 x 7.14 um (157.65 um2) dfrbp_1 of a dedicated-row thick-oxide
+library for the same kit (IHP-Open-PDK pull request 1103). Its clock to
+output is 3.8 times the kit's. The extracted netlist puts 11.8 fF of wiring
+on CLK_N and 10.2 fF on CLK_P, which are driven by inverters of 1.00/0.44 um,
+and the schematic alone gives 558 ps for the same figure. The hold of D
+falling is positive (96 ps), because D reaches the master through one
+inverter, while the master's transmission gate closes only after CLK has
+passed both clock inverters.
 
 The figures of hv_inv_1 at tt are given below beside the kit's inverter.
 The FO4 delays come from one ngspice run of benches/fo4.sp (`make fo4`) and
@@ -201,6 +258,55 @@ edge and the start of the next one. Inside that window the input must
 cross 50 % once, and the output must cross 20 %, 50 % and 80 % of VDDH once
 each, in the expected sense. An output that moves before its input edge is
 therefore not taken for the edge, and any second crossing stops the run.
+
+hv_dfrbp_1 is characterised by its own runs. Its arcs are CLK to Q and Q_N
+(rising_edge) and RESET_B to Q (clear) and Q_N (preset), in the same 5 x 5
+grid. Each point is one transient that starts from a stored 0, set by
+nodesets on the storage nets. CLK rises and stores a 1, falls, D falls, and
+CLK rises again to store a 0. Both outputs carry the point's load, so one
+run gives the tables of both. The energy of an edge is taken from VDDH, less
+leakage and less the charge of the load of the output that rises.
+
+Its constraints are tables over the transitions of the constrained pin and
+of CLK, each 0.02, 0.25 and 2 ns (a pulse width has one index, its own
+pin's). A trial works when Q makes exactly the transition that the stored
+value asks for (one 50 % crossing, or none) and ends within 10 % of its
+rail 3 ns after the last edge has ended. Each value is the least that works,
+with times taken between the 50 % points of the two pins.
+
+| Constraint           | Stored before | Edge under test                          | Q must end |
+|----------------------|---------------|------------------------------------------|-----------:|
+| setup, D rise / fall | 0 / 1         | D moves to the new value before CLK rises | 1 / 0      |
+| hold, D rise / fall  | 1 / 0         | D leaves the stored value after CLK rises | 0 / 1      |
+| recovery             | 0, RESET_B low | RESET_B rises before CLK rises, D high   | 1          |
+| removal              | 0, RESET_B low | RESET_B rises after CLK rises, D high    | 0          |
+| CLK high, CLK low    | 0             | one pulse of CLK, D high                 | 1          |
+| RESET_B low          | 1             | one pulse of RESET_B                     | 0          |
+
+Every value is found by bisection with a count limit. The first point of a
+table starts from a bracket of 4.096 ns round zero and halves it 11 times.
+Each next point starts from its neighbour's value with a bracket of 128 ps
+and halves it 6 times, so every value is known to 2 ps. A bracket whose
+upper end fails or whose lower end works is moved by its width, 16 times
+at most, and a search that still has not found both outcomes stops char
+with an error. The largest time step of a trial is a quarter of its faster
+ramp, and at most 10 ps.
+
+Pin energy and the capacitance of D and RESET_B come from one run for each
+transition, in which RESET_B, CLK and D move one at a time and Q stays at
+0. The capacitance of CLK comes from the clocked arc. Leakage is written
+for every input state and both stored values (12 states, since RESET_B low
+stores only 0), each an operating point from nodesets for its state, and
+char stops when a state does not hold its value.
+
+In the run of 2026-12-20 (8 workers, 603 s), char made 1,930 ngspice runs
+for the five cells at three corners. hv_dfrbp_1 took 1,801 constraint
+trials (597 at tt, 613 at wcs, 591 at bcf), 6 arc passes, 36 leakage points
+and 3 pin energy runs, about 30 CPU minutes of the 63.5 in all.
+tests/test_dfrbp_sweep.py simulates setup and hold of D rising at tt, at
+0.25 ns on both pins, again in a deck written apart from char, over offsets
+0.5 ps apart. It finds where Q stops being correct and holds the tables to
+one bisection step (2 ps).
 
 The Verilog models, with specify blocks read from the middle of the built
 tt tables, are written to build/verilog, compared with the committed models
