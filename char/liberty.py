@@ -167,7 +167,7 @@ def flip_flop_cell(spec, area, leakage, tables, slews, loads):
             found.append("      }")
         return found
 
-    def energy(pin, rise, fall):
+    def energy(rise, fall):
         found = ["      internal_power () {", "        related_pg_pin : VDDH;"]
         found += _vector(8, "rise_power", "pin_energy_5", slews, pins.energy[rise])
         found += _vector(8, "fall_power", "pin_energy_5", slews, pins.energy[fall])
@@ -191,7 +191,7 @@ def flip_flop_cell(spec, area, leakage, tables, slews, loads):
             lines.append("      nextstate_type : data;")
         lines += checks(pin)
         role = {ff.clock: "clock", ff.data: "data", ff.reset: "reset"}[pin]
-        lines += energy(pin, f"{role}_rise", f"{role}_fall")
+        lines += energy(f"{role}_rise", f"{role}_fall")
         lines.append("    }")
 
     for pin in spec.outputs:
@@ -229,16 +229,7 @@ def cell(spec, area, leakage, tables, loads):
                      f"{spec.driver_load * 1000:g} fF on its net */")
     if spec.kind == "tap":
         lines += ["    dont_touch : true;", "    dont_use : true;"]
-    for supply in SUPPLIES:
-        kind = "primary_ground" if supply == "VSS" else "primary_power"
-        lines += [f"    pg_pin ({supply}) {{", f"      voltage_name : {supply};",
-                  f"      pg_type : {kind};", "    }"]
-    lines.append(f"    cell_leakage_power : {nanowatts(worst(power for _, power in leakage))};")
-    for when, power in leakage:
-        lines.append("    leakage_power () {")
-        if when:
-            lines.append(f'      when : "{when}";')
-        lines += [f"      value : {nanowatts(power)};", "      related_pg_pin : VDDH;", "    }"]
+    lines += _pg_pins() + _leakage(leakage)
 
     for pin in spec.inputs:
         related = [t for t in tables if t.arc.related == pin]

@@ -13,7 +13,7 @@ from .config import SUPPLIES, ConfigError
 from .measure import (NS, PF, Point, coarse_step, crossings, hold_time, instance, output_edge,
                       point_budget, ramp_of, read_wave, steps_wanted, unresolved, wave_name)
 
-# Helper edges (reset release, loading a state) use the fastest index slew.
+# The data edge between the two clock edges of an arc run is this fast
 FAST_SLEW_NS = 0.02
 START = 0.2e-9            # no edge starts earlier than this
 SETTLE = 1.0e-9           # between a helper edge and the next event
@@ -38,7 +38,7 @@ AFTER = 3.0e-9
 CONSTRAINT_STEP_SHARE = 1 / 4
 CONSTRAINT_STEP_MAX = 10e-12
 
-# Constraints as (Liberty timing_type, constrained pin role, edge, pulse)
+# Constraints as (Liberty timing_type, constrained pin role, edge)
 CONSTRAINTS = (
     ("setup_rising", "data", "rise"),
     ("setup_rising", "data", "fall"),

@@ -152,7 +152,8 @@ a two-input XOR and stands beside hv_andxor3_1 only for scale.
 The flip-flop's figures at tt are given below beside sg13g2_dfrbp_1, read
 by the same command from the same files. Clock to output is the slowest edge
 of CLK to Q or Q_N at 0.08 ns and 0.01 pF. Setup and hold are the larger of
-the D rise and D fall tables, at 0.08 ns on both pins.
+the D rise and D fall tables, at 0.08 ns on both pins. The kit's area
+agrees with the SIZE of sg13g2_dfrbp_1 in the kit's LEF (13.92 x 3.78 um).
 
 | Cell       | Area (um2) | Clock to output (ps) | Setup (ps) | Hold (ps) | Leakage (pW) | Kit cell       | Area (um2) | Clock to output (ps) | Setup (ps) | Hold (ps) | Leakage (pW) |
 |------------|-----------:|---------------------:|-----------:|----------:|-------------:|----------------|-----------:|---------------------:|-----------:|----------:|-------------:|
@@ -294,7 +295,11 @@ ramp, and at most 10 ps.
 
 Pin energy and the capacitance of D and RESET_B come from one run for each
 transition, in which RESET_B, CLK and D move one at a time and Q stays at
-0. The capacitance of CLK comes from the clocked arc. Leakage is written
+0. Note that the internal_power groups of Q and Q_N related to CLK each hold
+the whole energy of the clock edge that moves both, and that this energy
+includes the clock inverters, which CLK's own group also holds for an edge
+that moves no output. A power tool that adds every group that applies
+therefore counts a storing edge more than once. The capacitance of CLK comes from the clocked arc. Leakage is written
 for every input state and both stored values (12 states, since RESET_B low
 stores only 0), each an operating point from nodesets for its state, and
 char stops when a state does not hold its value.
