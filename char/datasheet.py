@@ -17,16 +17,17 @@ LOAD = 0.01
 _POWER = {"W": 1.0, "mW": 1e-3, "uW": 1e-6, "nW": 1e-9, "pW": 1e-12, "fW": 1e-15}
 
 
+def place(axis, value):
+    """(upper index, share of the way from the lower) of value on an axis, clamped to it."""
+    value = min(max(value, axis[0]), axis[-1])
+    upper = min(max(bisect.bisect_left(axis, value), 1), len(axis) - 1)
+    share = (value - axis[upper - 1]) / (axis[upper] - axis[upper - 1])
+    return upper, share
+
+
 def interpolate(group, slew, load):
     """Bilinear value of a slew-by-load table, clamped to its grid."""
     slews, loads, rows = index(group, 1), index(group, 2), table(group)
-
-    def place(axis, value):
-        value = min(max(value, axis[0]), axis[-1])
-        upper = min(max(bisect.bisect_left(axis, value), 1), len(axis) - 1)
-        share = (value - axis[upper - 1]) / (axis[upper] - axis[upper - 1])
-        return upper, share
-
     i, a = place(slews, slew)
     j, b = place(loads, load)
     low = rows[i - 1][j - 1] * (1 - b) + rows[i - 1][j] * b
@@ -90,10 +91,9 @@ def constraint(group, pin_slew, clock_slew):
 
 
 def interpolate_vector(group, slew):
-    axis, values = index(group, 1), table(group)[0]
-    slew = min(max(slew, axis[0]), axis[-1])
-    upper = min(max(bisect.bisect_left(axis, slew), 1), len(axis) - 1)
-    share = (slew - axis[upper - 1]) / (axis[upper] - axis[upper - 1])
+    """Linear value of a one-row table, clamped to its index."""
+    values = table(group)[0]
+    upper, share = place(index(group, 1), slew)
     return values[upper - 1] * (1 - share) + values[upper] * share
 
 
