@@ -295,19 +295,22 @@ ramp, and at most 10 ps.
 
 Pin energy and the capacitance of D and RESET_B come from one run for each
 transition, in which RESET_B, CLK and D move one at a time and Q stays at
-0. Note that the internal_power groups of Q and Q_N related to CLK each hold
-the whole energy of the clock edge that moves both, and that this energy
-includes the clock inverters, which CLK's own group also holds for an edge
-that moves no output. A power tool that adds every group that applies
-therefore counts a storing edge more than once. The capacitance of CLK comes from the clocked arc. Leakage is written
+0. The capacitance of CLK comes from the clocked arc. Leakage is written
 for every input state and both stored values (12 states, since RESET_B low
 stores only 0), each an operating point from nodesets for its state, and
 char stops when a state does not hold its value.
 
+Note that the internal_power groups of Q and Q_N related to CLK each hold
+the whole energy of the clock edge that moves both, and that this energy
+includes the clock inverters, which CLK's own group also holds for an edge
+that moves no output. A power tool that adds every group that applies
+therefore counts a storing edge more than once.
+
 In the run of 2026-12-20 (8 workers, 603 s), char made 1,930 ngspice runs
 for the five cells at three corners. hv_dfrbp_1 took 1,801 constraint
 trials (597 at tt, 613 at wcs, 591 at bcf), 6 arc passes, 36 leakage points
-and 3 pin energy runs, about 30 CPU minutes of the 63.5 in all.
+and 3 pin energy runs. The run took 63.5 CPU minutes, against 32 for the
+four other cells alone in the last run before the flip-flop was added.
 tests/test_dfrbp_sweep.py simulates setup and hold of D rising at tt, at
 0.25 ns on both pins, again in a deck written apart from char, over offsets
 0.5 ps apart. It finds where Q stops being correct and holds the tables to
