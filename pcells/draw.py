@@ -153,8 +153,26 @@ def routed_metals(cell):
     layout = cell.layout()
     boxes = []
     for name in ("Metal2", "Metal3", "Metal4", "Metal5"):
-        region = db.Region(cell.begin_shapes_rec(layers.layer(layout, name)))
-        for polygon in region.merged().each():
-            b = polygon.bbox().to_dtype(layout.dbu)
+        region = db.Region(cell.begin_shapes_rec(layers.layer(layout, name))).merged()
+        for piece in region.decompose_trapezoids_to_region(db.Polygon.TD_htrapezoids).each():
+            b = piece.bbox().to_dtype(layout.dbu)
             boxes.append((name, b.left, b.bottom, b.right, b.top))
+    return boxes
+
+
+def substrate_ties(cell, islands=()):
+    """P+ Activ outside every NWell drawn so far and every island to come, as boxes."""
+    layout = cell.layout()
+
+    def drawn(name):
+        return db.Region(cell.begin_shapes_rec(layers.layer(layout, name)))
+
+    wells = drawn("NWell")
+    for x0, y0, x1, y1 in islands:
+        wells.insert(db.DBox(x0, y0, x1, y1).to_itype(layout.dbu))
+    ties = (drawn("Activ") & drawn("pSD")) - wells
+    boxes = []
+    for piece in ties.merged().decompose_trapezoids_to_region(db.Polygon.TD_htrapezoids).each():
+        b = piece.bbox().to_dtype(layout.dbu)
+        boxes.append((b.left, b.bottom, b.right, b.top))
     return boxes

@@ -13,6 +13,7 @@ ROOT = Path(__file__).resolve().parent.parent
 SPEC = ROOT / "spec" / "template.toml"
 
 LAYER_NAMES = {"Metal1", "Metal2", "Metal3", "Metal4", "Metal5"}
+STRAP_NAMES = {"TopMetal1", "TopMetal2"}
 
 
 class TemplateError(ValueError):
@@ -33,8 +34,12 @@ class Template:
     vddh_centres: tuple
     vddh_width: float
     band_layers: tuple
+    vddh_band_layers: tuple
+    band_clearance: float
+    strap_layers: tuple
     nwell_keepout: float
     tgo_keepout: float
+    tie_to_neighbour: float
     neighbour_library: str
 
     @property
@@ -44,21 +49,25 @@ class Template:
 
 # Keys of the spec with their types
 _FIELDS = {
-    "site":                   ("site", str),
-    "site_width_um":          ("site_width", float),
-    "row_height_um":          ("row_height", float),
-    "height_um":              ("height", float),
-    "rail_width_um":          ("rail_width", float),
-    "ground":                 ("ground", str),
-    "pass_through":           ("pass_through", str),
-    "high_supply":            ("high_supply", str),
-    "high_layers":            ("high_layers", list),
-    "vddh_rail_centres_um":   ("vddh_centres", list),
-    "vddh_rail_width_um":     ("vddh_width", float),
-    "rail_band_layers":       ("band_layers", list),
-    "nwell_keepout_um":       ("nwell_keepout", float),
-    "thick_oxide_keepout_um": ("tgo_keepout", float),
-    "neighbour_library":      ("neighbour_library", str),
+    "site":                      ("site", str),
+    "site_width_um":             ("site_width", float),
+    "row_height_um":             ("row_height", float),
+    "height_um":                 ("height", float),
+    "rail_width_um":             ("rail_width", float),
+    "ground":                    ("ground", str),
+    "pass_through":              ("pass_through", str),
+    "high_supply":               ("high_supply", str),
+    "high_layers":               ("high_layers", list),
+    "vddh_rail_centres_um":      ("vddh_centres", list),
+    "vddh_rail_width_um":        ("vddh_width", float),
+    "rail_band_layers":          ("band_layers", list),
+    "vddh_band_layers":          ("vddh_band_layers", list),
+    "band_clearance_um":         ("band_clearance", float),
+    "strap_layers":              ("strap_layers", list),
+    "nwell_keepout_um":          ("nwell_keepout", float),
+    "thick_oxide_keepout_um":    ("tgo_keepout", float),
+    "tie_to_neighbour_nwell_um": ("tie_to_neighbour", float),
+    "neighbour_library":         ("neighbour_library", str),
 }
 
 
@@ -97,8 +106,9 @@ def load(path=SPEC):
     if unknown:
         raise TemplateError(f"{path}: unknown keys {sorted(unknown)}")
 
-    for field in ("high_layers", "band_layers"):
-        bad = [name for name in values[field] if name not in LAYER_NAMES]
+    for field, known in (("high_layers", LAYER_NAMES), ("band_layers", LAYER_NAMES),
+                         ("vddh_band_layers", LAYER_NAMES), ("strap_layers", STRAP_NAMES)):
+        bad = [name for name in values[field] if name not in known]
         if bad:
             raise TemplateError(f"{path}: unknown layers {bad}")
     centres = []
@@ -135,13 +145,14 @@ def neighbour_gds(template):
 
 
 @functools.lru_cache(maxsize=None)
-def _overhang(path):
+def _footprint(path):
+    """Largest NWell overhang past a cell side, and the NWell's lowest and highest y."""
     import klayout.db as db
     layout = db.Layout()
     layout.read(str(path))
     nwell = layout.find_layer(31, 0)
     boundary = layout.find_layer(189, 4)
-    worst, cells = 0.0, 0
+    worst, low, high, cells = 0.0, math.inf, -math.inf, 0
     for cell in layout.each_cell():
         if boundary is None or cell.shapes(boundary).is_empty():
             continue
@@ -150,15 +161,31 @@ def _overhang(path):
             continue
         wells = cell.dbbox_per_layer(nwell)
         worst = max(worst, frame.left - wells.left, wells.right - frame.right)
+        low = min(low, wells.bottom - frame.bottom)
+        high = max(high, wells.top - frame.bottom)
         cells += 1
     if cells == 0:
         raise TemplateError(f"{path}: no cell with NWell and prBoundary")
-    return round(worst, 3)
+    return round(worst, 3), round(low, 3), round(high, 3)
 
 
 def neighbour_overhang(template):
     """Largest NWell overhang past a side of any cell of the neighbour library."""
-    return _overhang(str(neighbour_gds(template)))
+    return _footprint(str(neighbour_gds(template)))[0]
+
+
+def neighbour_wells(template, width):
+    """NWell that kit neighbours may bring into a double row, as boxes beside both sides.
+
+    The lower row is unflipped and the upper one flipped, so the single-row
+    span is taken once as drawn and once mirrored about the cell's middle."""
+    overhang, low, high = _footprint(str(neighbour_gds(template)))
+    spans = sorted([(low, high), (template.height - high, template.height - low)])
+    if spans[1][0] <= spans[0][1]:
+        spans = [(spans[0][0], max(spans[0][1], spans[1][1]))]
+    far = 1e3
+    return [box for y0, y1 in spans
+            for box in ((-far, y0, overhang, y1), (width - overhang, y0, width + far, y1))]
 
 
 def island_keepout(template):
@@ -191,11 +218,7 @@ def check_islands(template, width, islands):
 
 
 def check_thick_oxide(template, width, boxes):
-    """ThickGateOx keeps the keep-out from all four edges.
-
-    The spec states it for the left and right edges. The same distance is held
-    at the top and bottom edges, because a double row abuts another double row
-    there and TGO.e applies across that edge too."""
+    """ThickGateOx keeps the keep-out from all four edges."""
     keepout = template.tgo_keepout - 1e-6
     for box in boxes:
         x0, y0, x1, y1 = box
@@ -207,13 +230,56 @@ def check_thick_oxide(template, width, boxes):
                 f"ThickGateOx {box} lies within {template.tgo_keepout:.2f} um of a rail edge")
 
 
+def bands(template):
+    """(kind, centre, half width, layers) of every band that a via stack of the grid fills."""
+    return ([("rail", y, template.rail_width / 2, template.band_layers)
+             for y in template.band_centres]
+            + [("VDDH", y, template.vddh_width / 2, template.vddh_band_layers)
+               for y in template.vddh_centres])
+
+
 def check_bands(template, boxes):
-    """Metal2 to Metal5 boxes (layer, x0, y0, x1, y1) must stay out of the rail bands."""
-    half = template.rail_width / 2
+    """Boxes (layer, x0, y0, x1, y1) of a band's layers stay out of it and clear of it.
+
+    A shape may meet the band's clearance only by touching nothing within it,
+    so a shape that reaches into the band and one that stops short of the
+    clearance are both refused."""
+    clearance = template.band_clearance - 1e-6
     for layer, x0, y0, x1, y1 in boxes:
-        if layer not in template.band_layers:
-            continue
-        for band in template.band_centres:
-            if y0 < band + half - 1e-6 and y1 > band - half + 1e-6:
+        for kind, centre, half, names in bands(template):
+            if layer not in names:
+                continue
+            low, high = centre - half, centre + half
+            if y0 < high - 1e-6 and y1 > low + 1e-6:
                 raise TemplateError(
-                    f"{layer} ({x0}, {y0}; {x1}, {y1}) lies in the rail band at y = {band} um")
+                    f"{layer} ({x0}, {y0}; {x1}, {y1}) lies in the {kind} band at y = {centre} um")
+            gap = low - y1 if y1 <= low + 1e-6 else y0 - high
+            if gap < clearance:
+                raise TemplateError(
+                    f"{layer} ({x0}, {y0}; {x1}, {y1}) lies {gap:.3f} um from the {kind} band "
+                    f"at y = {centre} um, under the clearance of {template.band_clearance} um")
+
+
+def box_distance(a, b):
+    """Least distance between two boxes (x0, y0, x1, y1), zero where they meet."""
+    dx = max(a[0] - b[2], b[0] - a[2], 0.0)
+    dy = max(a[1] - b[3], b[1] - a[3], 0.0)
+    return math.hypot(dx, dy)
+
+
+def check_ties(template, width, ties, thick_oxide):
+    """Substrate ties inside ThickGateOx keep NW.f1 from the NWell of a kit neighbour."""
+    wells = neighbour_wells(template, width)
+    limit = template.tie_to_neighbour - 1e-6
+    for tie in ties:
+        for oxide in thick_oxide:
+            inside = (max(tie[0], oxide[0]), max(tie[1], oxide[1]),
+                      min(tie[2], oxide[2]), min(tie[3], oxide[3]))
+            if inside[0] >= inside[2] or inside[1] >= inside[3]:
+                continue
+            for well in wells:
+                gap = box_distance(inside, well)
+                if gap < limit:
+                    raise TemplateError(
+                        f"substrate tie {tie} lies {gap:.3f} um from a neighbour's NWell, "
+                        f"under {template.tie_to_neighbour} um")

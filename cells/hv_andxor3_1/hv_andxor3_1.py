@@ -152,14 +152,12 @@ def build(template):
 
     half = r.CONT / 2 + 0.05
     cap = r.CONT / 2 + r.POLY_OVER_CONT
-    metals = []
     vddh_low, vddh_high = t.vddh_centres
 
     # VDDH: inverter sources and XPX, whose source P1 and P2 share
     for x in (inv.column_centre(1), xpx.column_centre(0)):
-        metals += draw.via_stack(cell.top, x, vddh_low, top="Metal3", pad_height=0.30,
-                                 pad_width=0.50)
-    metals += draw.via_stack(cell.top, xpx.column_centre(0), vddh_high, top="Metal3")
+        draw.via_stack(cell.top, x, vddh_low, top="Metal3", pad_height=0.30, pad_width=0.50)
+    draw.via_stack(cell.top, xpx.column_centre(0), vddh_high, top="Metal3")
 
     # VDDH: the tie, by a stub of Metal3 down to the upper rail
     tie_x = x_tie + TIE_W / 2
@@ -342,7 +340,8 @@ def build(template):
 
     # ========================================================================
 
-    pc.check_frame(t, width, [island, notch], [thick_oxide], metals + draw.routed_metals(cell.top))
+    pc.check_frame(t, width, [island, notch], [thick_oxide], draw.routed_metals(cell.top),
+                   draw.substrate_ties(cell.top, [island, notch]))
     cell.place("HvFrame", 0.0, 0.0, width=width, islands=pc.format_boxes([island, notch]),
                thick_oxide=pc.format_boxes([thick_oxide]))
     return cell

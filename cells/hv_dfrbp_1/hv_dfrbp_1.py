@@ -93,7 +93,7 @@ def build(template):
     # Substrate rings of the NMOS, one a half. A ring is a substrate tie inside
     # ThickGateOx, so NW.f1 holds it off the NWell that a kit neighbour brings
     # past its side, not only the ThickGateOx keep-out.
-    n_left = pc.tpl.neighbour_overhang(t) + r.NW_TO_SUBTIE_HV
+    n_left = pc.tpl.neighbour_overhang(t) + t.tie_to_neighbour
     n_inner = n_left + BAR + RING_GAP
     n_right = n_inner + max(master_n.activ[2], slave_n.activ[2]) + RING_GAP + BAR
 
@@ -498,7 +498,8 @@ def build(template):
                                     ("SF", sn, 3, s_mid), ("SA", sn, 4, s_mid)):
         draw.label(cell.top, "Metal1", net, geometry.column_centre(index), y)
 
-    pc.check_frame(t, width, islands, [thick_oxide], draw.routed_metals(cell.top))
+    pc.check_frame(t, width, islands, [thick_oxide], draw.routed_metals(cell.top),
+                   draw.substrate_ties(cell.top, islands))
     cell.place("HvFrame", 0.0, 0.0, width=width, islands=pc.format_boxes(islands),
                thick_oxide=pc.format_boxes([thick_oxide]))
     return cell

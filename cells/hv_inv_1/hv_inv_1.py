@@ -89,14 +89,14 @@ def build(template):
     cell.pin("Metal1", "Y", y_x0, p_runs[1][0] - r.M1_ENDCAP, y_x1, n_run_high[1] + r.M1_ENDCAP)
 
     # PMOS sources and well tie to the VDDH rails
-    metals = []
     for (low, high), rail in zip(p_runs, t.vddh_centres):
         cell.box("Metal1", tie_x + tie_w / 2 - half, low - r.M1_ENDCAP, source_x + half,
                  high + r.M1_ENDCAP)
         via_x = (tie_x + tie_w / 2 + source_x) / 2
-        metals += draw.via_stack(cell.top, via_x, rail, top="Metal3")
+        draw.via_stack(cell.top, via_x, rail, top="Metal3")
 
-    pc.check_frame(t, width, [island], [thick_oxide], metals)
+    pc.check_frame(t, width, [island], [thick_oxide], draw.routed_metals(cell.top),
+                   draw.substrate_ties(cell.top, [island]))
     cell.place("HvFrame", 0.0, 0.0, width=width, islands=pc.format_boxes([island]),
                thick_oxide=pc.format_boxes([thick_oxide]))
     return cell

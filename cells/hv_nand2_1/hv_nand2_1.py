@@ -129,13 +129,13 @@ def build(template):
              tie_low + TIE_H / 2 + r.CONT / 2 + r.M1_ENDCAP)
 
     # PMOS sources to the VDDH rails
-    metals = []
     for rail in t.vddh_centres:
         for source in (left_source, right_source):
-            metals += draw.via_stack(cell.top, source, rail, top="Metal3")
+            draw.via_stack(cell.top, source, rail, top="Metal3")
 
     islands = [island, tongue]
-    pc.check_frame(t, width, islands, [thick_oxide], metals)
+    pc.check_frame(t, width, islands, [thick_oxide], draw.routed_metals(cell.top),
+                   draw.substrate_ties(cell.top, islands))
     cell.place("HvFrame", 0.0, 0.0, width=width, islands=pc.format_boxes(islands),
                thick_oxide=pc.format_boxes([thick_oxide]))
     return cell

@@ -35,11 +35,11 @@ def build(template):
     cell.place("HvNTie", tie_x, tie_low, width=TIE_W, height=tie_high - tie_low,
                skip_from=skip[0], skip_to=skip[1])
 
-    metals = []
     for rail in t.vddh_centres:
-        metals += draw.via_stack(cell.top, width / 2, rail, top="Metal3")
+        draw.via_stack(cell.top, width / 2, rail, top="Metal3")
 
-    pc.check_frame(t, width, [island], [], metals)
+    pc.check_frame(t, width, [island], [], draw.routed_metals(cell.top),
+                   draw.substrate_ties(cell.top, [island]))
     cell.place("HvFrame", 0.0, 0.0, width=width, islands=pc.format_boxes([island]))
     return cell
 
