@@ -56,8 +56,55 @@ def _rects(region):
         yield box
 
 
+def connectivity(layout, cell):
+    """Nets of the cell through diffusion, poly, contacts, metals and vias."""
+    l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, cell, []))
+
+    def drawn(name):
+        return l2n.make_polygon_layer(layers.layer(layout, name), name)
+
+    activ, poly, contact = drawn("Activ"), drawn("GatPoly"), drawn("Cont")
+    diffusion = activ - poly
+    l2n.register(diffusion, "diffusion")
+    metals = {metal: drawn(metal) for metal in layers.METALS}
+    for region in (diffusion, poly, contact, *metals.values()):
+        l2n.connect(region)
+    l2n.connect(contact, diffusion)
+    l2n.connect(contact, poly)
+    l2n.connect(contact, metals["Metal1"])
+    for via, (lower, upper) in layers.VIAS.items():
+        cut = drawn(via)
+        l2n.connect(cut)
+        l2n.connect(cut, metals[lower])
+        l2n.connect(cut, metals[upper])
+    l2n.extract_netlist()
+    return l2n, metals
+
+
+def net_metal(layout, cell, points):
+    """Metal of each port's own net, from its label points, as {port: {metal: Region}}."""
+    l2n, metals = connectivity(layout, cell)
+    owner = {}
+    found = {}
+    for name, metal, point in points:
+        net = l2n.probe_net(metals[metal], point)
+        if net is None:
+            raise AbstractError(f"{cell.name}: label {name} lies on no {metal} shape")
+        key = net.cluster_id
+        if owner.setdefault(key, name) != name:
+            raise AbstractError(f"{cell.name}: ports {owner[key]} and {name} are one net")
+        shapes = found.setdefault(name, {metal: db.Region() for metal in layers.METALS})
+        for each, region in metals.items():
+            shapes[each] += l2n.shapes_of_net(net, region, True)
+    return found
+
+
 def macro(layout, cell, template, ports):
-    """MACRO text of one cell."""
+    """MACRO text of one cell.
+
+    A pin's PORT holds every shape of its own net on every metal, not only
+    its pin shapes, because a router can't land a via on metal that the
+    abstract shows as an obstruction, even where it is the pin's own."""
     dbu = layout.dbu
     boundary = layout.find_layer(*layers.DRAWING["prBoundary"])
     if boundary is None or cell.shapes(boundary).is_empty():
@@ -66,15 +113,15 @@ def macro(layout, cell, template, ports):
     if frame.left != 0 or frame.bottom != 0:
         raise AbstractError(f"{cell.name}: prBoundary does not start at the origin")
 
+    # labelled pin shapes
     pins = {}
-    pinned = {metal: db.Region() for metal in layers.METALS}
+    points = []
     for metal in layers.PIN:
         pin_index = layout.find_layer(*layers.PIN[metal])
         label_index = layout.find_layer(*layers.LABEL[metal])
         if pin_index is None or label_index is None:
             continue
         shapes = db.Region(cell.begin_shapes_rec(pin_index)).merged()
-        pinned[metal] += shapes
         for text in cell.shapes(label_index).each():
             if not text.is_text():
                 continue
@@ -87,6 +134,8 @@ def macro(layout, cell, template, ports):
                 raise AbstractError(f"{cell.name}: label {text.text_string} lies on no {metal} pin")
             key = (text.text_string, metal)
             pins[key] = pins.get(key, db.Region()) + db.Region(hits)
+            if text.text_string in ports:
+                points.append((text.text_string, metal, db.Point(point.x, point.y)))
 
     labelled = {net for net, _ in pins}
     names = [name for name in ports if name in labelled]
@@ -96,6 +145,21 @@ def macro(layout, cell, template, ports):
     extra = sorted(labelled - set(ports))
     if extra:
         raise AbstractError(f"{cell.name}: pins {extra} are not ports")
+
+    # each port's own net, and every other metal as obstruction
+    owned = net_metal(layout, cell, points)
+    for (name, metal), region in pins.items():
+        owned[name][metal] += region
+    drawn, ported, obstruction = {}, {}, {}
+    for metal in layers.METALS:
+        drawn[metal] = db.Region(cell.begin_shapes_rec(layers.layer(layout, metal))).merged()
+        ported[metal] = db.Region()
+        for name in names:
+            region = owned[name][metal].merged()
+            if not (ported[metal] & region).is_empty():
+                raise AbstractError(f"{cell.name}: the {metal} of {name} overlaps another pin")
+            ported[metal] += region
+        obstruction[metal] = drawn[metal] - ported[metal]
 
     lines = [f"MACRO {cell.name}",
              "  CLASS CORE ;",
@@ -116,8 +180,8 @@ def macro(layout, cell, template, ports):
             lines += [f"    DIRECTION {ports[name]} ;", "    USE SIGNAL ;"]
         lines.append("    PORT")
         for metal in layers.METALS:
-            region = pins.get((name, metal))
-            if region is None or region.is_empty():
+            region = owned[name][metal]
+            if region.is_empty():
                 continue
             lines.append(f"      LAYER {metal} ;")
             for box in _rects(region):
@@ -126,22 +190,44 @@ def macro(layout, cell, template, ports):
         lines.append("    END")
         lines.append(f"  END {name}")
 
-    obstruction = []
+    rects = []
     for metal in layers.METALS:
-        index = layout.find_layer(*layers.DRAWING[metal])
-        if index is None:
-            continue
-        rest = db.Region(cell.begin_shapes_rec(index)) - pinned[metal]
-        boxes = list(_rects(rest))
+        boxes = list(_rects(obstruction[metal]))
         if boxes:
-            obstruction.append(f"    LAYER {metal} ;")
-            obstruction += ["      RECT " + " ".join(_um(v * dbu) for v in
-                                                    (b.left, b.bottom, b.right, b.top)) + " ;"
-                            for b in boxes]
-    if obstruction:
-        lines += ["  OBS"] + obstruction + ["  END"]
+            rects.append(f"    LAYER {metal} ;")
+            rects += ["      RECT " + " ".join(_um(v * dbu) for v in
+                                              (b.left, b.bottom, b.right, b.top)) + " ;"
+                      for b in boxes]
+    if rects:
+        lines += ["  OBS"] + rects + ["  END"]
     lines.append(f"END {cell.name}")
-    return "\n".join(lines) + "\n"
+    text = "\n".join(lines) + "\n"
+    uncovered(cell.name, text, drawn, dbu)
+    return text
+
+
+def written(text, dbu):
+    """Every RECT of a MACRO's text, PORT and OBS alike, as {metal: Region}."""
+    regions = {metal: db.Region() for metal in layers.METALS}
+    layer = None
+    for line in text.splitlines():
+        words = line.split()
+        if words[:1] == ["LAYER"]:
+            layer = words[1]
+        elif words[:1] == ["RECT"]:
+            x0, y0, x1, y1 = (round(float(value) / dbu) for value in words[1:5])
+            regions[layer].insert(db.Box(x0, y0, x1, y1))
+    return regions
+
+
+def uncovered(name, text, drawn, dbu):
+    """Refuse an abstract that leaves drawn metal out of every PORT and OBS."""
+    regions = written(text, dbu)
+    for metal in layers.METALS:
+        stray = drawn[metal] - regions[metal]
+        if not stray.is_empty():
+            box = stray.bbox().to_dtype(dbu)
+            raise AbstractError(f"{name}: {metal} at {box} is in no PORT and no OBS")
 
 
 def write(cells, gds_folder, out_folder, merged, template):

@@ -159,6 +159,104 @@ def test_stepped_pin_is_written_as_rects(template):
         "0.200 1.000 0.800 1.300", "0.200 1.300 0.500 2.000"]
 
 
+# ============================================================================
+#  Pin geometry
+# ============================================================================
+
+def stack(cell, x, y, top):
+    """Vias from Metal1 up to top at (x, y), with a 0.30 um pad on each metal."""
+    for via, (lower, upper) in layers.VIAS.items():
+        draw.square(cell, via, x, y, 0.19)
+        draw.square(cell, upper, x, y, 0.30)
+        if upper == top:
+            return
+
+
+def port_rects(text, pin, metal):
+    block = re.search(rf"^  PIN {pin}$(.*?)^  END {pin}$", text, re.MULTILINE | re.DOTALL)
+    assert block, f"no PIN {pin}"
+    return layer_rects(block.group(1), metal)
+
+
+def obs_rects(text, metal):
+    block = re.search(r"^  OBS$(.*?)^  END$", text, re.MULTILINE | re.DOTALL)
+    return layer_rects(block.group(1), metal) if block else []
+
+
+def layer_rects(text, metal):
+    found, layer = [], None
+    for line in text.splitlines():
+        words = line.split()
+        if words[:1] == ["LAYER"]:
+            layer = words[1]
+        elif words[:1] == ["RECT"] and layer == metal:
+            found.append(tuple(float(value) for value in words[1:5]))
+    return found
+
+
+def test_pin_net_on_metal4_is_in_its_port(template):
+    layout, cell = small_cell([("A", PAD_A)])
+    stack(cell, 0.35, 1.25, "Metal4")
+    draw.box(cell, "Metal4", 0.20, 1.10, 0.90, 1.40)
+    text = abstract.macro(layout, cell, template, {"A": "INPUT"})
+    assert port_rects(text, "A", "Metal4") == [(0.20, 1.10, 0.90, 1.40)]
+    assert port_rects(text, "A", "Metal2") == [(0.20, 1.10, 0.50, 1.40)]
+    assert obs_rects(text, "Metal4") == [] and obs_rects(text, "Metal2") == []
+
+
+def test_other_net_over_a_pin_stays_an_obstruction(template):
+    layout, cell = small_cell([("A", PAD_A)])
+    draw.box(cell, "Metal2", 0.10, 1.20, 0.80, 1.40)
+    text = abstract.macro(layout, cell, template, {"A": "INPUT"})
+    assert port_rects(text, "A", "Metal2") == []
+    assert obs_rects(text, "Metal2") == [(0.10, 1.20, 0.80, 1.40)]
+
+
+def test_net_through_poly_is_one_port(template):
+    layout, cell = small_cell([("A", PAD_A)])
+    draw.box(cell, "GatPoly", 0.25, 1.20, 0.45, 3.30)
+    draw.square(cell, "Cont", 0.35, 1.30, 0.16)
+    draw.square(cell, "Cont", 0.35, 3.20, 0.16)
+    draw.box(cell, "Metal1", 0.20, 3.05, 0.60, 3.35)
+    text = abstract.macro(layout, cell, template, {"A": "INPUT"})
+    assert (0.20, 3.05, 0.60, 3.35) in port_rects(text, "A", "Metal1")
+    assert obs_rects(text, "Metal1") == []
+
+
+def test_diffusion_is_cut_by_the_gate(template):
+    layout, cell = small_cell([("Y", (0.10, 1.00, 0.30, 1.40))])
+    draw.box(cell, "Activ", 0.05, 1.05, 0.85, 1.35)
+    draw.box(cell, "GatPoly", 0.40, 0.90, 0.50, 1.50)
+    draw.square(cell, "Cont", 0.20, 1.20, 0.16)
+    draw.square(cell, "Cont", 0.70, 1.20, 0.16)
+    draw.box(cell, "Metal1", 0.60, 1.00, 0.80, 1.40)
+    text = abstract.macro(layout, cell, template, {"Y": "OUTPUT"})
+    assert port_rects(text, "Y", "Metal1") == [(0.10, 1.00, 0.30, 1.40)]
+    assert obs_rects(text, "Metal1") == [(0.60, 1.00, 0.80, 1.40)]
+
+
+def test_two_ports_on_one_net_are_refused(template):
+    layout, cell = small_cell([("A", PAD_A), ("Y", PAD_Y)])
+    draw.box(cell, "Metal1", 0.30, 1.40, 0.60, 2.10)
+    with pytest.raises(abstract.AbstractError, match="ports A and Y are one net"):
+        abstract.macro(layout, cell, template, {"A": "INPUT", "Y": "OUTPUT"})
+
+
+@pytest.mark.parametrize("dropped", ["PORT", "OBS"])
+def test_metal_left_out_of_the_text_is_refused(template, dropped):
+    layout, cell = small_cell([("A", PAD_A)])
+    draw.box(cell, "Metal2", 0.10, 3.00, 0.80, 3.20)
+    text = abstract.macro(layout, cell, template, {"A": "INPUT"})
+    line = {"PORT": "        RECT 0.200 1.000 0.500 1.500 ;",
+            "OBS": "      RECT 0.100 3.000 0.800 3.200 ;"}[dropped]
+    assert line in text.splitlines()
+    drawn = {metal: abstract.db.Region(cell.begin_shapes_rec(layers.layer(layout, metal)))
+             for metal in layers.METALS}
+    abstract.uncovered(cell.name, text, drawn, layout.dbu)
+    with pytest.raises(abstract.AbstractError, match="in no PORT and no OBS"):
+        abstract.uncovered(cell.name, text.replace(line + "\n", ""), drawn, layout.dbu)
+
+
 def test_directions_come_from_the_cell_description():
     assert abstract.directions("hv_inv_1") == {"A": "INPUT", "Y": "OUTPUT"}
     assert abstract.directions("hv_tap_1") == {}

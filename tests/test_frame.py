@@ -2,6 +2,7 @@
 #  test_frame.py    built cells and frame checks against the template
 # ----------------------------------------------------------------------------
 
+import dataclasses
 from pathlib import Path
 
 import klayout.db as db
@@ -148,21 +149,37 @@ def thick_oxide_findings(cell, t):
 
 
 def band_findings(cell, t):
+    """Shapes of a band's layers in the band or within the band clearance of it."""
     extent = cell.bbox()
-    half = units(cell, t.rail_width) // 2
+    clearance = units(cell, t.band_clearance)
     findings = []
-    for name in t.band_layers:
-        for centre in t.band_centres:
-            y = units(cell, centre)
-            band = db.Region(db.Box(extent.left, y - half, extent.right, y + half))
-            inside = region(cell, name) & band
+    for kind, centre, half, names in tpl.bands(t):
+        y, half = units(cell, centre), units(cell, half)
+        zone = db.Region(db.Box(extent.left, y - half - clearance, extent.right,
+                                y + half + clearance))
+        for name in names:
+            inside = region(cell, name) & zone
             if not inside.is_empty():
-                findings.append(f"{name} in the rail band at y = {centre}: {inside}")
+                findings.append(f"{name} within {t.band_clearance} um of the {kind} band "
+                                f"at y = {centre}: {inside}")
     return findings
 
 
+def tie_findings(cell, t):
+    """Substrate ties inside ThickGateOx nearer than NW.f1 to a kit neighbour's NWell."""
+    ties = (region(cell, "Activ") & region(cell, "pSD")) - region(cell, "NWell")
+    inside = ties & region(cell, "ThickGateOx")
+    wells = db.Region()
+    for box in tpl.neighbour_wells(t, span(cell)):
+        wells.insert(db.DBox(*box).to_itype(cell.layout().dbu))
+    near = inside.separation_check(wells, units(cell, t.tie_to_neighbour))
+    return [f"substrate tie within {t.tie_to_neighbour} um of a neighbour's NWell: {pair}"
+            for pair in near.each()]
+
+
 MEASUREMENTS = [outline_findings, metal1_rail_findings, middle_rail_findings,
-                vddh_rail_findings, island_findings, thick_oxide_findings, band_findings]
+                vddh_rail_findings, island_findings, thick_oxide_findings, band_findings,
+                tie_findings]
 
 
 # ============================================================================
@@ -249,15 +266,43 @@ PLANTS = {
     "ThickGateOx top":     (thick_oxide_findings, lambda c, t: add(c, "ThickGateOx", 2.0, 6.56, 3.0, 7.14)),
 }
 
-# Metal2 to Metal5 boxes reaching 0.01 um into each band from inside the cell
+# Metal2 to Metal5 boxes reaching 0.01 um into each rail band, and boxes
+# 0.23 um from it, from inside the cell
 BAND_BOXES = {
-    "0":    (1.0, 0.21, 1.3, 0.60),
-    "3.78": (1.0, 3.99, 1.3, 4.38),
-    "7.56": (1.0, 6.96, 1.3, 7.35),
+    "0":    ((1.0, 0.21, 1.3, 0.60), (1.0, 0.45, 1.3, 0.80)),
+    "3.78": ((1.0, 3.99, 1.3, 4.38), (1.0, 2.90, 1.3, 3.33)),
+    "7.56": ((1.0, 6.96, 1.3, 7.35), (1.0, 6.70, 1.3, 7.11)),
 }
 PLANTS.update({
-    f"{metal} in band {band}": (band_findings, lambda c, t, m=metal, b=box: add(c, m, *b))
-    for metal in ("Metal2", "Metal3", "Metal4", "Metal5") for band, box in BAND_BOXES.items()})
+    f"{metal} {where} band {band}": (band_findings, lambda c, t, m=metal, b=boxes[index]: add(c, m, *b))
+    for metal in ("Metal2", "Metal3", "Metal4", "Metal5") for band, boxes in BAND_BOXES.items()
+    for index, where in enumerate(("in", "0.23 um from"))})
+
+# Metal4 and Metal5 reaching 0.01 um into each VDDH band, and 0.23 um from it
+VDDH_BOXES = {
+    "2.94": ((1.0, 2.20, 1.3, 2.73), (1.0, 3.39, 1.3, 3.80)),
+    "4.62": ((1.0, 4.83, 1.3, 5.30), (1.0, 3.80, 1.3, 4.17)),
+}
+PLANTS.update({
+    f"{metal} {where} VDDH band {band}": (band_findings,
+                                          lambda c, t, m=metal, b=boxes[index]: add(c, m, *b))
+    for metal in ("Metal4", "Metal5") for band, boxes in VDDH_BOXES.items()
+    for index, where in enumerate(("in", "0.23 um from"))})
+
+# a substrate tie in ThickGateOx 0.61 um from the kit's NWell beside each side
+PLANTS.update({
+    f"tie near {side} neighbour": (tie_findings, lambda c, t, side=side: plant_tie(c, t, side))
+    for side in ("left", "right")})
+
+
+def plant_tie(cell, t, side):
+    overhang = tpl.neighbour_overhang(t)
+    x0 = overhang + t.tie_to_neighbour - 0.01
+    if side == "right":
+        x0 = span(cell) - x0 - 0.30
+    box = (x0, 2.0, x0 + 0.30, 2.3)
+    for name in ("Activ", "pSD", "ThickGateOx"):
+        add(cell, name, *box)
 
 
 @pytest.mark.parametrize("fault", PLANTS)
@@ -271,11 +316,22 @@ def test_planted_violation_is_found(template, name, fault):
 
 
 @pytest.mark.parametrize("name", CELLS)
-def test_metal2_at_band_edge_is_clear(template, name):
+def test_metal_at_band_clearance_is_clear(template, name):
     layout, cell = built(name)
-    add(cell, "Metal2", 1.0, 0.22, 1.3, 0.60)
-    add(cell, "Metal2", 1.0, 3.20, 1.3, 3.56)
+    add(cell, "Metal2", 1.0, 0.46, 1.3, 0.80)
+    add(cell, "Metal2", 1.0, 2.90, 1.3, 3.32)
+    add(cell, "Metal4", 1.0, 2.00, 1.3, 2.48)
+    add(cell, "Metal4", 1.0, 5.08, 1.3, 5.50)
     assert band_findings(cell, template) == []
+
+
+@pytest.mark.parametrize("name", CELLS)
+def test_tie_at_nw_f1_is_clear(template, name):
+    layout, cell = built(name)
+    x0 = tpl.neighbour_overhang(template) + template.tie_to_neighbour
+    for name in ("Activ", "pSD", "ThickGateOx"):
+        add(cell, name, x0, 2.0, x0 + 0.30, 2.3)
+    assert tie_findings(cell, template) == []
 
 
 # ============================================================================
@@ -296,9 +352,27 @@ def thick_oxide(side, gap):
     return box[side]
 
 
-def band_box(centre, side, inset):
-    low, high = centre - 0.22 + inset, centre + 0.22 - inset
+def band_box(centre, half, side, gap):
+    """Box whose near edge lies gap um outside the band, or inside it where gap < 0."""
+    low, high = centre - half - gap, centre + half + gap
     return (1.0, high, 1.3, high + 0.4) if side == "above" else (1.0, low - 0.4, 1.3, low)
+
+
+RAIL_CASES = [(metal, centre) for metal in ("Metal2", "Metal3", "Metal4", "Metal5")
+              for centre in (0.0, 3.78, 7.56)]
+VDDH_CASES = [(metal, centre) for metal in ("Metal4", "Metal5") for centre in (2.94, 4.62)]
+BAND_CASES = ([("rail", metal, centre, 0.22) for metal, centre in RAIL_CASES]
+              + [("VDDH", metal, centre, 0.22) for metal, centre in VDDH_CASES])
+
+
+def one_band_kind(t, kind):
+    """The template with the other kind of band emptied, so that one rule is tried alone.
+
+    Metal4 beside the middle rail band lies near a VDDH band too, and would
+    be refused by that band before the rail band's own rule is reached."""
+    if kind == "rail":
+        return dataclasses.replace(t, vddh_band_layers=())
+    return dataclasses.replace(t, band_layers=())
 
 
 @pytest.mark.parametrize("side", ["left", "right"])
@@ -324,20 +398,102 @@ def test_thick_oxide_inside_keepout_is_refused(template, side):
 
 
 @pytest.mark.parametrize("side", ["below", "above"])
-@pytest.mark.parametrize("centre", [0.0, 3.78, 7.56])
-@pytest.mark.parametrize("metal", ["Metal2", "Metal3", "Metal4", "Metal5"])
-def test_metal_outside_band_passes(template, metal, centre, side):
-    box = (metal,) + band_box(centre, side, 0.0)
+@pytest.mark.parametrize("kind, metal, centre, half", BAND_CASES)
+def test_metal_at_clearance_passes(template, kind, metal, centre, half, side):
+    template = one_band_kind(template, kind)
+    box = (metal,) + band_box(centre, half, side, 0.24)
     assert pc.check_frame(template, WIDTH, metals=[box]) == 15
 
 
 @pytest.mark.parametrize("side", ["below", "above"])
-@pytest.mark.parametrize("centre", [0.0, 3.78, 7.56])
-@pytest.mark.parametrize("metal", ["Metal2", "Metal3", "Metal4", "Metal5"])
-def test_metal_in_band_is_refused(template, metal, centre, side):
-    box = (metal,) + band_box(centre, side, 0.01)
-    with pytest.raises(tpl.TemplateError, match="rail band"):
+@pytest.mark.parametrize("kind, metal, centre, half", BAND_CASES)
+def test_metal_under_clearance_is_refused(template, kind, metal, centre, half, side):
+    template = one_band_kind(template, kind)
+    box = (metal,) + band_box(centre, half, side, 0.23)
+    with pytest.raises(tpl.TemplateError, match=f"0.230 um from the {kind} band"):
         pc.check_frame(template, WIDTH, metals=[box])
+
+
+@pytest.mark.parametrize("side", ["below", "above"])
+@pytest.mark.parametrize("kind, metal, centre, half", BAND_CASES)
+def test_metal_in_band_is_refused(template, kind, metal, centre, half, side):
+    template = one_band_kind(template, kind)
+    box = (metal,) + band_box(centre, half, side, -0.01)
+    with pytest.raises(tpl.TemplateError, match=f"in the {kind} band"):
+        pc.check_frame(template, WIDTH, metals=[box])
+
+
+@pytest.mark.parametrize("metal", ["Metal2", "Metal3"])
+def test_lower_metal_in_vddh_band_passes(template, metal):
+    assert pc.check_frame(template, WIDTH, metals=[(metal, 1.0, 2.80, 1.3, 3.10)]) == 15
+
+
+@pytest.mark.parametrize("order", ["clear first", "near first"])
+def test_any_shape_under_clearance_is_refused(template, order):
+    boxes = [("Metal4", 1.0, 1.60, 1.3, 2.48), ("Metal4", 2.0, 1.60, 2.3, 2.49)]
+    if order == "near first":
+        boxes.reverse()
+    with pytest.raises(tpl.TemplateError, match="0.230 um from the VDDH band"):
+        pc.check_frame(template, WIDTH, metals=boxes)
+
+
+# ThickGateOx over the whole tie zone, so that only the tie moves
+OXIDE = (0.43, 0.43, WIDTH - 0.43, 7.56 - 0.43)
+
+
+def tie(t, side, gap, y=2.0):
+    """Substrate tie box whose side lies gap um from the kit's NWell beside the cell."""
+    x0 = tpl.neighbour_overhang(t) + gap
+    return (x0, y, x0 + 0.30, y + 0.30) if side == "left" else (WIDTH - x0 - 0.30, y, WIDTH - x0, y + 0.30)
+
+
+@pytest.mark.parametrize("side", ["left", "right"])
+def test_tie_at_nw_f1_passes(template, side):
+    assert pc.check_frame(template, WIDTH, thick_oxide=[OXIDE],
+                          ties=[tie(template, side, 0.62)]) == 15
+
+
+@pytest.mark.parametrize("side", ["left", "right"])
+def test_tie_under_nw_f1_is_refused(template, side):
+    with pytest.raises(tpl.TemplateError, match="0.610 um from a neighbour's NWell"):
+        pc.check_frame(template, WIDTH, thick_oxide=[OXIDE], ties=[tie(template, side, 0.61)])
+
+
+def test_tie_outside_thick_oxide_is_not_held(template):
+    oxide = (1.50, 0.43, WIDTH - 1.50, 7.13)
+    assert pc.check_frame(template, WIDTH, thick_oxide=[oxide],
+                          ties=[tie(template, "left", 0.10)]) == 15
+
+
+def test_tie_distance_is_taken_across_the_corner(template):
+    t = template
+    overhang, low, high = tpl._footprint(str(tpl.neighbour_gds(t)))
+    # 0.40 um across and 0.49 um down from the footprint's corner is 0.633 um
+    x0 = overhang + 0.40
+    y1 = low - 0.49
+    ties = [(x0, y1 - 0.30, x0 + 0.30, y1)]
+    assert pc.check_frame(t, WIDTH, thick_oxide=[OXIDE], ties=ties) == 15
+    ties = [(x0, y1 - 0.30 + 0.02, x0 + 0.30, y1 + 0.02)]
+    with pytest.raises(tpl.TemplateError, match="0.617 um"):
+        pc.check_frame(t, WIDTH, thick_oxide=[OXIDE], ties=ties)
+
+
+@pytest.mark.parametrize("order", ["clear first", "near first"])
+def test_any_tie_under_nw_f1_is_refused(template, order):
+    ties = [tie(template, "left", 0.62), tie(template, "right", 0.61, y=4.0)]
+    if order == "near first":
+        ties.reverse()
+    with pytest.raises(tpl.TemplateError, match="0.610 um"):
+        pc.check_frame(template, WIDTH, thick_oxide=[OXIDE], ties=ties)
+
+
+def test_neighbour_wells_span_both_rows(template):
+    overhang, low, high = tpl._footprint(str(tpl.neighbour_gds(template)))
+    assert (overhang, low, high) == (0.30, 1.595, 4.17)
+    wells = tpl.neighbour_wells(template, WIDTH)
+    assert sorted((box[1], box[3]) for box in wells) == [(1.595, 5.965)] * 2
+    assert {box[2] for box in wells if box[0] < 0} == {0.30}
+    assert {box[0] for box in wells if box[0] > 0} == {WIDTH - 0.30}
 
 
 def test_width_on_site_grid_passes(template):

@@ -37,6 +37,8 @@ def test_spec_loads():
     assert (t.height, t.row_height, t.site_width, t.rail_width) == (7.56, 3.78, 0.48, 0.44)
     assert t.vddh_centres == (2.94, 4.62)
     assert t.band_centres == (0.0, 3.78, 7.56)
+    assert (t.vddh_band_layers, t.band_clearance) == (("Metal4", "Metal5"), 0.24)
+    assert (t.strap_layers, t.tie_to_neighbour) == (("TopMetal1", "TopMetal2"), 0.62)
 
 
 def test_rewritten_copy_loads(tmp_path):
@@ -58,11 +60,32 @@ def test_garbled_toml_is_refused():
 
 
 FAULTS = {
-    "key missing":       ("rail_width_um", None, "key rail_width_um is missing"),
-    "string for number": ("height_um", 'height_um = "7.56"', "height_um must be a number"),
-    "bool for number":   ("site_width_um", "site_width_um = true", "site_width_um must be a number"),
-    "VDDH in band":      ("vddh_rail_centres_um", "vddh_rail_centres_um = [2.94, 3.70]",
-                          "VDDH rail at 3.7 um lies in a rail band"),
+    "key missing":         ("rail_width_um", None, "key rail_width_um is missing"),
+    "string for number":   ("height_um", 'height_um = "7.56"', "height_um must be a number"),
+    "bool for number":     ("site_width_um", "site_width_um = true", "site_width_um must be a number"),
+    "VDDH in band":        ("vddh_rail_centres_um", "vddh_rail_centres_um = [2.94, 3.70]",
+                            "VDDH rail at 3.7 um lies in a rail band"),
+    "no VDDH band layers": ("vddh_band_layers", None, "key vddh_band_layers is missing"),
+    "VDDH band layer":     ("vddh_band_layers", 'vddh_band_layers = ["Metal4", "Metal6"]',
+                            "unknown layers ['Metal6']"),
+    "VDDH band empty":     ("vddh_band_layers", "vddh_band_layers = []",
+                            "vddh_band_layers must be a non-empty list"),
+    "no clearance":        ("band_clearance_um", None, "key band_clearance_um is missing"),
+    "clearance text":      ("band_clearance_um", 'band_clearance_um = "0.24um"',
+                            "band_clearance_um must be a number"),
+    "clearance zero":      ("band_clearance_um", "band_clearance_um = 0",
+                            "band_clearance_um must be a finite positive number"),
+    "no strap layers":     ("strap_layers", None, "key strap_layers is missing"),
+    "strap on Metal4":     ("strap_layers", 'strap_layers = ["Metal4", "TopMetal1"]',
+                            "unknown layers ['Metal4']"),
+    "strap not list":      ("strap_layers", 'strap_layers = "TopMetal1"',
+                            "strap_layers must be a non-empty list"),
+    "no tie distance":     ("tie_to_neighbour_nwell_um", None,
+                            "key tie_to_neighbour_nwell_um is missing"),
+    "tie distance text":   ("tie_to_neighbour_nwell_um", "tie_to_neighbour_nwell_um = [0.62]",
+                            "tie_to_neighbour_nwell_um must be a number"),
+    "tie below zero":      ("tie_to_neighbour_nwell_um", "tie_to_neighbour_nwell_um = -0.62",
+                            "tie_to_neighbour_nwell_um must be a finite positive number"),
 }
 
 
