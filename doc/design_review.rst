@@ -390,3 +390,60 @@ case 2 the ngspice classes are strong, weak and floating. In case 3, setup
 analysis then finds the slowest state and hold analysis the fastest. Each
 ``when`` allows exactly one state, which still meets the arcs check's rule
 that a delay is that of the slowest side state its ``when`` allows.
+
+
+4 Findings of the review of the routability changes
+===================================================
+
+The findings 14 to 16 of Design review of the architecture, section 3,
+came from a routed probe of the central five cells and the review that
+followed it. They are listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 13 29 5 25 24
+
+   * - No.
+     - Finding
+     - Failing case
+     - Sev.
+     - Fix or reason for none
+     - Test or run
+   * - 14
+     - Band clearance below the wide-metal spacing
+     - A via stack's Metal5 pad is at least 0.42 um wide and 2.2 um long.
+       A cell wire 0.21 um from the band runs more than 1.0 um beside it,
+       where Mn.e asks for 0.24 um, so the frame would pass the cell and
+       the block's DRC would fail it.
+     - H
+     - band_clearance_um = 0.24 in the template spec. The frame refuses a
+       shape of a band's layers nearer than that to the band, and Metal4
+       or Metal5 in a VDDH band. hv_dfrbp_1 was redrawn to meet it.
+     - test_metal_at_clearance_passes and
+       test_metal_under_clearance_is_refused (0.24 and 0.23 um) and
+       test_built_cell_meets_template in tests/test_frame.py. The template
+       deck and the routed DRC are pending.
+   * - 15
+     - Pin net's Metal4 in neither PORT nor OBS
+     - The LEF writer put a pin's own metal in PORT only where it carried
+       a pin shape and wrote the rest as OBS, so the router found no
+       access point on four pins and a pin net's Metal4 could fall out of
+       both.
+     - M
+     - PORT holds every shape of the pin's net on every metal, traced
+       through diffusion, poly, contacts and vias. OBS holds every other
+       metal. The writer reads back its own text and fails on metal that
+       lies in neither.
+     - test_pin_net_on_metal4_is_in_its_port and
+       test_metal_left_out_of_the_text_is_refused in
+       tests/test_abstract.py, signoff's lef check, and the pin-access
+       check of ``make test``.
+   * - 16
+     - Strap guarantee only on the top metals
+     - A VDDH strap on Metal4 crosses the clock trunk of hv_dfrbp_1
+       outside the bands.
+     - M
+     - strap_layers = TopMetal1 and TopMetal2 in the template spec, stated
+       as a rule for users in etch-warden: hvcells, section 5.
+     - The test of block/flow.tcl's stripe list comes with the block
+       (hvcells:routed).

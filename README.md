@@ -195,15 +195,19 @@ A cell covers two kit rows, the lower one unflipped and the upper one
 flipped, so VSS runs on both outer edges and the rows' VDD runs through the
 middle. The values below are those of spec/template.toml.
 
-| Item            | Value                                                                   |
-|-----------------|-------------------------------------------------------------------------|
-| Site            | HvDoubleSite, 0.48 x 7.56 um, SYMMETRY X Y (lef/hvcells_site.lef)      |
-| VSS rails       | Metal1, 0.44 um, centred on y = 0 and 7.56 um, substrate ties below    |
-| VDD rail        | Metal1, 0.44 um, centred on y = 3.78 um, touched by nothing in the cell |
-| VDDH rails      | Metal3, 0.44 um, centred on y = 2.94 and 4.62 um                       |
-| Rail bands      | y = 0, 3.78 and 7.56 um, each +-0.22 um, free of Metal2 to Metal5      |
-| NWell keep-out  | 2.10 um from the left and right edges                                   |
-| ThickGateOx     | 0.43 um from every edge                                                 |
+| Item             | Value                                                                       |
+|------------------|-----------------------------------------------------------------------------|
+| Site             | HvDoubleSite, 0.48 x 7.56 um, SYMMETRY X Y (lef/hvcells_site.lef)           |
+| VSS rails        | Metal1, 0.44 um, centred on y = 0 and 7.56 um, substrate ties below         |
+| VDD rail         | Metal1, 0.44 um, centred on y = 3.78 um, touched by nothing in the cell     |
+| VDDH rails       | Metal3, 0.44 um, centred on y = 2.94 and 4.62 um                            |
+| Rail bands       | y = 0, 3.78 and 7.56 um, each +-0.22 um, free of Metal2 to Metal5           |
+| VDDH bands       | y = 2.94 and 4.62 um, each +-0.22 um, free of Metal4 and Metal5             |
+| Band clearance   | 0.24 um from each band for other metal of the band's layers                 |
+| Strap layers     | TopMetal1 and TopMetal2                                                     |
+| NWell keep-out   | 2.10 um from the left and right edges                                       |
+| ThickGateOx      | 0.43 um from every edge                                                     |
+| Tie to neighbour | 0.62 um from a kit neighbour's NWell for a substrate tie inside ThickGateOx |
 
 The NWell keep-out is NW.b1 (1.80 um) plus the 0.30 um by which the kit's
 NWell reaches past a kit cell's side, measured on the kit's GDS at build
@@ -211,6 +215,21 @@ time. The ThickGateOx keep-out is held at the top and bottom edges too,
 because two double rows meet there and TGO.e (0.86 um) applies across the
 edge. Nets cross the middle rail only in GatPoly or Activ, because the rail
 band holds no Metal2 to Metal5.
+
+The bands are kept free for the via stacks of a block's power grid. A stack
+from a TopMetal1 strap down to a Metal1 rail or to a Metal3 VDDH rail puts
+pads of 2.2 x 0.44 um on every metal between, and the band clearance is
+the SG13G2 Layout Rules' Mn.e spacing to a line wider than 0.39 um. A block
+that uses the library must therefore run its power straps over the cells on
+TopMetal1 and TopMetal2 only. A strap on Metal2 to Metal5 would cross cell
+metal outside the bands. Under that rule VDDH straps may lie over any cell
+at any pitch and need no placement blockage.
+
+The NWell that a kit cell brings past its side spans y = 1.595 to 5.965 um
+in a double row (the kit's own span, and its mirror in the upper row). A
+substrate tie inside ThickGateOx, such as a guard ring, keeps NW.f1
+(0.62 um) from it, so it lies at least 0.92 um from the side. The layout
+generators refuse a cell that breaks any of these values.
 
 ## 6 Characterisation
 
