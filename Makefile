@@ -28,7 +28,7 @@ $(if $(filter 1,$(words $(TT_LIB))),,$(error signoff/hvcells.limits.toml names n
 EXTRACTED := $(foreach cell,$(CELLS) sg13g2_inv_1,build/extracted/$(cell).spice)
 VERILOG := $(foreach cell,$(CELLS),build/verilog/$(cell).v)
 
-.PHONY: all gds lef extract lib verilog specify fo4 cin test pytest pending signoff clean
+.PHONY: all gds lef pinaccess extract lib verilog specify fo4 cin test pytest pending signoff clean
 
 all: gds lef lib verilog
 
@@ -48,6 +48,10 @@ lef: build/lef/hvcells.lef
 
 build/lef/hvcells.lef: $(GDS) lef/abstract.py $(foreach cell,$(CELLS),cells/$(cell)/cell.toml)
 	$(PYTHON) lef/abstract.py $(CELLS)
+
+# every signal pin reached by the detailed router, each cell in all four row orientations
+pinaccess: build/lef/hvcells.lef
+	$(PYTHON) -m pinaccess --lef build/lef/hvcells.lef
 
 # ============================================================================
 #  Extraction and Liberty
@@ -92,11 +96,12 @@ $(VENV)/ok: requirements-test.txt
 
 # each step prints its time; the budget itself is held as counts
 timed = start=$$(date +%s); status=0; $(MAKE) --no-print-directory $(1) || status=$$?; \
-	printf '== step %-8s %5d s\n' $(1) $$(( $$(date +%s) - start )); exit $$status
+	printf '== step %-9s %5d s\n' $(1) $$(( $$(date +%s) - start )); exit $$status
 
 test:
 	@$(call timed,gds)
 	@$(call timed,lef)
+	@$(call timed,pinaccess)
 	@$(call timed,extract)
 	@$(call timed,lib)
 	@$(call timed,pytest)
