@@ -14,12 +14,12 @@ Both commands are run from the repository's root and do their own set-up.
 | Command     | Does                                                                                  |
 |-------------|---------------------------------------------------------------------------------------|
 | `make`      | builds every view: GDS, LEF, extracted netlists, Liberty at tt, wcs and bcf, Verilog models |
-| `make test` | builds, runs pytest, runs the FO4 and cin benches, prints signoff/pending, and runs the sign-off |
+| `make test` | builds, checks pin access, runs pytest, runs the FO4 and cin benches, prints signoff/pending, and runs the sign-off |
 
 Both read `$PDK_ROOT` (the folder that holds ihp-sg13g2) and `$PYTHON_EXE`
 from the environment and stop when either is unset. `make test` prints a
-`== step NAME SECONDS` line for each step (gds, lef, extract, lib, pytest,
-fo4, cin and signoff) and fails when the sign-off fails. `.ci/run` checks the
+`== step NAME SECONDS` line for each step (gds, lef, pinaccess, extract,
+lib, pytest, fo4, cin and signoff) and fails when the sign-off fails. `.ci/run` checks the
 tools and calls `make test`.
 
 ## 2 Tools
@@ -34,6 +34,7 @@ build/venv.
 | KLayout (Python klayout) | the PCells and layout generators, the LEF writer, the tests    |
 | ngspice 45               | characterisation and benches, with the kit's OSDI models       |
 | Magic and Netgen         | extraction and LVS, called by `signoff`                        |
+| OpenROAD                 | the pin-access check of the LEF abstracts                      |
 | `signoff`                | the project's sign-off                                          |
 | Python 3.11, GNU make    | `$PYTHON_EXE`, a Python with klayout, runs the scripts         |
 
@@ -231,7 +232,25 @@ substrate tie inside ThickGateOx, such as a guard ring, keeps NW.f1
 (0.62 um) from it, so it lies at least 0.92 um from the side. The layout
 generators refuse a cell that breaks any of these values.
 
-## 6 Characterisation
+## 6 Abstracts and pin access
+
+lef/abstract.py writes each cell's LEF abstract from its GDS. A pin's PORT
+holds every metal shape of the pin's own net, traced from its label through
+diffusion, poly, contacts, metals and vias, and OBS holds all other metal.
+A router may therefore land on any part of a pin's net, and no pin is
+hidden under an obstruction of its own metal. The writer reads its text
+back and fails where drawn metal lies in neither a PORT nor the OBS.
+
+`make pinaccess` places one instance of every cell in each orientation of
+a double row (R0, MY, MX and R180) in an OpenROAD block read from the kit's
+technology LEF, the site LEF and the library LEF, and runs the detailed
+router's pin access on Metal2 to Metal5. It fails when any signal pin has no
+access point, and writes build/reports/pin_access.txt. The router stops at
+the first unreachable pin of a cell, so the check runs it again with the
+named pins left unconnected until a run ends. Cells are placed apart, so
+access between touching neighbours is not checked.
+
+## 7 Characterisation
 
 char/ writes NLDM Liberty from ngspice runs on the netlists of `signoff
 extract`, one ngspice process with one thread for each pass of an arc at a
@@ -339,11 +358,11 @@ The Verilog models, with specify blocks read from the middle of the built
 tt tables, are written to build/verilog, compared with the committed models
 by signoff's rebuilt check, and copied over them by `make specify`.
 
-## 7 Open items
+## 8 Open items
 
 Every figure not yet met and every part of the plan not yet built is a row
 of signoff/pending, which `make test` prints. The routed block, the four
 decks with their planted faults (delete_p4p5 is caught by the restore row,
 and its weak-node part waits for the deck), the paper and critical-charge
 benches, and the remaining cells are open. The arcs of hv_andxor3_1 are
-open under a 'tool:' row, as section 6 explains.
+open under a 'tool:' row, as section 7 explains.
