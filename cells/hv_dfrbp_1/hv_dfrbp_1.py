@@ -2,6 +2,7 @@
 #  hv_dfrbp_1.py    layout of the 3.3 V flip-flop with reset
 # ----------------------------------------------------------------------------
 
+import math
 import sys
 from pathlib import Path
 
@@ -38,19 +39,29 @@ OUT_N_LOW = 0.77
 RB_LOW = 1.05             # RESET_B under the PMOS ring
 MB_LOW = 1.47             # MB under the PMOS ring
 RB_TOP = 2.52             # RESET_B over the master NMOS ring
+RB_HIGH = 6.56            # RESET_B strip's top contact, between MB and SF
 MB_TOP = 2.94             # MB over the master NMOS ring
 K1_PAD = 2.76             # XPK1's gate contact, below the middle rail
 Q_BEND = (1.60, 6.55)     # Q strap in each half
 QN_BEND = (1.60, 5.80)    # Q_N strap in each half
 JOGS = {"SB": 1.40, "SA": 1.98}
 
-# Metal3 holds five tracks a half between a rail band and a VDDH rail, so the
-# clocks run on Metal4 from a row of stacked vias that shares one track.
-LOW_TRACKS = {"MF": 0.37, "MA": 0.78, "D_N": 1.19, "D": 1.60, "CLK_N": 2.13, "CLK_P": 2.13}
-LOW_METAL4 = {"CLK_N": 2.60, "CLK_P": 1.65}
-HIGH_TRACKS = {"CLK_P": 5.24, "CLK_N": 5.24, "SA": 5.74, "SB": 6.15, "RB": 6.56, "CLK": 6.97}
-HIGH_METAL4 = {"CLK_N": 5.72, "CLK_P": 4.75}
-STACK_PAD = 0.38          # Metal3 under a Via3, square at the least area
+# Metal2 to Metal5 keep 0.24 um clear of the rail bands, and Metal4 and
+# Metal5 of the VDDH bands too, so a half holds five Metal3 levels: four
+# tracks and a row of stacked clock vias. Each clock has a Metal4 trunk a
+# half, CLK_N's by the middle rail and CLK_P's over the gap between two outer
+# tracks, and a via on the row reaches its own trunk without crossing the
+# other. CLK_N vias where the level of the CLK_N trunk is free sit on it.
+LOW_TRACKS  = {"MF": 0.65, "MA": 1.06, "D_N": 1.47, "D": 2.38}
+HIGH_TRACKS = {"CLK": 5.18, "SA": 6.135, "SB": 6.545, "RB": 6.955}
+ROWS        = (1.925, 5.635)
+LOW_METAL4  = {"CLK_P": 0.855, "CLK_N": 2.38}
+HIGH_METAL4 = {"CLK_N": 5.18, "CLK_P": 6.75}
+
+# Metal3 under a Via3 at the least area, as (left, bottom, right, top) about it
+ROW_PAD    = (0.25, 0.145, 0.25, 0.145)
+TRUNK_PAD  = (0.36, 0.10, 0.36, 0.10)
+SQUARE_PAD = (0.19, 0.19, 0.19, 0.19)
 
 
 # ============================================================================
@@ -234,11 +245,11 @@ def build(template):
         draw.around(cell.top, "Metal1", x, y, landing)
         return x
 
-    def drop(x, y, track, landing=draw.UPRIGHT):
-        """Via1 at a pin, Metal2 to a Metal3 track, Via2 there."""
+    def drop(x, y, track, landing=draw.UPRIGHT, grow=1):
+        """Via1 at a pin, Metal2 to a Metal3 level, Via2 there; grow as in run."""
         via1(x, y, landing)
         via2(x, track)
-        run("Metal2", x, track, x, y, grow=1)
+        run("Metal2", x, track, x, y, grow=grow)
 
     def column(x, y0, y1):
         """Narrow Metal1 down or up a diffusion, clear of the gate contacts beside it."""
@@ -283,13 +294,12 @@ def build(template):
     # gates and diffusions down to their tracks
     low_ends = {net: [] for net in LOW_TRACKS}
     high_ends = {net: [] for net in HIGH_TRACKS}
-    for net in ("D", "CLK_N", "CLK_P"):
+    low_vias = {net: [] for net in LOW_METAL4}
+    high_vias = {net: [] for net in HIGH_METAL4}
+    for net in ("D", "MA"):
         drop(n_gate[net], n_pad, LOW_TRACKS[net])
         drop(p_gate[net], p_pad, LOW_TRACKS[net])
         low_ends[net] += [n_gate[net], p_gate[net]]
-    drop(n_gate["MA"], n_pad, LOW_TRACKS["MA"])
-    drop(p_gate["MA"], p_pad, LOW_TRACKS["MA"])
-    low_ends["MA"] += [n_gate["MA"], p_gate["MA"]]
     for net, index in (("D_N", 1), ("MA", 2), ("MF", 3)):
         x = mn.column_centre(index)
         column(x, n_mid - 0.25, n_mid)
@@ -299,6 +309,15 @@ def build(template):
         x = mp.column_centre(index)
         drop(x, p_via, LOW_TRACKS[net])
         low_ends[net].append(x)
+
+    # clock gates to the Via3 row, or past the end of the D track to CLK_N's trunk
+    for x, y, net in ((n_gate["CLK_N"], n_pad, "CLK_N"), (n_gate["CLK_P"], n_pad, "CLK_P"),
+                      (p_gate["CLK_P"], p_pad, "CLK_P")):
+        drop(x, y, ROWS[0])
+        low_vias[net].append((x, ROWS[0], ROW_PAD))
+    x = p_gate["CLK_N"]
+    drop(x, p_pad, LOW_METAL4["CLK_N"])
+    low_vias["CLK_N"].append((x, LOW_METAL4["CLK_N"], TRUNK_PAD))
 
     # MB on Metal1: under the PMOS row, across its strip, over the NMOS ring
     mb_strip = n_right + 0.30
@@ -332,10 +351,14 @@ def build(template):
             u_gate.setdefault(net, []).append(gate_pad(gate, P_ROW_HIGH + WP, u_pad))
 
     # XPK1's gate runs down past the middle rail inside the well ring, beyond
-    # the end of the master row, and takes CLK_N from the lower half.
+    # the end of the master row. Contacted below the rail and above its row,
+    # it carries CLK_N between the halves, so CLK_N needs no strip.
     k1_x = gate_pad(bp.gates[2], P_ROW_HIGH, K1_PAD)
-    drop(k1_x, K1_PAD, LOW_TRACKS["CLK_N"])
-    low_ends["CLK_N"].append(k1_x)
+    gate_pad(bp.gates[2], P_ROW_HIGH + WP, u_pad)
+    for y, vias, trunk in ((K1_PAD, low_vias, LOW_METAL4["CLK_N"]),
+                           (u_pad, high_vias, HIGH_METAL4["CLK_N"])):
+        drop(k1_x, y, trunk)
+        vias["CLK_N"].append((k1_x, trunk, TRUNK_PAD))
 
     s_mid = draw.centre(sn.runs()[0])
     k_mid = draw.centre(kn.runs()[0])
@@ -354,35 +377,54 @@ def build(template):
     m1(n_left + BAR / 2, under, x, under, r.M1_WIDTH)
     cell.box("Metal1", n_left + BAR / 2 - half, under, n_left + BAR / 2 + half, t.height)
 
-    # VDDH: sources and the well ring
-    for x in (fp.column_centre(3), bp.column_centre(0), bp.column_centre(2),
-              p_right - BAR / 2):
-        y = t.vddh_centres[1]
-        via1(x, u_via - 0.35 if x < p_right - BAR else y)
+    # VDDH: sources and the well ring. A source's Metal2 takes its least area
+    # below its vias, widened, so that CLK's drop beside XPK0 can reach down
+    # to the CLK track.
+    y = t.vddh_centres[1]
+    band_edge = mid + t.rail_width / 2 + t.band_clearance
+    for x in (fp.column_centre(3), bp.column_centre(0), bp.column_centre(2)):
+        via1(x, u_via - 0.35)
         via2(x, y)
-        run("Metal2", x, u_via - 0.35 if x < p_right - BAR else y, x, y)
+        top = u_via - 0.35 + reach
+        side = math.ceil(r.MN_AREA / (top - band_edge) / 2 / r.GRID) * r.GRID
+        cell.box("Metal2", x - side, band_edge, x + side, top)
+    x = p_right - BAR / 2
+    via1(x, y)
+    via2(x, y)
+    run("Metal2", x, y, x, y)
 
+    def high_drop(x, y, net, pad=ROW_PAD, grow=1):
+        """Drop to a track, or for a clock to the Via3 row."""
+        if net in HIGH_TRACKS:
+            drop(x, y, HIGH_TRACKS[net], grow=grow)
+            high_ends[net].append(x)
+        else:
+            drop(x, y, ROWS[1], grow=grow)
+            high_vias[net].append((x, ROWS[1], pad))
+
+    # The row pads of XNK1's gate and drain, 0.60 um apart, lean away from
+    # each other. CLK's Metal2 at XPK0 takes its least area below the track,
+    # to leave the pin's Metal1 bare.
     for net, x in s_gate.items():
-        drop(x, s_pad, HIGH_TRACKS[net])
-        high_ends[net].append(x)
-    for net, x in k_gate.items():
-        drop(x, k_pad, HIGH_TRACKS[net])
-        high_ends[net].append(x)
+        high_drop(x, s_pad, net)
+    lean_left, lean_right = (0.355, 0.145, 0.145, 0.145), (0.145, 0.145, 0.355, 0.145)
+    high_drop(k_gate["CLK"], k_pad, "CLK")
+    high_drop(k_gate["CLK_N"], k_pad, "CLK_N", lean_left)
     for net, xs in u_gate.items():
         for x in xs:
-            drop(x, u_pad, HIGH_TRACKS[net])
-            high_ends[net].append(x)
+            high_drop(x, u_pad, net, grow=-1 if net == "CLK" else 1)
     for geometry, index, net, y in ((sn, 0, "SB", s_mid), (sn, 4, "SA", s_mid),
                                     (kn, 0, "CLK_N", k_mid + 0.04), (kn, 2, "CLK_P", k_mid),
                                     (fp, 1, "SA", u_via), (fp, 4, "CLK_N", u_via),
                                     (bp, 1, "SB", u_via), (bp, 3, "CLK_P", u_via)):
         x = geometry.column_centre(index)
+        if geometry is bp and index == 3:
+            x = k1_x + r.MN_WIDTH + r.MN_SPACE      # a Metal2 pitch from XPK1's gate
         if geometry is kn:
             column(x, y, y + 0.30)
         elif geometry is sn:
             column(x, y, y + 0.25)
-        drop(x, y, HIGH_TRACKS[net])
-        high_ends[net].append(x)
+        high_drop(x, y, net, lean_right if geometry is kn and index == 2 else ROW_PAD)
 
     # SF on Metal1 over both rings, MB on Metal1 across its strip
     sf_y = t.height - t.rail_width / 2 - r.M1_SPACE_WIDE - 0.105
@@ -398,25 +440,24 @@ def build(template):
     #  Strips across the middle rail
     # ------------------------------------------------------------------------
 
-    # MB and RESET_B between the rings, the clocks beyond the output NMOS
-    clk_n_strip = x_out_n + out_n.activ[2] + r.GAT_TO_ACTIV + STRIP_W / 2 + 0.02
-    clk_p_strip = clk_n_strip + STRIP_W + r.GAT_SPACE + 0.12
+    # MB and RESET_B between the rings, CLK_P beyond the output NMOS
     strip(mb_strip, (MB_LOW, MB_TOP, s_mid))
-    strip(rb_strip, (RB_LOW, RB_TOP, HIGH_TRACKS["RB"]))
-    strip(clk_n_strip, (LOW_TRACKS["CLK_N"], HIGH_TRACKS["CLK_N"]))
-    strip(clk_p_strip, (LOW_TRACKS["CLK_P"], HIGH_TRACKS["CLK_P"]))
+    strip(rb_strip, (RB_LOW, RB_TOP, RB_HIGH))
     m1(n_gate["RB"], RB_TOP, rb_strip, RB_TOP)
-    for net, x in (("CLK_N", clk_n_strip), ("CLK_P", clk_p_strip)):
-        for y, found in ((LOW_TRACKS[net], low_ends), (HIGH_TRACKS[net], high_ends)):
-            via1(x, y, draw.TALL)
-            via2(x, y)
-            run("Metal2", x, y, x, y)
-            found[net].append(x)
-    x = rb_strip
-    via1(x, HIGH_TRACKS["RB"], low_landing)
-    via2(x, HIGH_TRACKS["RB"])
-    run("Metal2", x, HIGH_TRACKS["RB"], x, HIGH_TRACKS["RB"])
-    high_ends["RB"].append(x)
+    drop(rb_strip, RB_HIGH, HIGH_TRACKS["RB"], low_landing)
+    high_ends["RB"].append(rb_strip)
+
+    # The CLK_P strip lies past the ends of the CLK_N trunks, so its vias come
+    # as near the middle rail as a square pad may sit beside the VDDH rails.
+    x = x_out_n + out_n.activ[2] + r.GAT_TO_ACTIV + STRIP_W / 2 + 0.02
+    near = t.vddh_width / 2 + r.MN_SPACE + SQUARE_PAD[1]
+    ys = (t.vddh_centres[0] - near, t.vddh_centres[1] + near)
+    strip(x, ys)
+    for y, vias in zip(ys, (low_vias, high_vias)):
+        via1(x, y, draw.TALL)
+        via2(x, y)
+        run("Metal2", x, y, x, y)
+        vias["CLK_P"].append((x, y, SQUARE_PAD))
 
     # ------------------------------------------------------------------------
     #  Output inverters
@@ -471,18 +512,24 @@ def build(template):
     #  Tracks
     # ------------------------------------------------------------------------
 
-    for tracks, upper, found in ((LOW_TRACKS, LOW_METAL4, low_ends),
-                                 (HIGH_TRACKS, HIGH_METAL4, high_ends)):
+    for tracks, found in ((LOW_TRACKS, low_ends), (HIGH_TRACKS, high_ends)):
         for net, y in tracks.items():
             xs = sorted(found[net])
-            if net not in upper:
-                run("Metal3", xs[0], y, xs[-1], y)
-                continue
-            for x in xs:
-                draw.square(cell.top, "Metal3", x, y, STACK_PAD)
+            run("Metal3", xs[0], y, xs[-1], y)
+
+    # Clock trunks. A via's Metal4 stops at the far edge of its trunk, since an
+    # end cap past it would reach into the band clearance.
+    for trunks, found in ((LOW_METAL4, low_vias), (HIGH_METAL4, high_vias)):
+        for net, trunk in trunks.items():
+            for x, y, pad in found[net]:
+                draw.around(cell.top, "Metal3", x, y, pad)
                 draw.square(cell.top, "Via3", x, y, r.VIA)
-                run("Metal4", x, y, x, upper[net])
-            run("Metal4", xs[0], upper[net], xs[-1], upper[net])
+                if y > trunk + 1e-6:
+                    cell.box("Metal4", x - wire_half, trunk - wire_half, x + wire_half, y + reach)
+                elif y < trunk - 1e-6:
+                    cell.box("Metal4", x - wire_half, y - reach, x + wire_half, trunk + wire_half)
+            xs = sorted(x for x, _, _ in found[net])
+            run("Metal4", xs[0], trunk, xs[-1], trunk)
 
     # ------------------------------------------------------------------------
     #  Pins and storage labels
