@@ -132,9 +132,16 @@ Every drain of a storage net lies inside a closed guard ring of tied Activ
 master NMOS in the lower half, a second one holds the slave and clock NMOS
 in the upper half, and an NWell ring tied to VDDH, across the middle rail,
 holds every PMOS but the output pair. No poly crosses a ring, so the gates
-inside take their contacts inside it. The clock nets run on Metal4, because
-Metal3 has room for five tracks in each half beside the VDDH rails. Only
-the output inverters stand outside the rings.
+inside take their contacts inside it. Only the output inverters stand
+outside the rings.
+
+Each half has room for five Metal3 levels between the clearance of its rail
+band and the VDDH rail, so it holds four signal tracks and one row of
+stacked vias up to the clock trunks on Metal4. CLK_N runs on Metal4 next to
+the middle rail in each half, and CLK_P next to the outer rail, so that a
+via on the row reaches its own trunk without crossing the other clock. No
+Metal4 enters a VDDH band. CLK_N passes between the halves on the gate of
+XPK1, which already crosses the middle rail, and CLK_P on a poly strip.
 
 The figures at tt are given below beside the kit's cells of the nearest
 function, all read from the typical Liberty files by `python -m
@@ -158,15 +165,15 @@ agrees with the SIZE of sg13g2_dfrbp_1 in the kit's LEF (13.92 x 3.78 um).
 
 | Cell       | Area (um2) | Clock to output (ps) | Setup (ps) | Hold (ps) | Leakage (pW) | Kit cell       | Area (um2) | Clock to output (ps) | Setup (ps) | Hold (ps) | Leakage (pW) |
 |------------|-----------:|---------------------:|-----------:|----------:|-------------:|----------------|-----------:|---------------------:|-----------:|----------:|-------------:|
-| hv_dfrbp_1 |     156.04 |                932.8 |       94.9 |      96.0 |         5.67 | sg13g2_dfrbp_1 |      52.62 |                243.4 |      123.0 |     -38.8 |          652 |
+| hv_dfrbp_1 |     156.04 |                895.5 |       74.5 |      85.0 |         5.67 | sg13g2_dfrbp_1 |      52.62 |                243.4 |      123.0 |     -38.8 |          652 |
 
 hv_dfrbp_1 is 3.0 times the area of sg13g2_dfrbp_1 and 1 % smaller than
 the 22.08 x 7.14 um (157.65 um2) dfrbp_1 of a dedicated-row thick-oxide
 library for the same kit (IHP-Open-PDK pull request 1103). Its clock to
-output is 3.8 times the kit's. The extracted netlist puts 11.8 fF of wiring
-on CLK_N and 10.2 fF on CLK_P, which are driven by inverters of 1.00/0.44 um,
+output is 3.7 times the kit's. The extracted netlist puts 9.0 fF of wiring
+on CLK_N and 9.1 fF on CLK_P, which are driven by inverters of 1.00/0.44 um,
 and the schematic alone gives 558 ps for the same figure. The hold of D
-falling is positive (96 ps), because D reaches the master through one
+falling is positive (85 ps), because D reaches the master through one
 inverter, while the master's transmission gate closes only after CLK has
 passed both clock inverters.
 
@@ -344,11 +351,13 @@ includes the clock inverters, which CLK's own group also holds for an edge
 that moves no output. A power tool that adds every group that applies
 therefore counts a storing edge more than once.
 
-In the run of 2026-12-20 (8 workers, 603 s), char made 1,930 ngspice runs
-for the five cells at three corners. hv_dfrbp_1 took 1,801 constraint
-trials (597 at tt, 613 at wcs, 591 at bcf), 6 arc passes, 36 leakage points
-and 3 pin energy runs. The run took 63.5 CPU minutes, against 32 for the
-four other cells alone in the last run before the flip-flop was added.
+In the run of 2026-12-20 after the flip-flop's clock trunks were moved out
+of the VDDH bands (8 workers, 450 s), char made 1,922 ngspice runs for the
+five cells at three corners. hv_dfrbp_1 took 1,793 constraint trials (594
+at tt, 610 at wcs, 589 at bcf), 6 arc passes, 36 leakage points and 3 pin
+energy runs. The run took 52.8 CPU minutes (user time of `make lib`),
+against 32 for the four other cells alone in the last run before the
+flip-flop was added.
 tests/test_dfrbp_sweep.py simulates setup and hold of D rising at tt, at
 0.25 ns on both pins, again in a deck written apart from char, over offsets
 0.5 ps apart. It finds where Q stops being correct and holds the tables to
