@@ -239,11 +239,7 @@ def bands(template):
 
 
 def check_bands(template, boxes):
-    """Boxes (layer, x0, y0, x1, y1) of a band's layers stay out of it and clear of it.
-
-    A shape may meet the band's clearance only by touching nothing within it,
-    so a shape that reaches into the band and one that stops short of the
-    clearance are both refused."""
+    """Boxes (layer, x0, y0, x1, y1) of a band's layers stay out of it and clear of it."""
     clearance = template.band_clearance - 1e-6
     for layer, x0, y0, x1, y1 in boxes:
         for kind, centre, half, names in bands(template):
