@@ -153,10 +153,8 @@ def routed_metals(cell):
     layout = cell.layout()
     boxes = []
     for name in ("Metal2", "Metal3", "Metal4", "Metal5"):
-        region = db.Region(cell.begin_shapes_rec(layers.layer(layout, name))).merged()
-        for piece in region.decompose_trapezoids_to_region(db.Polygon.TD_htrapezoids).each():
-            b = piece.bbox().to_dtype(layout.dbu)
-            boxes.append((name, b.left, b.bottom, b.right, b.top))
+        region = db.Region(cell.begin_shapes_rec(layers.layer(layout, name)))
+        boxes += [(name,) + box for box in split_boxes(region, layout.dbu)]
     return boxes
 
 
@@ -170,9 +168,13 @@ def substrate_ties(cell, islands=()):
     wells = drawn("NWell")
     for x0, y0, x1, y1 in islands:
         wells.insert(db.DBox(x0, y0, x1, y1).to_itype(layout.dbu))
-    ties = (drawn("Activ") & drawn("pSD")) - wells
+    return split_boxes((drawn("Activ") & drawn("pSD")) - wells, layout.dbu)
+
+
+def split_boxes(region, dbu):
+    """A region cut into horizontal slabs, as boxes (x0, y0, x1, y1) in um."""
     boxes = []
-    for piece in ties.merged().decompose_trapezoids_to_region(db.Polygon.TD_htrapezoids).each():
-        b = piece.bbox().to_dtype(layout.dbu)
+    for piece in region.merged().decompose_trapezoids_to_region(db.Polygon.TD_htrapezoids).each():
+        b = piece.bbox().to_dtype(dbu)
         boxes.append((b.left, b.bottom, b.right, b.top))
     return boxes

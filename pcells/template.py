@@ -145,7 +145,7 @@ def neighbour_gds(template):
 
 
 @functools.lru_cache(maxsize=None)
-def _footprint(path):
+def _read_footprint(path):
     """Largest NWell overhang past a cell side, and the NWell's lowest and highest y."""
     import klayout.db as db
     layout = db.Layout()
@@ -169,9 +169,14 @@ def _footprint(path):
     return round(worst, 3), round(low, 3), round(high, 3)
 
 
+def footprint(template):
+    """NWell overhang past a side, and lowest and highest NWell y, of the neighbour library."""
+    return _read_footprint(str(neighbour_gds(template)))
+
+
 def neighbour_overhang(template):
     """Largest NWell overhang past a side of any cell of the neighbour library."""
-    return _footprint(str(neighbour_gds(template)))[0]
+    return footprint(template)[0]
 
 
 def neighbour_wells(template, width):
@@ -179,7 +184,7 @@ def neighbour_wells(template, width):
 
     The lower row is unflipped and the upper one flipped, so the single-row
     span is taken once as drawn and once mirrored about the cell's middle."""
-    overhang, low, high = _footprint(str(neighbour_gds(template)))
+    overhang, low, high = footprint(template)
     spans = sorted([(low, high), (template.height - high, template.height - low)])
     if spans[1][0] <= spans[0][1]:
         spans = [(spans[0][0], max(spans[0][1], spans[1][1]))]

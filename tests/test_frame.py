@@ -467,7 +467,7 @@ def test_tie_outside_thick_oxide_is_not_held(template):
 
 def test_tie_distance_is_taken_across_the_corner(template):
     t = template
-    overhang, low, high = tpl._footprint(str(tpl.neighbour_gds(t)))
+    overhang, low, high = tpl.footprint(t)
     # 0.40 um across and 0.49 um down from the footprint's corner is 0.633 um
     x0 = overhang + 0.40
     y1 = low - 0.49
@@ -488,7 +488,7 @@ def test_any_tie_under_nw_f1_is_refused(template, order):
 
 
 def test_neighbour_wells_span_both_rows(template):
-    overhang, low, high = tpl._footprint(str(tpl.neighbour_gds(template)))
+    overhang, low, high = tpl.footprint(template)
     assert (overhang, low, high) == (0.30, 1.595, 4.17)
     wells = tpl.neighbour_wells(template, WIDTH)
     assert sorted((box[1], box[3]) for box in wells) == [(1.595, 5.965)] * 2
