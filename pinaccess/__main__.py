@@ -26,13 +26,14 @@ def tech_lef():
     return path
 
 
-def run_round(lef, folder, number, left_off):
+def run_round(lef, technology, folder, number, left_off):
     """One openroad run of pin_access.tcl; its Round as the log tells it."""
     openroad = shutil.which("openroad")
     if openroad is None:
         raise PinAccessError("openroad is not on PATH")
     log = folder / f"round_{number}.log"
-    environment = dict(os.environ, PINACCESS_LEF=str(lef), PINACCESS_SITE_LEF=str(SITE_LEF),
+    environment = dict(os.environ, PINACCESS_TECH_LEF=str(technology), PINACCESS_LEF=str(lef),
+                       PINACCESS_SITE_LEF=str(SITE_LEF),
                        PINACCESS_LEAVE_OFF=" ".join(f"{name}/{pin}" for name, pin in left_off))
     with open(log, "w") as handle:
         try:
@@ -44,7 +45,7 @@ def run_round(lef, folder, number, left_off):
     return read_round(log.read_text(errors="replace"), done.returncode, log)
 
 
-def run_rounds(lef, folder):
+def run_rounds(lef, technology, folder):
     """Rounds of pin_access until one runs to its end.
 
     The router stops at the first pin of each instance that has no access
@@ -54,7 +55,7 @@ def run_rounds(lef, folder):
     folder.mkdir(parents=True, exist_ok=True)
     for old in folder.glob("round_*.log"):
         old.unlink()
-    rounds = [run_round(lef, folder, 1, [])]
+    rounds = [run_round(lef, technology, folder, 1, [])]
     instances = rounds[0].instances
     limit = 1 + max((sum(1 for name, _ in rounds[0].pins if name == instance) for instance in instances),
                     default=0)
@@ -63,7 +64,7 @@ def run_rounds(lef, folder):
         if len(rounds) >= limit:
             raise PinAccessError(f"pin_access still stops after {len(rounds)} rounds")
         left_off += rounds[-1].blocked
-        run = run_round(lef, folder, len(rounds) + 1, left_off)
+        run = run_round(lef, technology, folder, len(rounds) + 1, left_off)
         if run.instances != instances or sorted(run.left_off) != sorted(left_off):
             raise PinAccessError(f"round {len(rounds) + 1} placed another design than round 1")
         rounds.append(run)
@@ -84,8 +85,7 @@ def main():
     out.unlink(missing_ok=True)
     try:
         cells = macros(lef)
-        tech_lef()
-        result = tally(run_rounds(lef, Path(args.runs).resolve()), cells)
+        result = tally(run_rounds(lef, tech_lef(), Path(args.runs).resolve()), cells)
     except PinAccessError as error:
         out.write_text(f"pin access of {lef} not proven: {error}\n")
         print(f"pinaccess: {error}", file=sys.stderr)

@@ -6,12 +6,12 @@
 #  Inputs
 # ============================================================================
 
-foreach name {PDK_ROOT PINACCESS_LEF PINACCESS_SITE_LEF} {
+foreach name {PINACCESS_TECH_LEF PINACCESS_LEF PINACCESS_SITE_LEF} {
   if {![info exists ::env($name)] || $::env($name) eq ""} {
     error "$name is not set"
   }
 }
-set tech_lef     $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef
+set tech_lef     $::env(PINACCESS_TECH_LEF)
 set site_lef     $::env(PINACCESS_SITE_LEF)
 set library_lef  $::env(PINACCESS_LEF)
 set left_off     {}
