@@ -56,6 +56,11 @@ def _rects(region):
         yield box
 
 
+# metal and via layers in process order, as a LEF lists them
+ROUTING = [name for metal in layers.METALS
+           for name in [metal, *[via for via, (lower, _) in layers.VIAS.items() if lower == metal]]]
+
+
 def connectivity(layout, cell):
     """Nets of the cell through diffusion, poly, contacts, metals and vias."""
     l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, cell, []))
@@ -72,18 +77,19 @@ def connectivity(layout, cell):
     l2n.connect(contact, diffusion)
     l2n.connect(contact, poly)
     l2n.connect(contact, metals["Metal1"])
+    cuts = {}
     for via, (lower, upper) in layers.VIAS.items():
-        cut = drawn(via)
+        cut = cuts[via] = drawn(via)
         l2n.connect(cut)
         l2n.connect(cut, metals[lower])
         l2n.connect(cut, metals[upper])
     l2n.extract_netlist()
-    return l2n, metals
+    return l2n, metals, cuts
 
 
 def net_metal(layout, cell, points):
-    """Metal of each port's own net, from its label points, as {port: {metal: Region}}."""
-    l2n, metals = connectivity(layout, cell)
+    """Metal and vias of each port's own net, from its label points, as {port: {layer: Region}}."""
+    l2n, metals, cuts = connectivity(layout, cell)
     owner = {}
     found = {}
     for name, metal, point in points:
@@ -93,8 +99,8 @@ def net_metal(layout, cell, points):
         key = net.cluster_id
         if owner.setdefault(key, name) != name:
             raise AbstractError(f"{cell.name}: ports {owner[key]} and {name} are one net")
-        shapes = found.setdefault(name, {metal: db.Region() for metal in layers.METALS})
-        for each, region in metals.items():
+        shapes = found.setdefault(name, {each: db.Region() for each in ROUTING})
+        for each, region in {**metals, **cuts}.items():
             shapes[each] += l2n.shapes_of_net(net, region, True)
     return found
 
@@ -102,9 +108,11 @@ def net_metal(layout, cell, points):
 def macro(layout, cell, template, ports):
     """MACRO text of one cell.
 
-    A pin's PORT holds every shape of its own net on every metal, not only
-    its pin shapes, because a router can't land a via on metal that the
-    abstract shows as an obstruction, even where it is the pin's own."""
+    A pin's PORT holds every shape of its own net on every metal and via
+    layer, not only its pin shapes, because a router can't land a via on
+    metal that the abstract shows as an obstruction, even where it is the
+    pin's own. The cell's own vias are written too, so that the router keeps
+    its cuts clear of them."""
     dbu = layout.dbu
     boundary = layout.find_layer(*layers.DRAWING["prBoundary"])
     if boundary is None or cell.shapes(boundary).is_empty():
@@ -151,7 +159,7 @@ def macro(layout, cell, template, ports):
     for (name, metal), region in pins.items():
         owned[name][metal] += region
     drawn, ported, obstruction = {}, {}, {}
-    for metal in layers.METALS:
+    for metal in ROUTING:
         drawn[metal] = db.Region(cell.begin_shapes_rec(layers.layer(layout, metal))).merged()
         ported[metal] = db.Region()
         for name in names:
@@ -179,7 +187,7 @@ def macro(layout, cell, template, ports):
         else:
             lines += [f"    DIRECTION {ports[name]} ;", "    USE SIGNAL ;"]
         lines.append("    PORT")
-        for metal in layers.METALS:
+        for metal in ROUTING:
             region = owned[name][metal]
             if region.is_empty():
                 continue
@@ -191,7 +199,7 @@ def macro(layout, cell, template, ports):
         lines.append(f"  END {name}")
 
     rects = []
-    for metal in layers.METALS:
+    for metal in ROUTING:
         boxes = list(_rects(obstruction[metal]))
         if boxes:
             rects.append(f"    LAYER {metal} ;")
@@ -207,8 +215,8 @@ def macro(layout, cell, template, ports):
 
 
 def written(text, dbu):
-    """Every RECT of a MACRO's text, PORT and OBS alike, as {metal: Region}."""
-    regions = {metal: db.Region() for metal in layers.METALS}
+    """Every RECT of a MACRO's text, PORT and OBS alike, as {layer: Region}."""
+    regions = {metal: db.Region() for metal in ROUTING}
     layer = None
     for line in text.splitlines():
         words = line.split()
@@ -221,9 +229,9 @@ def written(text, dbu):
 
 
 def uncovered(name, text, drawn, dbu):
-    """Refuse an abstract that leaves drawn metal out of every PORT and OBS."""
+    """Refuse an abstract that leaves drawn metal or vias out of every PORT and OBS."""
     regions = written(text, dbu)
-    for metal in layers.METALS:
+    for metal in drawn:
         stray = drawn[metal] - regions[metal]
         if not stray.is_empty():
             box = stray.bbox().to_dtype(dbu)

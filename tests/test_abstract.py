@@ -204,6 +204,29 @@ def test_pin_net_on_metal4_is_in_its_port(template):
     assert obs_rects(text, "Metal4") == [] and obs_rects(text, "Metal2") == []
 
 
+def test_vias_of_a_pin_are_in_its_port_and_others_in_obs(template):
+    layout, cell = small_cell([("A", PAD_A)])
+    stack(cell, 0.35, 1.25, "Metal2")
+    draw.box(cell, "Metal1", 0.10, 3.00, 0.80, 3.20)
+    stack(cell, 0.45, 3.10, "Metal2")
+    text = abstract.macro(layout, cell, template, {"A": "INPUT"})
+    assert port_rects(text, "A", "Via1") == [(0.255, 1.155, 0.445, 1.345)]
+    assert obs_rects(text, "Via1") == [(0.355, 3.005, 0.545, 3.195)]
+
+
+def test_via_left_out_of_the_text_is_refused(template):
+    layout, cell = small_cell([("A", PAD_A)])
+    stack(cell, 0.35, 1.25, "Metal2")
+    text = abstract.macro(layout, cell, template, {"A": "INPUT"})
+    line = "        RECT 0.255 1.155 0.445 1.345 ;"
+    assert line in text.splitlines()
+    drawn = {name: abstract.db.Region(cell.begin_shapes_rec(layers.layer(layout, name)))
+             for name in abstract.ROUTING}
+    abstract.uncovered(cell.name, text, drawn, layout.dbu)
+    with pytest.raises(abstract.AbstractError, match="Via1 at .* is in no PORT and no OBS"):
+        abstract.uncovered(cell.name, text.replace(line + "\n", ""), drawn, layout.dbu)
+
+
 def test_other_net_over_a_pin_stays_an_obstruction(template):
     layout, cell = small_cell([("A", PAD_A)])
     draw.box(cell, "Metal2", 0.10, 1.20, 0.80, 1.40)
