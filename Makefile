@@ -28,7 +28,7 @@ $(if $(filter 1,$(words $(TT_LIB))),,$(error signoff/hvcells.limits.toml names n
 EXTRACTED := $(foreach cell,$(CELLS) sg13g2_inv_1,build/extracted/$(cell).spice)
 VERILOG := $(foreach cell,$(CELLS),build/verilog/$(cell).v)
 
-.PHONY: all gds lef pinaccess extract lib verilog specify fo4 cin test pytest pending signoff clean
+.PHONY: all gds lef pinaccess extract lib verilog specify fo4 cin block test pytest pending signoff clean
 
 all: gds lef lib verilog
 
@@ -86,6 +86,45 @@ cin: $(EXTRACTED)
 	$(SIGNOFF) sim signoff/hvcells.toml cin --corner tt
 
 # ============================================================================
+#  Routed block
+# ============================================================================
+
+KIT_LEF_DIR   := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef
+BLOCK         := build/block
+BLOCK_THREADS ?= 2
+BLOCK_ENV     := BLOCK_TECH_LEF=$(KIT_LEF_DIR)/sg13g2_tech.lef \
+                 BLOCK_KIT_LEF=$(KIT_LEF_DIR)/sg13g2_stdcell.lef \
+                 BLOCK_SITE_LEF=lef/hvcells_site.lef \
+                 BLOCK_LEF=lef/hvcells.lef \
+                 BLOCK_LIB=lib/hvcells_tt_3p30V_25C.lib \
+                 BLOCK_NETLIST=$(BLOCK)/crc8_rm.v \
+                 BLOCK_SDC=block/crc8_rm.sdc \
+                 BLOCK_RCX=$(PDK_ROOT)/ihp-sg13g2/libs.tech/librelane/openrcx/IHP_rcx_patterns.rules \
+                 BLOCK_TEMPLATE=spec/template.toml \
+                 BLOCK_OUT=$(BLOCK) \
+                 BLOCK_THREADS=$(BLOCK_THREADS)
+
+block: $(BLOCK)/6_final.gds
+
+# mapped with the library's own Liberty alone
+$(BLOCK)/crc8_rm.v: block/crc8_rm.sv block/synth.ys lib/hvcells_tt_3p30V_25C.lib
+	mkdir -p $(BLOCK)
+	yosys -q -l $(BLOCK)/synth.log block/synth.ys
+	$(PYTHON) block/masters.py --lef lef/hvcells.lef --netlist $@
+
+$(BLOCK)/6_final.odb: $(BLOCK)/crc8_rm.v block/flow.tcl block/grid_rules.tcl block/crc8_rm.sdc \
+                      lef/hvcells.lef lef/hvcells_site.lef spec/template.toml
+	$(BLOCK_ENV) openroad -exit -no_init block/flow.tcl > $(BLOCK)/flow.log 2>&1 \
+	  || { tail -40 $(BLOCK)/flow.log; exit 1; }
+	grep '^block: ' $(BLOCK)/flow.log
+	$(PYTHON) block/masters.py --lef lef/hvcells.lef --odb $@
+
+$(BLOCK)/6_final.gds: $(BLOCK)/6_final.odb block/stream.py $(GDS)
+	$(PYTHON) block/stream.py --def $(BLOCK)/6_final.def --top crc8_rm --out $@ \
+	  --lef $(KIT_LEF_DIR)/sg13g2_tech.lef --lef $(BLOCK)/coresite.lef \
+	  --lef lef/hvcells_site.lef --lef lef/hvcells.lef $(foreach gds,$(GDS),--gds $(gds))
+
+# ============================================================================
 #  Tests and sign-off
 # ============================================================================
 
@@ -104,13 +143,14 @@ test:
 	@$(call timed,pinaccess)
 	@$(call timed,extract)
 	@$(call timed,lib)
+	@$(call timed,block)
 	@$(call timed,pytest)
 	@$(call timed,fo4)
 	@$(call timed,cin)
 	@$(MAKE) --no-print-directory pending
 	@$(call timed,signoff)
 
-pytest: $(VENV)/ok all
+pytest: $(VENV)/ok all block
 	$(VENV)/bin/python -m pytest -q tests
 
 # grep exits 1 on an empty list, which is not an error here

@@ -215,6 +215,55 @@ step antennas
 check_antennas -report_file [file join $out antenna.rpt]
 
 # ============================================================================
+#  Figures
+# ============================================================================
+
+# cells and taps over the core
+set counts [dict create]
+set placed_area 0.0
+foreach instance [$block getInsts] {
+  set master [$instance getMaster]
+  dict incr counts [$master getName]
+  set placed_area [expr {$placed_area + double([$master getWidth]) * [$master getHeight] / $dbu / $dbu}]
+}
+set core [$block getCoreArea]
+set core_area [expr {double([$core dx]) * [$core dy] / $dbu / $dbu}]
+dict for {name count} $counts {
+  puts "block: cells $name $count"
+}
+puts [format "block: area cells %.2f um2, with taps %.2f um2, core %.2f um2, utilisation %.1f %%" \
+  $cell_area $placed_area $core_area [expr {100.0 * $placed_area / $core_area}]]
+
+# A Metal3 track is lost to a VDDH rail when a wire of the least width on it
+# would come nearer to the rail than the least spacing.
+set metal3 [[$db getTech] findLayer Metal3]
+set reach [expr {$vddh_width / 2.0 * $dbu + [$metal3 getSpacing] + [$metal3 getWidth] / 2.0}]
+set rails {}
+foreach swire [[$block findNet VDDH] getSWires] {
+  foreach box [$swire getWires] {
+    if {![$box isVia] && [[$box getTechLayer] getName] eq "Metal3"} {
+      lappend rails [expr {([$box yMin] + [$box yMax]) / 2.0}]
+    }
+  }
+}
+set tracks 0
+set lost 0
+foreach y [[$block findTrackGrid $metal3] getGridY] {
+  if {$y < [$core yMin] || $y > [$core yMax]} {
+    continue
+  }
+  incr tracks
+  foreach rail $rails {
+    if {abs($y - $rail) < $reach} {
+      incr lost
+      break
+    }
+  }
+}
+puts [format "block: metal3 tracks %d in the core, %d taken by the VDDH rails (%.1f %%)" \
+  $tracks $lost [expr {100.0 * $lost / $tracks}]]
+
+# ============================================================================
 #  Extraction and views
 # ============================================================================
 

@@ -84,14 +84,17 @@ def connectivity(layout, cell):
         l2n.connect(cut, metals[lower])
         l2n.connect(cut, metals[upper])
     l2n.extract_netlist()
-    return l2n, metals, cuts
+    return l2n, metals, cuts, {"GatPoly": poly, "diffusion": diffusion, "Activ": activ}
 
 
 def net_metal(layout, cell, points):
-    """Metal and vias of each port's own net, from its label points, as {port: {layer: Region}}."""
-    l2n, metals, cuts = connectivity(layout, cell)
+    """Metal and vias of each port's own net, from its label points, as {port: {layer: Region}},
+    and each port's gate and diffusion area in um2, as {port: (gate, diffusion)}."""
+    l2n, metals, cuts, devices = connectivity(layout, cell)
+    activ = db.Region(cell.begin_shapes_rec(layers.layer(layout, "Activ")))
     owner = {}
     found = {}
+    areas = {}
     for name, metal, point in points:
         net = l2n.probe_net(metals[metal], point)
         if net is None:
@@ -102,7 +105,10 @@ def net_metal(layout, cell, points):
         shapes = found.setdefault(name, {each: db.Region() for each in ROUTING})
         for each, region in {**metals, **cuts}.items():
             shapes[each] += l2n.shapes_of_net(net, region, True)
-    return found
+        gate = (l2n.shapes_of_net(net, devices["GatPoly"], True) & activ).area()
+        diffusion = l2n.shapes_of_net(net, devices["diffusion"], True).area()
+        areas[name] = (gate * layout.dbu ** 2, diffusion * layout.dbu ** 2)
+    return found, areas
 
 
 def macro(layout, cell, template, ports):
@@ -155,7 +161,7 @@ def macro(layout, cell, template, ports):
         raise AbstractError(f"{cell.name}: pins {extra} are not ports")
 
     # each port's own net, and every other metal as obstruction
-    owned = net_metal(layout, cell, points)
+    owned, areas = net_metal(layout, cell, points)
     for (name, metal), region in pins.items():
         owned[name][metal] += region
     drawn, ported, obstruction = {}, {}, {}
@@ -186,6 +192,12 @@ def macro(layout, cell, template, ports):
                 lines.append("    SHAPE ABUTMENT ;")
         else:
             lines += [f"    DIRECTION {ports[name]} ;", "    USE SIGNAL ;"]
+            gate, diffusion = areas[name]
+            # thick-oxide gates, counted as the kit's one antenna model
+            if gate > 0:
+                lines.append(f"    ANTENNAGATEAREA {gate:.4f} LAYER Metal1 ;")
+            if diffusion > 0:
+                lines.append(f"    ANTENNADIFFAREA {diffusion:.4f} LAYER Metal1 ;")
         lines.append("    PORT")
         for metal in ROUTING:
             region = owned[name][metal]

@@ -288,3 +288,38 @@ def test_directions_come_from_the_cell_description():
 def test_cell_without_description_is_refused():
     with pytest.raises(abstract.AbstractError, match="cell.toml"):
         abstract.directions("nosuchcell")
+
+
+# ============================================================================
+#  Antenna areas against the schematics
+# ============================================================================
+
+def schematic_gate_areas(cell):
+    """Gate area in um2 on each net, summed over w * l of the cell's schematic."""
+    areas = {}
+    for line in (ROOT / "cells" / cell / f"{cell}.spice").read_text().splitlines():
+        words = line.split()
+        if not words or not words[0].upper().startswith("X") or len(words) < 8:
+            continue
+        sizes = dict(word.split("=") for word in words[6:] if "=" in word)
+        width, length = (float(sizes[key].rstrip("u")) for key in ("w", "l"))
+        areas[words[2]] = areas.get(words[2], 0.0) + width * length
+    return areas
+
+
+def lef_gate_areas(text, cell):
+    macro = re.search(rf"^MACRO {cell}\n(.*?)^END {cell}$", text, flags=re.MULTILINE | re.DOTALL)
+    return {pin: float(area) for pin, area in
+            re.findall(r"^  PIN (\S+)\n(?:    .*\n)*?    ANTENNAGATEAREA (\S+)", macro.group(1),
+                       flags=re.MULTILINE)}
+
+
+@pytest.mark.parametrize("cell", ["hv_inv_1", "hv_nand2_1", "hv_andxor3_1", "hv_dfrbp_1"])
+def test_gate_area_of_each_input_matches_the_schematic(cell):
+    text = (ROOT / "build" / "lef" / "hvcells.lef").read_text()
+    written = lef_gate_areas(text, cell)
+    expected = schematic_gate_areas(cell)
+    inputs = [pin for pin, direction in abstract.directions(cell).items() if direction == "INPUT"]
+    assert sorted(written) == sorted(inputs)
+    for pin in inputs:
+        assert written[pin] == pytest.approx(expected[pin], abs=5e-4), pin
