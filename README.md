@@ -14,12 +14,12 @@ Both commands are run from the repository's root and do their own set-up.
 | Command     | Does                                                                                  |
 |-------------|---------------------------------------------------------------------------------------|
 | `make`      | builds every view: GDS, LEF, extracted netlists, Liberty at tt, wcs and bcf, Verilog models |
-| `make test` | builds, checks pin access, runs pytest, runs the FO4 and cin benches, prints signoff/pending, and runs the sign-off |
+| `make test` | builds, checks pin access, routes the block, runs pytest, runs the FO4 and cin benches, prints signoff/pending, and runs the sign-off |
 
 Both read `$PDK_ROOT` (the folder that holds ihp-sg13g2) and `$PYTHON_EXE`
 from the environment and stop when either is unset. `make test` prints a
 `== step NAME SECONDS` line for each step (gds, lef, pinaccess, extract,
-lib, pytest, fo4, cin and signoff) and fails when the sign-off fails. `.ci/run` checks the
+lib, block, pytest, fo4, cin and signoff) and fails when the sign-off fails. `.ci/run` checks the
 tools and calls `make test`.
 
 ## 2 Tools
@@ -34,7 +34,9 @@ build/venv.
 | KLayout (Python klayout) | the PCells and layout generators, the LEF writer, the tests    |
 | ngspice 45               | characterisation and benches, with the kit's OSDI models       |
 | Magic and Netgen         | extraction and LVS, called by `signoff`                        |
-| OpenROAD                 | the pin-access check of the LEF abstracts                      |
+| OpenROAD and OpenSTA     | the pin-access check, placement and routing of the block, STA  |
+| Yosys                    | mapping of the block onto the library                          |
+| Icarus Verilog           | the block's mapped netlist against its RTL                     |
 | `signoff`                | the project's sign-off                                          |
 | Python 3.11, GNU make    | `$PYTHON_EXE`, a Python with klayout, runs the scripts         |
 
@@ -245,8 +247,16 @@ lef/abstract.py writes each cell's LEF abstract from its GDS. A pin's PORT
 holds every metal shape of the pin's own net, traced from its label through
 diffusion, poly, contacts, metals and vias, and OBS holds all other metal.
 A router may therefore land on any part of a pin's net, and no pin is
-hidden under an obstruction of its own metal. The writer reads its text
-back and fails where drawn metal lies in neither a PORT nor the OBS.
+hidden under an obstruction of its own metal. The cell's own Via1 to Via4
+cuts are written the same way, so that the router keeps its cuts clear of
+them. The writer reads its text back and fails where drawn metal or a via
+lies in neither a PORT nor the OBS.
+
+Each signal pin carries ANTENNAGATEAREA, the thick-oxide gate area on its
+net (GatPoly over Activ), and ANTENNADIFFAREA, the diffusion on its net,
+both written against the kit's one antenna model. The gate areas of every
+input agree with the sum of w times l over the schematic's gates on that
+net (hv_inv_1 A: 1.4600 um2).
 
 `make pinaccess` places one instance of every cell in each orientation of
 a double row (R0, MY, MX and R180) in an OpenROAD block read from the kit's
