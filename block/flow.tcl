@@ -54,9 +54,10 @@ set utilisation 0.35
 # die edge to core edge, room for the pins and the straps' ends
 set core_margin 7.56
 # LU.a and LU.b of the SG13G2 Layout Rules (section 7.2): no P+Activ in NWell
-# and no N+Activ in PWell more than 20 um from its tie. tapcell puts a tap
-# every 2 x distance along a row, so no point of a row is further than
-# distance from one.
+# and no N+Activ in PWell more than 20 um from its tie. tapcell puts taps
+# at most 2 x distance apart along a row (36.96 um here, closer in the rows
+# at the core's edges), so no point of a row is further than distance from
+# one. Every logic cell also carries its own ties.
 set tap_distance 20.0
 set rail_width   [dict get $template rail_width_um]
 set row_pitch    [dict get $template height_um]

@@ -445,5 +445,8 @@ followed it. They are listed in the table below.
      - M
      - strap_layers = TopMetal1 and TopMetal2 in the template spec, stated
        as a rule for users in etch-warden: hvcells, section 5.
-     - The test of block/flow.tcl's stripe list comes with the block
-       (hvcells:routed).
+     - block/flow.tcl stops when the grid holds a stripe on Metal2 to
+       Metal5 other than the Metal3 VDDH rails, or a patch outside the
+       bands. test_forbidden_shape_is_refused (a Metal4 VDDH strap among
+       nine cases) and test_allowed_shape_passes in
+       tests/test_grid_rules.py, and signoff's routed check.
