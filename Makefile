@@ -106,6 +106,7 @@ BLOCK_ENV     := BLOCK_TECH_LEF=$(KIT_LEF_DIR)/sg13g2_tech.lef \
 
 block: $(BLOCK)/6_final.gds
 	$(PYTHON) block/report.py --log $(BLOCK)/flow.log --out build/reports/block.txt
+	$(PYTHON) block/timing.py --out build/reports/block_timing.txt
 
 # mapped with the library's own Liberty alone
 $(BLOCK)/crc8_rm.v: block/crc8_rm.sv block/synth.ys lib/hvcells_tt_3p30V_25C.lib
