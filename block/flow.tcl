@@ -215,16 +215,21 @@ step antennas
 check_antennas -report_file [file join $out antenna.rpt]
 
 # ============================================================================
-#  Extraction and views
+#  Views and extraction
 # ============================================================================
 
-step extraction
-define_process_corner -ext_model_index 0 X
-extract_parasitics -ext_model_file $::env(BLOCK_RCX)
-write_spef [file join $out 6_final.spef]
+# The views are written before extraction. extract_parasitics re-encodes
+# every signal wire in the database (odb's orderWires) and drops the patch
+# rectangles that the router adds for the layers' AREA, which would leave
+# Metal2 and Metal3 islands below it in the DEF and the GDS. The SPEF is
+# extracted from the re-encoded wires, without the patches.
 step write
 write_verilog [file join $out 6_final.v]
 write_def [file join $out 6_final.def]
 write_db [file join $out 6_final.odb]
+step extraction
+define_process_corner -ext_model_index 0 X
+extract_parasitics -ext_model_file $::env(BLOCK_RCX)
+write_spef [file join $out 6_final.spef]
 step done
 puts "block: done"
