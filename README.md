@@ -377,10 +377,119 @@ The Verilog models, with specify blocks read from the middle of the built
 tt tables, are written to build/verilog, compared with the committed models
 by signoff's rebuilt check, and copied over them by `make specify`.
 
-## 8 Open items
+## 8 Routed block
+
+crc8_rm is a small 3.3 V control block that places and routes the library
+in the kit's rows. An 8-bit CRC register shifts one serial bit a cycle
+through x^8 + x^2 + x + 1 while `en` is high, loads `data` on `load`, and is
+cleared by `rst_n` without the clock. `parity` is the Reed-Muller form
+s0 s1 + s2 + s3 s4 + s5 + s6 s7 of the state, built from three hv_andxor3_1
+that the RTL instantiates by name.
+
+| Port     | Direction | Width | Function                                 |
+|----------|-----------|------:|------------------------------------------|
+| `clk`    | input     |     1 | clock, rising edge, 10 ns in the SDC     |
+| `rst_n`  | input     |     1 | asynchronous clear, active low           |
+| `load`   | input     |     1 | loads `data`, wins over `en`             |
+| `en`     | input     |     1 | shifts `din` into the CRC                |
+| `din`    | input     |     1 | serial data                              |
+| `data`   | input     |     8 | parallel load value                      |
+| `crc`    | output    |     8 | register state                           |
+| `parity` | output    |     1 | Reed-Muller parity of the state          |
+
+`make block` builds it in the steps below, and `make test` runs it before
+pytest and the sign-off.
+
+1. Yosys maps block/crc8_rm.sv with the library's tt Liberty alone
+   (block/synth.ys). ABC's default mapping script stops on a library with
+   no buffer, so the script maps for area with `map`. block/masters.py
+   fails when the netlist holds an instance of a cell that the library's
+   LEF does not define.
+2. block/flow.tcl reads the kit's technology LEF, SITE CoreSite copied out
+   of the kit's cell LEF, lef/hvcells_site.lef and the library's LEF and
+   Liberty, so no kit cell is in the database. It runs `initialize_floorplan
+   -site CoreSite -additional_sites HvDoubleSite` on a square core of whole
+   double rows at 35 % logic utilisation, and tapcell with hv_tap_1 as tap
+   and end cap at a distance of 20 um (LU.a and LU.b, SG13G2 Layout Rules,
+   section 7.2).
+3. The grid has Metal1 followpins for VSS and VDD, Metal3 VDDH rails on
+   both VDDH tracks of every double row (pdngen offsets 2.94 and 4.62 um,
+   centre lines), 2.2 um TopMetal1 straps of VDD and VSS at 75.6 um, a
+   TopMetal1 VDDH strap 4 um inside each core edge so that pdngen's rails
+   reach the end caps, and TopMetal2 straps of all three nets. The script
+   stops when the grid lays a stripe on Metal2 to Metal5 other than the
+   VDDH rails, or any other shape outside the bands that the template keeps
+   clear (block/grid_rules.tcl). check_power_grid must pass on VSS, VDD and
+   VDDH.
+4. Global and detailed placement, check_placement, global routing and
+   detailed routing on Metal2 to Metal5, check_antennas, then the Verilog,
+   DEF and odb are written. Extraction with OpenRCX comes last, because
+   `extract_parasitics` re-encodes the signal wires in the database and
+   drops the patches that the router adds for the layers' minimum area.
+5. block/stream.py writes the GDS with KLayout from the DEF, the kit's layer
+   map and the library's GDS. No LEF geometry is used for a cell, and a
+   master that no GDS holds stops the run. block/masters.py checks the odb
+   as it checks the netlist.
+6. block/timing.py runs OpenSTA on the routed netlist and the SPEF at tt,
+   wcs and bcf, and block/report.py writes the flow's figures.
+
+The figures of the block from the run of 2026-12-20 (`make block`) are
+listed below.
+
+| Figure                                        | Value                                   |
+|-----------------------------------------------|-----------------------------------------|
+| Logic cells                                   | 79 (16 hv_inv_1, 50 hv_nand2_1, 5 hv_andxor3_1, 8 hv_dfrbp_1) |
+| Taps                                          | 93 hv_tap_1 (34 end caps, 59 row taps)  |
+| Logic cell area                               | 5,385.14 um2                            |
+| Area with taps                                | 9,097.40 um2                            |
+| Core                                          | 124.32 x 128.52 um (15,915.92 um2)      |
+| Die                                           | 139.44 x 143.64 um                      |
+| Core utilisation, logic and taps              | 57.2 %                                  |
+| Metal3 tracks taken by the VDDH rails         | 102 of 307 (33.2 %)                     |
+| Detailed-router violations per iteration      | 48, 11, 3, 0                            |
+| Antenna violations (check_antennas)           | 0 nets, 0 pins                          |
+| check_power_grid                              | passes on VSS, VDD and VDDH             |
+| Flow time (flow.tcl, 2 threads)               | 16.6 s, of which detailed routing 16.2 s |
+
+The taps take 41 % of the placed area. Every logic cell carries its own
+ties, so the 59 row taps are not needed for latch-up in this block, and
+they are kept because the plan places hv_tap_1 in row gaps at the LU
+distance.
+
+Wire parasitics come from OpenROAD's extraction with the kit's OpenRCX
+rules, libs.tech/librelane/openrcx/IHP_rcx_patterns.rules, the file that
+the OpenROAD flow's ihp-sg13g2 platform uses as rcx_patterns.rules. The
+kit's LibreLane set-up uses this file for its nominal corner and leaves its
+minimum and maximum rule files commented out, so one extraction serves
+every corner, and the wire RC does not follow the corner. The clock
+is routed as a signal net and is propagated. The slacks are listed below
+(OpenSTA, run of 2026-12-20). Hold includes the removal checks of RESET_B.
+
+| Corner | Liberty                   | Worst setup (ns) | Worst hold (ns) | Register to register setup (ns) |
+|--------|---------------------------|-----------------:|----------------:|--------------------------------:|
+| tt     | hvcells_tt_3p30V_25C.lib  |           5.9032 |          1.0988 |                          7.9867 |
+| wcs    | hvcells_ss_2p97V_125C.lib |           4.8021 |          1.5455 |                          6.8549 |
+| bcf    | hvcells_ff_3p63V_m40C.lib |           6.4844 |          0.7735 |                          8.5434 |
+
+The worst setup path ends at `parity` at every corner, where the SDC's
+2 ns output delay sets the budget. The block's highest clock frequency at
+wcs is 318.0 MHz, taken as 1 / (10 ns - 6.8549 ns) over the register to
+register paths alone. Every combinational arc of the wcs critical path is
+read again from the wcs Liberty tables at the slew and the effective load
+that OpenSTA used, and must agree within 1 ps. The u_low arc (hv_andxor3_1,
+C fall to X fall) reads 0.63949 ns in both, against 0.49583 ns for the
+other edge.
+
+tests/test_block_function.py simulates the mapped netlist with the cells'
+Verilog models beside the RTL and a bitwise CRC model for 2,000 cycles
+with a fixed seed (0 mismatches), and the sign-off's routed check runs
+the kit's DRC deck and LVS on the streamed GDS. The domain deck has not run
+on the block yet (signoff/pending).
+
+## 9 Open items
 
 Every figure not yet met and every part of the plan not yet built is a row
-of signoff/pending, which `make test` prints. The routed block, the four
+of signoff/pending, which `make test` prints. The four
 decks with their planted faults (delete_p4p5 is caught by the restore row,
 and its weak-node part waits for the deck), the paper and critical-charge
 benches, and the remaining cells are open. The arcs of hv_andxor3_1 are
