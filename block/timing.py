@@ -1,8 +1,8 @@
 #!/usr/bin/env python3
 # ----------------------------------------------------------------------------
-#  timing.py    corner timing of the routed block and a hand lookup
+#  timing.py    corner timing of the routed block and a table lookup
 # ----------------------------------------------------------------------------
-"""Time the routed crc8_rm at tt, wcs and bcf and check one arc by hand.
+"""Time the routed crc8_rm at tt, wcs and bcf and read one arc again from its Liberty table.
 
     python3 block/timing.py [--out build/reports/block_timing.txt]
 """
@@ -439,7 +439,7 @@ def write_report(path, reports, arcs, chosen):
                     f"{arc['ceff']:>11.5f}{arc['cap']:>12.5f}{arc['sta']:>10.5f}{arc['table']:>12.5f}"
                     f"{(arc['table'] - arc['sta']) * 1e3:>11.3f}{arc['at_cap']:>15.5f}")
     kind = f"cell_{chosen['arc'].out_edge}"
-    text += ["", _paragraph(f"The arc checked by hand is {chosen['instance']} ({chosen['arc'].cell}) "
+    text += ["", _paragraph(f"The arc read again from its table is {chosen['instance']} ({chosen['arc'].cell}) "
                             f"{chosen['arc'].related} {chosen['arc'].in_edge} to {chosen['arc'].pin} "
                             f"{chosen['arc'].out_edge}, the slowest arc for which a factor of 2, a "
                             "swapped edge and a swapped sense all miss the tolerance."), "",

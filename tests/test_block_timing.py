@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-#  test_block_timing.py    block STA reports and the Liberty hand lookup
+#  test_block_timing.py    block STA reports and the Liberty table lookup
 # ----------------------------------------------------------------------------
 
 import os
@@ -61,7 +61,7 @@ def test_lookup_on_grid_points():
     assert table.lookup(0.3, 0.07) == pytest.approx(0.50)
 
 
-def test_lookup_between_points_matches_hand_value():
+def test_lookup_between_points_matches_the_interpolated_value():
     # rows at slew 0.1 and 0.3 give 0.30 and 0.38 at 0.05 pF
     assert inv_table(small()).lookup(0.2, 0.05) == pytest.approx(0.34)
     assert inv_table(small(), "cell_fall").lookup(0.2, 0.05) == pytest.approx(0.28)
