@@ -21,6 +21,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from char import config                                            # noqa: E402
+from char.datasheet import bilinear                                # noqa: E402
 from char.libread import LibertyError, index, parse, table         # noqa: E402
 
 CORNERS = ("tt", "wcs", "bcf")
@@ -53,19 +54,7 @@ class Table:
 
     def lookup(self, slew, load):
         """Bilinear value at slew and load, extrapolated linearly past the grid as STA does."""
-        i, a = _place(self.slews, slew)
-        j, b = _place(self.loads, load)
-        low = self.rows[i - 1][j - 1] * (1 - b) + self.rows[i - 1][j] * b
-        high = self.rows[i][j - 1] * (1 - b) + self.rows[i][j] * b
-        return low * (1 - a) + high * a
-
-
-def _place(axis, value):
-    """Upper index of the segment that holds value, the end segments past the axis, and its share."""
-    upper = 1
-    while upper < len(axis) - 1 and value > axis[upper]:
-        upper += 1
-    return upper, (value - axis[upper - 1]) / (axis[upper] - axis[upper - 1])
+        return bilinear(self.slews, self.loads, self.rows, slew, load, extrapolate=True)
 
 
 def delay_table(library, group):

@@ -17,22 +17,30 @@ LOAD = 0.01
 _POWER = {"W": 1.0, "mW": 1e-3, "uW": 1e-6, "nW": 1e-9, "pW": 1e-12, "fW": 1e-15}
 
 
-def place(axis, value):
-    """(upper index, share of the way from the lower) of value on an axis, clamped to it."""
-    value = min(max(value, axis[0]), axis[-1])
+def place(axis, value, extrapolate=False):
+    """(upper index, share of the way from the lower) of value on an axis.
+
+    The value is clamped to the axis, or with extrapolate the end segments
+    are carried on past it, as STA reads a table."""
+    if not extrapolate:
+        value = min(max(value, axis[0]), axis[-1])
     upper = min(max(bisect.bisect_left(axis, value), 1), len(axis) - 1)
     share = (value - axis[upper - 1]) / (axis[upper] - axis[upper - 1])
     return upper, share
 
 
-def interpolate(group, slew, load):
-    """Bilinear value of a slew-by-load table, clamped to its grid."""
-    slews, loads, rows = index(group, 1), index(group, 2), table(group)
-    i, a = place(slews, slew)
-    j, b = place(loads, load)
+def bilinear(slews, loads, rows, slew, load, extrapolate=False):
+    """Bilinear value of a slew-by-load table given as its axes and rows."""
+    i, a = place(slews, slew, extrapolate)
+    j, b = place(loads, load, extrapolate)
     low = rows[i - 1][j - 1] * (1 - b) + rows[i - 1][j] * b
     high = rows[i][j - 1] * (1 - b) + rows[i][j] * b
     return low * (1 - a) + high * a
+
+
+def interpolate(group, slew, load):
+    """Bilinear value of a slew-by-load table, clamped to its grid."""
+    return bilinear(index(group, 1), index(group, 2), table(group), slew, load)
 
 
 def units(library):
