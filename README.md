@@ -44,8 +44,8 @@ build/venv.
 
 `signoff run signoff/hvcells.toml` is the project's sign-off. It runs the
 kit's KLayout DRC deck, LVS by Magic extraction and Netgen (not the kit's
-LVS deck), the abutment, LEF, Liberty and arc checks, the benches and the
-planted faults. Its last line states the verdict, and only a line
+LVS deck), the abutment, LEF, Liberty and arc checks, DRC and LVS of the
+routed block, the benches and the planted faults. Its last line states the verdict, and only a line
 that reads SIGNOFF PASS means the library is signed off. While rows remain
 in signoff/pending the verdict is SIGNOFF OPEN, and no release is cut.
 
