@@ -21,7 +21,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from char import config                                            # noqa: E402
-from char.datasheet import bilinear                                # noqa: E402
+from char.datasheet import bilinear, delay_units                   # noqa: E402
 from char.libread import LibertyError, index, parse, table         # noqa: E402
 
 CORNERS = ("tt", "wcs", "bcf")
@@ -86,18 +86,8 @@ def delay_table(library, group):
 
 def units(library):
     """ns per time unit and pF per load unit."""
-    found = re.fullmatch(r"1(ps|ns)", library.attributes.get("time_unit", ""))
-    load = library.attributes.get("capacitive_load_unit")
-    if not found or not load or len(load[0]) != 2:
-        raise LibertyError("the library lacks a readable time_unit or capacitive_load_unit")
-    scale, unit = load[0]
-    picofarads = {"pf": 1.0, "ff": 1e-3}.get(unit.lower())
-    if picofarads is None:
-        raise LibertyError(f"unknown load unit {unit}")
-    try:
-        return {"ns": 1.0, "ps": 1e-3}[found[1]], float(scale) * picofarads
-    except ValueError:
-        raise LibertyError(f"load unit scale {scale!r} is no number") from None
+    seconds, farads = delay_units(library)
+    return seconds * 1e9, farads * 1e12
 
 
 @dataclass

@@ -43,19 +43,31 @@ def interpolate(group, slew, load):
     return bilinear(index(group, 1), index(group, 2), table(group), slew, load)
 
 
-def units(library):
-    """Seconds per time unit, farads per load unit and watts per leakage unit."""
+def delay_units(library):
+    """Seconds per time unit and farads per load unit."""
     attributes = library.attributes
     time = re.fullmatch(r"1(ns|ps)", attributes.get("time_unit", ""))
-    power = re.fullmatch(r"1(\w+)", attributes.get("leakage_power_unit", ""))
     load = attributes.get("capacitive_load_unit")
-    if not time or not power or power[1] not in _POWER or not load:
-        raise LibertyError("the library lacks a readable time, leakage or load unit")
+    if not time or not load or len(load[0]) != 2:
+        raise LibertyError("the library lacks a readable time_unit or capacitive_load_unit")
     scale, unit = load[0]
     farads = {"pf": 1e-12, "ff": 1e-15}.get(unit.lower())
     if farads is None:
         raise LibertyError(f"unknown load unit {unit}")
-    return {"ns": 1e-9, "ps": 1e-12}[time[1]], float(scale) * farads, _POWER[power[1]]
+    try:
+        scale = float(scale)
+    except ValueError:
+        raise LibertyError(f"load unit scale {scale!r} is no number") from None
+    return {"ns": 1e-9, "ps": 1e-12}[time[1]], scale * farads
+
+
+def units(library):
+    """Seconds per time unit, farads per load unit and watts per leakage unit."""
+    time, farads = delay_units(library)
+    power = re.fullmatch(r"1(\w+)", library.attributes.get("leakage_power_unit", ""))
+    if not power or power[1] not in _POWER:
+        raise LibertyError("the library lacks a readable leakage_power_unit")
+    return time, farads, _POWER[power[1]]
 
 
 def worst_delay(cell, slew, load, timing_type=None):
