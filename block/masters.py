@@ -19,6 +19,10 @@ import sys
 import tempfile
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from pinaccess.check import PinAccessError, macros  # noqa: E402
+
 
 class MastersError(Exception):
     pass
@@ -45,13 +49,10 @@ puts "masters: done"
 # ============================================================================
 
 def library_cells(lef):
-    path = Path(lef)
-    if not path.is_file():
-        raise MastersError(f"{lef}: no such LEF")
-    cells = set(re.findall(r"^MACRO\s+(\S+)", path.read_text(), flags=re.MULTILINE))
-    if not cells:
-        raise MastersError(f"{lef} holds no MACRO")
-    return cells
+    try:
+        return set(macros(lef))
+    except PinAccessError as error:
+        raise MastersError(str(error)) from None
 
 
 # ============================================================================

@@ -93,7 +93,7 @@ def test_escaped_and_plain_names_are_read(tmp_path):
 def test_library_without_macros_fails(tmp_path):
     lef = tmp_path / "empty.lef"
     lef.write_text("VERSION 5.8 ;\nEND LIBRARY\n")
-    with pytest.raises(masters.MastersError, match="holds no MACRO"):
+    with pytest.raises(masters.MastersError, match="empty.lef: no MACRO"):
         masters.library_cells(lef)
 
 
