@@ -2,7 +2,6 @@
 #  test_block_stream.py    GDS of the routed block from its DEF
 # ----------------------------------------------------------------------------
 
-import os
 import sys
 from pathlib import Path
 
@@ -13,6 +12,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "block"))
 
 import stream  # noqa: E402
+from pinaccess.__main__ import tech_lef  # noqa: E402
 
 BLOCK = ROOT / "build" / "block"
 CELLS = ["hv_inv_1", "hv_nand2_1", "hv_andxor3_1", "hv_dfrbp_1", "hv_tap_1"]
@@ -20,9 +20,7 @@ GDS = [ROOT / "build" / "gds" / f"{cell}.gds" for cell in CELLS]
 
 
 def lefs():
-    tech = (Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "lef"
-            / "sg13g2_tech.lef")
-    return [tech, BLOCK / "coresite.lef", ROOT / "lef" / "hvcells_site.lef",
+    return [tech_lef(), BLOCK / "coresite.lef", ROOT / "lef" / "hvcells_site.lef",
             ROOT / "lef" / "hvcells.lef"]
 
 
