@@ -11,6 +11,12 @@ LIMITS = ROOT / "signoff" / "hvcells.limits.toml"
 
 SUPPLIES = ("VDDH", "VDD", "VSS")
 
+# Tables and keys a cell.toml may hold
+CELL_KEYS    = ("kind", "pins", "function", "char", "ff", "storage", "upset_pair")
+FF_KEYS      = ("clocked_on", "next_state", "clear")
+FF_REQUIRED  = ("clocked_on", "next_state")
+STORAGE_KEYS = ("master", "slave")
+
 # Index grids: input transition (ns, 20 % to 80 %) and output load (pF)
 SLEWS = (0.02, 0.08, 0.25, 0.7, 2.0)
 LOADS = (0.002, 0.01, 0.03, 0.08, 0.2)
@@ -78,6 +84,9 @@ def corners(path=LIMITS):
 def cell(name, folder=None):
     folder = Path(folder) if folder else ROOT / "cells" / name
     data = _read_toml(folder / "cell.toml")
+    unknown = sorted(set(data) - set(CELL_KEYS))
+    if unknown:
+        raise ConfigError(f"{folder}/cell.toml: unknown keys {unknown}")
     pins = data.get("pins")
     if not isinstance(pins, dict):
         raise ConfigError(f"{folder}/cell.toml: no [pins] table")
@@ -95,12 +104,30 @@ def cell(name, folder=None):
     ff, storage = data.get("ff", {}), data.get("storage", {})
     if (kind == "flip_flop") != bool(ff):
         raise ConfigError(f"{folder}/cell.toml: a flip_flop needs an [ff] table, and only it")
-    if not isinstance(ff, dict) or not all(isinstance(v, str) for v in ff.values()):
-        raise ConfigError(f"{folder}/cell.toml: [ff] must map keys to pin expressions")
-    if not isinstance(storage, dict) or not all(
-            isinstance(nets, list) and all(isinstance(net, str) for net in nets) for nets in storage.values()):
-        raise ConfigError(f"{folder}/cell.toml: [storage] must map latches to lists of nets")
+    if (kind == "flip_flop") != bool(storage):
+        raise ConfigError(f"{folder}/cell.toml: a flip_flop needs a [storage] table, and only it")
+    if ff:
+        flip_flop_tables(ff, storage, f"{folder}/cell.toml")
     return CellSpec(name, kind, inputs, outputs, dict(functions), drivers, load, dict(ff), dict(storage))
+
+
+def flip_flop_tables(ff, storage, where):
+    """[ff] with known keys only, [storage] with exactly a master and a slave list."""
+    if not isinstance(ff, dict) or not all(isinstance(value, str) for value in ff.values()):
+        raise ConfigError(f"{where}: [ff] must map keys to pin expressions")
+    unknown = sorted(set(ff) - set(FF_KEYS))
+    if unknown:
+        raise ConfigError(f"{where}: [ff] has unknown keys {unknown}")
+    missing = [key for key in FF_REQUIRED if key not in ff]
+    if missing:
+        raise ConfigError(f"{where}: [ff] lacks {missing}")
+    if not isinstance(storage, dict) or sorted(storage) != sorted(STORAGE_KEYS):
+        found = sorted(storage) if isinstance(storage, dict) else storage
+        raise ConfigError(f"{where}: [storage] must hold exactly master and slave, not {found}")
+    for latch, nets in storage.items():
+        if (not isinstance(nets, list) or not nets
+                or not all(isinstance(net, str) and net for net in nets)):
+            raise ConfigError(f"{where}: [storage] {latch} must be a list of net names")
 
 
 def side_drivers(table, inputs, where):

@@ -173,7 +173,7 @@ def main(name, build):
         print(f"{name}: {error}", file=sys.stderr)
         return 1
     for pair in pairs:
-        print(f"{name}: upset pair {pair.nets[0]}/{pair.nets[1]} drains {pair.distance:.3f} um "
+        print(f"{name}: upset pair {pair.nets[0]}/{pair.nets[1]} drains {pair.distance:.4f} um "
               f"apart (least {distance:.2f} um)")
     cell.write(args.out)
     print(f"{name}: wrote {args.out}")

@@ -6,11 +6,15 @@ import math
 import re
 import tomllib
 from dataclasses import dataclass
+from fractions import Fraction
 from pathlib import Path
+
+from char.config import CELL_KEYS
 
 from . import template as tpl
 
 SPEC = tpl.ROOT / "spec" / "upset.toml"
+GRID_NM = 1000            # database units per um
 
 
 class UpsetError(ValueError):
@@ -60,11 +64,16 @@ def load_distance(path=SPEC):
 
 
 def load_pairs(path):
-    """The [[upset_pair]] entries of a cell.toml; an empty list where it has none."""
+    """The [[upset_pair]] entries of a cell.toml; a cell with [storage] must list some."""
     data = _read_toml(path, "cell file")
+    unknown = sorted(set(data) - set(CELL_KEYS))
+    if unknown:
+        raise UpsetError(f"{path}: unknown keys {unknown} in the cell file")
     entries = data.get("upset_pair", [])
     if not isinstance(entries, list):
         raise UpsetError(f"{path}: upset_pair must be an array of tables")
+    if "storage" in data and not entries:
+        raise UpsetError(f"{path}: the cell has [storage] but lists no [[upset_pair]]")
     pairs = []
     for index, entry in enumerate(entries, start=1):
         where = f"{path}: upset_pair {index}"
@@ -124,11 +133,21 @@ def schematic_nets(path, name):
 #  Measurement
 # ============================================================================
 
-def box_distance(a, b):
-    """Euclidean distance between two boxes (x0, y0, x1, y1); zero where they touch."""
-    dx = max(0.0, b[0] - a[2], a[0] - b[2])
-    dy = max(0.0, b[1] - a[3], a[1] - b[3])
-    return math.hypot(dx, dy)
+def _grid(value):
+    """A coordinate in whole database units; one off the 1 nm grid is refused."""
+    scaled = value * GRID_NM
+    units = round(scaled)
+    if abs(scaled - units) > 1e-6:
+        raise UpsetError(f"coordinate {value!r} um is off the 1 nm grid")
+    return units
+
+
+def squared_gap(a, b):
+    """Squared distance between two boxes in database units, exact."""
+    a, b = [_grid(value) for value in a], [_grid(value) for value in b]
+    dx = max(0, b[0] - a[2], a[0] - b[2])
+    dy = max(0, b[1] - a[3], a[1] - b[3])
+    return dx * dx + dy * dy
 
 
 def measure(pairs, diffusions):
@@ -142,10 +161,10 @@ def measure(pairs, diffusions):
         least = None
         for a in diffusions[first]:
             for b in diffusions[second]:
-                distance = box_distance(a, b)
-                if least is None or distance < least[0]:
-                    least = (distance, (a, b))
-        results.append(Measured(pair.nets, least[0], least[1]))
+                squared = squared_gap(a, b)
+                if least is None or squared < least[0]:
+                    least = (squared, (a, b))
+        results.append(Measured(pair.nets, math.sqrt(least[0]) / GRID_NM, least[1]))
     return results
 
 
@@ -159,12 +178,15 @@ def check(pairs, diffusions, distance, nets=None):
                 raise UpsetError(
                     f"pair {first}/{second}: {', '.join(missing)} not in the schematic")
     results = measure(pairs, diffusions)
+
+    # Squared gaps in whole nanometres are compared exactly, so a diagonal
+    # 1.9997 um is refused and a drawn 2.000 um passes a 2.0 um spec.
+    limit = Fraction(str(distance)) * GRID_NM
     for result in results:
-        # compared on the 1 nm database grid, so that a drawn 2.000 um passes a 2.0 um spec
-        if round(result.distance, 3) < round(distance, 3):
-            a, b = result.boxes
+        a, b = result.boxes
+        if squared_gap(a, b) < limit * limit:
             raise UpsetError(
-                f"pair {result.nets[0]}/{result.nets[1]}: drains {result.distance:.3f} um apart, "
+                f"pair {result.nets[0]}/{result.nets[1]}: drains {result.distance:.4f} um apart, "
                 f"under the {distance:.2f} um of the upset spec ({_text(a)} and {_text(b)})")
     return results
 

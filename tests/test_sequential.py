@@ -2,12 +2,16 @@
 #  test_sequential.py    flip-flop stimulus, judging and leakage states
 # ----------------------------------------------------------------------------
 
+from pathlib import Path
+
 import pytest
 
-from char import sequential as sq
+from char import config, sequential
 from char.config import CellSpec, ConfigError
 from char.spice import SimulationError
 
+ROOT = Path(__file__).resolve().parents[1]
+CELL_FILE = ROOT / "cells" / "hv_dfrbp_1" / "cell.toml"
 VDD = 3.3
 
 
@@ -20,7 +24,7 @@ def spec(**changes):
     return CellSpec(**fields)
 
 
-FF = sq.flip_flop(spec())
+FF = sequential.flip_flop(spec())
 
 
 # ============================================================================
@@ -40,7 +44,52 @@ def test_flip_flop_pins():
 ])
 def test_flip_flop_refuses_what_it_cannot_characterise(changes):
     with pytest.raises(ConfigError):
-        sq.flip_flop(spec(**changes))
+        sequential.flip_flop(spec(**changes))
+
+
+# ============================================================================
+#  Flip-flop tables of cell.toml
+# ============================================================================
+
+def write_cell(tmp_path, old, new):
+    """hv_dfrbp_1's cell.toml with one piece of text replaced."""
+    text = CELL_FILE.read_text()
+    assert old in text
+    folder = tmp_path / "hv_dfrbp_1"
+    folder.mkdir()
+    (folder / "cell.toml").write_text(text.replace(old, new, 1))
+    return folder
+
+
+def test_flip_flop_cell_file_loads():
+    spec = config.cell("hv_dfrbp_1")
+    assert spec.ff == {"clocked_on": "CLK", "next_state": "D", "clear": "!RESET_B"}
+    assert spec.storage == {"master": ["MA", "MB", "MF"], "slave": ["SA", "SB", "SF"]}
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("clocked_on =", "clocked_in =", "[ff] has unknown keys ['clocked_in']"),
+    ('clear      = "!RESET_B"', 'clear = "!RESET_B"\npreset = "!D"', "[ff] has unknown keys ['preset']"),
+    ('next_state = "D"\n', "", "[ff] lacks ['next_state']"),
+    ("master = [", "mastr = [", "[storage] must hold exactly master and slave, not ['mastr', 'slave']"),
+    ('slave  = ["SA", "SB", "SF"]', 'slave = ["SA", "SB", "SF"]\nthird = ["X"]',
+     "[storage] must hold exactly master and slave, not ['master', 'slave', 'third']"),
+    ('slave  = ["SA", "SB", "SF"]\n', "", "[storage] must hold exactly master and slave, not ['master']"),
+    ('master = ["MA", "MB", "MF"]', "master = []", "[storage] master must be a list of net names"),
+    ("[storage]", "[latches]", "unknown keys ['latches']"),
+    ("[[upset_pair]]", "[[upset_pairs]]", "unknown keys ['upset_pairs']"),
+])
+def test_faulty_flip_flop_tables_are_refused(tmp_path, old, new, message):
+    folder = write_cell(tmp_path, old, new)
+    with pytest.raises(ConfigError) as error:
+        config.cell("hv_dfrbp_1", folder)
+    assert message in str(error.value)
+
+
+def test_storage_of_a_logic_cell_is_refused(tmp_path):
+    folder = write_cell(tmp_path, 'kind = "flip_flop"', 'kind = "logic"')
+    with pytest.raises(ConfigError, match="only it"):
+        config.cell("hv_dfrbp_1", folder)
 
 
 # ============================================================================
@@ -48,14 +97,14 @@ def test_flip_flop_refuses_what_it_cannot_characterise(changes):
 # ============================================================================
 
 def test_pulse_wider_than_its_ramp_reaches_the_rail():
-    wave = sq.Wave(VDD)
+    wave = sequential.Wave(VDD)
     wave.pulse(1e-9, 0.5e-9, 0.2e-9, True)
     assert max(v for _, v in wave.points) == VDD
     assert [t for t, v in wave.points if v == VDD] == pytest.approx([1.1e-9, 1.4e-9])
 
 
 def test_narrow_pulse_keeps_its_half_swing_width():
-    wave = sq.Wave(VDD)
+    wave = sequential.Wave(VDD)
     wave.pulse(1e-9, 0.1e-9, 0.4e-9, True)
     (t0, v0), (t1, v1), (t2, v2) = wave.points[1:]
     assert v0 == v2 == 0.0 and 0.5 * VDD < v1 < VDD
@@ -66,15 +115,15 @@ def test_narrow_pulse_keeps_its_half_swing_width():
 
 
 def test_narrow_low_pulse_from_high():
-    wave = sq.Wave(VDD, high=True)
+    wave = sequential.Wave(VDD, high=True)
     wave.pulse(1e-9, 0.1e-9, 0.4e-9, False)
     assert 0 < wave.points[2][1] < 0.5 * VDD
 
 
 def test_overlapping_edges_are_refused():
-    wave = sq.Wave(VDD)
+    wave = sequential.Wave(VDD)
     wave.edge(1e-9, 0.2e-9, True)
-    with pytest.raises(sq.SearchError):
+    with pytest.raises(sequential.SearchError):
         wave.edge(1.05e-9, 0.2e-9, False)
 
 
@@ -93,9 +142,9 @@ def test_overlapping_edges_are_refused():
 def test_constraint_cases_place_the_edge_under_test(kind, role, edge, prior, final, value):
     if kind == "min_pulse_width" and value <= 0:
         return
-    case = sq.constraint_case(FF, kind, role, edge, 0.25, 2.0, value, VDD)
+    case = sequential.constraint_case(FF, kind, role, edge, 0.25, 2.0, value, VDD)
     assert (case.prior, case.final) == (prior, final)
-    assert case.check < case.stop and 0 < case.step <= sq.CONSTRAINT_STEP_MAX
+    assert case.check < case.stop and 0 < case.step <= sequential.CONSTRAINT_STEP_MAX
     for wave in case.waves.values():
         times = [t for t, _ in wave.points]
         assert times == sorted(times)
@@ -103,7 +152,7 @@ def test_constraint_cases_place_the_edge_under_test(kind, role, edge, prior, fin
 
 
 def test_setup_offset_is_between_half_swing_points():
-    case = sq.constraint_case(FF, "setup_rising", "data", "rise", 0.25, 2.0, 0.1e-9, VDD)
+    case = sequential.constraint_case(FF, "setup_rising", "data", "rise", 0.25, 2.0, 0.1e-9, VDD)
     data = case.waves["D"].points
     clock = case.waves["CLK"].points
     data_middle = (data[-2][0] + data[-1][0]) / 2
@@ -113,7 +162,7 @@ def test_setup_offset_is_between_half_swing_points():
 
 def test_unknown_constraint_is_refused():
     with pytest.raises(ConfigError):
-        sq.constraint_case(FF, "skew_rising", "data", "rise", 0.25, 0.25, 0.0, VDD)
+        sequential.constraint_case(FF, "skew_rising", "data", "rise", 0.25, 0.25, 0.0, VDD)
 
 
 # ============================================================================
@@ -125,29 +174,29 @@ def wave(points):
     return times, [0.0] * len(times), [v for _, v in points]
 
 
-CASE = sq.Case({}, {}, check=1.0, prior=0, final=1, stop=5.0, step=0.01)
+CASE = sequential.Case({}, {}, check=1.0, prior=0, final=1, stop=5.0, step=0.01)
 
 
 def test_clean_transition_works():
-    assert sq.judge(wave([(0, 0), (1, 0), (2, VDD), (5, VDD)]), CASE, VDD)
+    assert sequential.judge(wave([(0, 0), (1, 0), (2, VDD), (5, VDD)]), CASE, VDD)
 
 
 def test_wrong_final_value_fails():
-    assert not sq.judge(wave([(0, 0), (1, 0), (5, 0)]), CASE, VDD)
+    assert not sequential.judge(wave([(0, 0), (1, 0), (5, 0)]), CASE, VDD)
 
 
 def test_unsettled_output_fails():
-    assert not sq.judge(wave([(0, 0), (1, 0), (2, VDD), (5, 0.85 * VDD)]), CASE, VDD)
+    assert not sequential.judge(wave([(0, 0), (1, 0), (2, VDD), (5, 0.85 * VDD)]), CASE, VDD)
 
 
 def test_glitch_before_the_right_value_fails():
     points = [(0, 0), (1, 0), (1.5, VDD), (2, 0), (3, VDD), (5, VDD)]
-    assert not sq.judge(wave(points), CASE, VDD)
+    assert not sequential.judge(wave(points), CASE, VDD)
 
 
 def test_wrong_prior_state_is_an_error():
     with pytest.raises(SimulationError, match="before the trial"):
-        sq.judge(wave([(0, VDD), (1, VDD), (5, VDD)]), CASE, VDD)
+        sequential.judge(wave([(0, VDD), (1, VDD), (5, VDD)]), CASE, VDD)
 
 
 # ============================================================================
@@ -155,38 +204,38 @@ def test_wrong_prior_state_is_an_error():
 # ============================================================================
 
 def test_a_cleared_flip_flop_holds_only_zero():
-    states = sq.leakage_states(FF, ["CLK", "D", "RESET_B"])
+    states = sequential.leakage_states(FF, ["CLK", "D", "RESET_B"])
     assert len(states) == 12
     assert all(stored == 0 for state, stored in states if state["RESET_B"] == 0)
     assert sum(1 for state, stored in states if state["RESET_B"]) == 8
 
 
 def test_latch_levels_alternate_along_each_loop():
-    levels = sq.start_levels(FF, 1, 0, 1, 1, VDD)
+    levels = sequential.start_levels(FF, 1, 0, 1, 1, VDD)
     assert levels == {"MA": 0.0, "MB": VDD, "MF": 0.0, "SA": VDD, "SB": 0.0, "SF": VDD}
 
 
 def test_open_master_follows_data():
-    levels = sq.start_levels(FF, 0, 0, 1, 1, VDD)
+    levels = sequential.start_levels(FF, 0, 0, 1, 1, VDD)
     assert (levels["MA"], levels["MB"], levels["SA"]) == (VDD, 0.0, VDD)
 
 
 def test_cleared_levels():
-    assert sq.start_levels(FF, 1, 1, 0, 0, VDD)["MA"] == VDD
+    assert sequential.start_levels(FF, 1, 1, 0, 0, VDD)["MA"] == VDD
     with pytest.raises(ConfigError):
-        sq.start_levels(FF, 0, 1, 0, 1, VDD)
+        sequential.start_levels(FF, 0, 1, 0, 1, VDD)
 
 
 def leakage_rows(q_of):
     return [[index, -1e-12, -1e-13, q_of(stored)]
-            for index, (state, stored) in enumerate(sq.leakage_states(FF, ["CLK", "D", "RESET_B"]))]
+            for index, (state, stored) in enumerate(sequential.leakage_states(FF, ["CLK", "D", "RESET_B"]))]
 
 
 CORNER = type("Corner", (), {"vdd": VDD, "vdd_core": 1.2})()
 
 
 def test_leakage_states_name_the_stored_value():
-    found = sq.leakage_from(leakage_rows(lambda stored: stored * VDD), CORNER, FF, ["CLK", "D", "RESET_B"])
+    found = sequential.leakage_from(leakage_rows(lambda stored: stored * VDD), CORNER, FF, ["CLK", "D", "RESET_B"])
     assert len(found) == 12
     assert found[-1][0] == "CLK & D & RESET_B & Q & !Q_N"
     assert found[-1][1] == pytest.approx(1e-12 * VDD + 1e-13 * 1.2)
@@ -194,14 +243,14 @@ def test_leakage_states_name_the_stored_value():
 
 def test_a_state_that_loses_its_value_is_an_error():
     with pytest.raises(SimulationError, match="does not hold"):
-        sq.leakage_from(leakage_rows(lambda stored: 0.0), CORNER, FF, ["CLK", "D", "RESET_B"])
+        sequential.leakage_from(leakage_rows(lambda stored: 0.0), CORNER, FF, ["CLK", "D", "RESET_B"])
 
 
 def test_missing_leakage_rows_are_an_error():
     rows = leakage_rows(lambda stored: stored * VDD)
     rows.pop()
     with pytest.raises(SimulationError):
-        sq.leakage_from(rows, CORNER, FF, ["CLK", "D", "RESET_B"])
+        sequential.leakage_from(rows, CORNER, FF, ["CLK", "D", "RESET_B"])
 
 
 # ============================================================================
@@ -209,7 +258,7 @@ def test_missing_leakage_rows_are_an_error():
 # ============================================================================
 
 def test_every_point_after_the_first_starts_from_a_point_already_found():
-    order = sq.table_order(3, 3)
+    order = sequential.table_order(3, 3)
     assert [point for point, _ in order] == sorted(point for point, _ in order)
     done = set()
     for point, neighbour in order:

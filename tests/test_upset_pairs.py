@@ -43,8 +43,29 @@ def test_pair_at_the_distance_is_accepted():
 
 
 def test_pair_just_inside_the_distance_is_refused():
-    with pytest.raises(upset.UpsetError, match=r"pair MA/MB: drains 1\.990 um apart"):
+    with pytest.raises(upset.UpsetError, match=r"pair MA/MB: drains 1\.9900 um apart"):
         upset.check(PAIR, beside(1.99), 2.0)
+
+
+def test_pair_one_grid_step_inside_the_distance_is_refused():
+    with pytest.raises(upset.UpsetError, match=r"pair MA/MB: drains 1\.9990 um apart"):
+        upset.check(PAIR, beside(1.999), 2.0)
+
+
+def test_diagonal_just_inside_the_distance_is_refused():
+    # 1.414 um in x and in y is 1.9997 um, which rounds to 2.000
+    diffusions = {"MA": [(0.0, 0.0, 0.4, 0.44)], "MB": [(1.814, 1.854, 2.214, 2.294)]}
+    with pytest.raises(upset.UpsetError, match=r"pair MA/MB: drains 1\.9997 um apart"):
+        upset.check(PAIR, diffusions, 2.0)
+    diffusions["MB"] = [(1.815, 1.855, 2.215, 2.295)]
+    (result,) = upset.check(PAIR, diffusions, 2.0)
+    assert result.distance == pytest.approx(2.0011, abs=1e-4)
+
+
+def test_box_off_the_grid_is_refused():
+    diffusions = {"MA": [(0.0, 0.0, 0.4, 0.44)], "MB": [(2.4004, 0.0, 2.8, 0.44)]}
+    with pytest.raises(upset.UpsetError, match="off the 1 nm grid"):
+        upset.check(PAIR, diffusions, 2.0)
 
 
 def test_diagonal_distance_is_euclidean():
@@ -65,7 +86,7 @@ def test_least_of_unequal_distances_is_reported(reverse_boxes, reverse_nets):
     nets = ("MB", "MA") if reverse_nets else ("MA", "MB")
     (result,) = upset.check([upset.Pair(nets, "both master nodes")], diffusions, 2.0)
     assert result.distance == pytest.approx(2.1)
-    with pytest.raises(upset.UpsetError, match=r"drains 2\.100 um apart"):
+    with pytest.raises(upset.UpsetError, match=r"drains 2\.1000 um apart"):
         upset.check([upset.Pair(nets, "both master nodes")], diffusions, 2.2)
 
 
@@ -122,6 +143,8 @@ CELL_FAULTS = {
     "garbled":   ("upset_cell_garbled.toml", "the cell file is not valid TOML"),
     "no reason": ("upset_no_reason.toml", "upset_pair 2 has no reason"),
     "one net":   ("upset_one_net.toml", "upset_pair 1 must name exactly two nets"),
+    "misspelt":  ("upset_misspelt_pairs.toml", "unknown keys ['upset_pairs']"),
+    "no pairs":  ("upset_no_pairs.toml", "has [storage] but lists no [[upset_pair]]"),
 }
 
 
@@ -145,10 +168,11 @@ def test_generator_holds_every_pair_apart(tmp_path):
     done, out = generate(tmp_path)
     assert done.returncode == 0, done.stderr
     assert out.is_file()
-    found = {tuple(match[:2]): float(match[2]) for match in re.findall(
-        rf"{CELL}: upset pair (\w+)/(\w+) drains ([\d.]+) um apart", done.stdout)}
+    printed = re.findall(rf"{CELL}: upset pair (\w+)/(\w+) drains ([\d.]+) um apart", done.stdout)
+    found = {tuple(match[:2]): float(match[2]) for match in printed}
     wanted = [pair.nets for pair in upset.load_pairs(CELL_FILE)]
-    assert sorted(found) == sorted(wanted), done.stdout
+    assert wanted, f"{CELL_FILE} lists no pairs"
+    assert len(printed) == len(wanted) and sorted(found) == sorted(wanted), done.stdout
     distance = upset.load_distance()
     assert all(value >= distance for value in found.values()), found
 
@@ -158,6 +182,8 @@ def test_generator_holds_every_pair_apart(tmp_path):
     (["--upset-spec", str(CASES / "upset_garbled.toml")], "not valid TOML"),
     (["--cell-file", str(CASES / "upset_no_reason.toml")], "has no reason"),
     (["--cell-file", str(CASES / "upset_unknown_net.toml")], "MX not in the schematic"),
+    (["--cell-file", str(CASES / "upset_misspelt_pairs.toml")], "unknown keys ['upset_pairs']"),
+    (["--cell-file", str(CASES / "upset_no_pairs.toml")], "lists no [[upset_pair]]"),
 ])
 def test_generator_refuses_and_writes_nothing(tmp_path, options, message):
     done, out = generate(tmp_path, *options)

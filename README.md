@@ -119,8 +119,16 @@ The cell's cell.toml lists four upset-critical pairs, each with its reason.
 The generator records the drain diffusion of every net as it draws it and
 refuses a placement that brings two nets of a pair nearer than
 pair_distance_um of spec/upset.toml (2.0 um), or a pair that names a net
-the schematic lacks (pcells/upset.py). The least distances of the drawn
-cell, as the generator prints them, are given below.
+the schematic lacks (pcells/upset.py). Distances are compared exactly on
+the 1 nm grid, without rounding. A cell file with an unknown key is
+refused, and so is a cell with a [storage] table but no pair.
+
+Note that the net of each diffusion is the label that the generator's own
+nets= list gives it, and nothing compares these labels with the drawn
+wiring. A wrong label would move a pair's distance unseen. The measurement
+of the pairs on the GDS, on extracted nets, is left to the upset deck,
+which is not built yet. The least distances of the drawn cell, as the
+generator prints them, are given below.
 
 | Pair   | Least drain distance (um) |
 |--------|--------------------------:|
