@@ -140,8 +140,6 @@ def test_overlapping_edges_are_refused():
 ])
 @pytest.mark.parametrize("value", [-0.3e-9, 0.0, 0.4e-9])
 def test_constraint_cases_place_the_edge_under_test(kind, role, edge, prior, final, value):
-    if kind == "min_pulse_width" and value <= 0:
-        return
     case = sequential.constraint_case(FF, kind, role, edge, 0.25, 2.0, value, VDD)
     assert (case.prior, case.final) == (prior, final)
     assert case.check < case.stop and 0 < case.step <= sequential.CONSTRAINT_STEP_MAX
@@ -149,6 +147,37 @@ def test_constraint_cases_place_the_edge_under_test(kind, role, edge, prior, fin
         times = [t for t, _ in wave.points]
         assert times == sorted(times)
         assert times[-1] < case.stop
+    if kind == "min_pulse_width":
+        pin = FF.pin(role)
+        assert pulse_width(case.waves[pin].points, edge == "rise" if role == "clock" else False) \
+            == pytest.approx(max(value, 0.0), abs=1e-15)
+
+
+def pulse_width(points, high):
+    """Time between the half-swing crossings of a pulse; zero where it never passes half swing."""
+    middle = VDD / 2
+    beyond = [(v > middle) if high else (v < middle) for _, v in points]
+    if not any(beyond):
+        return 0.0
+    first = beyond.index(True)
+    last = len(beyond) - 1 - beyond[::-1].index(True)
+    assert 0 < first <= last < len(points) - 1, points
+    assert all(beyond[first:last + 1]), f"the pulse passes half swing twice: {points}"
+
+    def crossing(a, b):
+        (t0, v0), (t1, v1) = a, b
+        return t0 + (t1 - t0) * (middle - v0) / (v1 - v0)
+
+    return crossing(points[last], points[last + 1]) - crossing(points[first - 1], points[first])
+
+
+@pytest.mark.parametrize("points, high, width", [
+    ([(0, 0), (1, 0), (2, VDD), (3, VDD), (4, 0)], True, 2.0),
+    ([(0, VDD), (1, VDD), (2, 0), (4, VDD)], False, 1.5),
+    ([(0, 0), (1, 0), (2, VDD / 2), (3, 0)], True, 0.0),
+])
+def test_pulse_width_reads_the_half_swing_points(points, high, width):
+    assert pulse_width(points, high) == pytest.approx(width)
 
 
 def test_setup_offset_is_between_half_swing_points():
