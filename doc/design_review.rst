@@ -10,21 +10,23 @@ bench or the sign-off setup was found to fail, with its severity, its fix
 and the test or run that must catch it. Severity is high (H) or medium (M).
 A part that is not built is named by its row of signoff/pending.
 
-Four cells are drawn on the double-height frame, hv_inv_1, hv_nand2_1,
-hv_andxor3_1 and hv_tap_1, and char/ writes their Liberty at tt, wcs and
-bcf. The results of ``signoff run signoff/hvcells.toml`` (run of
+Five cells are drawn on the double-height frame, hv_inv_1, hv_nand2_1,
+hv_andxor3_1, hv_dfrbp_1 and hv_tap_1, and char/ writes their Liberty at tt,
+wcs and bcf. The results of ``signoff run signoff/hvcells.toml`` (run of
 2026-12-20) for each cell are given in the table below.
 
 .. list-table::
    :header-rows: 1
-   :widths: 16 21 21 21 21
+   :widths: 12 18 16 20 18 16
 
    * - Check
      - hv_inv_1
      - hv_nand2_1
      - hv_andxor3_1
+     - hv_dfrbp_1
      - hv_tap_1
    * - drc, lvs, pex, lef
+     - Pass
      - Pass
      - Pass
      - Pass
@@ -35,8 +37,10 @@ bcf. The results of ``signoff run signoff/hvcells.toml`` (run of
      - Pass, as for hv_inv_1
      - Pass, as for hv_inv_1
      - Pass, as for hv_inv_1
+     - Pass, as for hv_inv_1
    * - original
      - Pass, differs from all 168 kit cells
+     - Pass
      - Pass
      - Pass
      - Not compared, because the cell has no device
@@ -44,9 +48,11 @@ bcf. The results of ``signoff run signoff/hvcells.toml`` (run of
      - Pass at the six corners
      - Pass at the six corners
      - Pass at the six corners
+     - Pass at the six corners
      - The bench tap stands in, and its row tap_bodies_tied is met with
        0 untied regions
    * - liberty
+     - Pass at tt, wcs and bcf
      - Pass at tt, wcs and bcf
      - Pass at tt, wcs and bcf
      - Pass at tt, wcs and bcf
@@ -58,16 +64,19 @@ bcf. The results of ``signoff run signoff/hvcells.toml`` (run of
        tables exceed signoff's runs by 5.1 to 13.4 %, because signoff holds
        B and C with ideal sources and char holds them through hv_inv_1.
        tests/test_andxor3.py stands in
+     - Pass at tt, wcs and bcf, constraints included
      - The bench tap stands in
 
 For the library as a whole, the rebuilt check passes on lef/hvcells.lef,
-the three Liberty files and the four Verilog models. The faults check
+the three Liberty files and the five Verilog models. The faults check
 passes on both planted faults. tap_ties_removed leaves 2 untied regions and
 fails tap_bodies_tied, and delete_p4p5 leaves node Q of hv_andxor3_1 at
 63.8 % to 73.8 % of VDDH and fails andxor3_q_restored at all six corners.
-The run ends SIGNOFF OPEN, with the routed check, the arcs of hv_andxor3_1,
-the spec row weak_node_hit_rate and the area goals of the undrawn cells on
-the pending list. tests/test_frame.py measures the built GDS against the
+The routed check passes on the block (668 devices match in LVS, and the
+kit's DRC finds no violation). The run ends SIGNOFF OPEN, with the arcs of
+hv_andxor3_1, the spec rows weak_node_hit_rate and template_clean, whose
+decks are not built, and the area goals of the undrawn cells on the
+pending list. tests/test_frame.py measures the built GDS against the
 template spec, and ``make test`` prints a step line with the time of each
 step.
 
@@ -96,7 +105,7 @@ in the table below.
      - VDDH on Metal3 rails at y = 2.94 and 4.62 um. The bands at y = 0,
        3.78 and 7.56 um (±0.22 um) hold no Metal2 to Metal5.
      - The frame's band refusal and tests/test_frame.py. The template deck
-       and check_power_grid are pending (see below the table).
+       is pending (see below the table).
    * - 2
      - Kit cells in the first block
      - The platform's synthesis, tie, buffer and clock-tree steps insert
@@ -114,8 +123,9 @@ in the table below.
      - H
      - Substrate ties under both VSS rails and a VDDH tie in the NWell
        island of each logic cell. hv_tap_1 is the end cap and gap tie.
-     - Row tap_bodies_tied and its fault tap_ties_removed, which pass. The
-       routed check of each transistor's body is pending (hvcells:routed).
+     - Row tap_bodies_tied and its fault tap_ties_removed, which pass, and
+       signoff's routed check of each transistor's body in the block, which
+       passes.
    * - 4
      - ngspice classes fail at hot corners
      - Without P4 and P5, leakage lifts Q at ABC = 111 to 2.943 V at wcs and
@@ -133,8 +143,9 @@ in the table below.
      - H
      - Two points per vector and state, about 3,000 a corner, at tt and wcs
        only.
-     - Step lines today are gds, lef, extract, lib, pytest, fo4, cin and
-       signoff. The proof's line comes with unbuilt:deck:weak_node.
+     - Step lines today are gds, lef, pinaccess, extract, lib, block,
+       pytest, fo4, cin and signoff. The proof's line comes with
+       unbuilt:deck:weak_node.
    * - 6
      - Critical-charge bench at six corners
      - A bench runs at every corner unless its row names fewer. 312 node
@@ -159,8 +170,8 @@ in the table below.
      - M
      - 5 × 5 tables, 3 × 3 constraint tables, and 6 bisection steps that
        start from the neighbouring point.
-     - The arcs check passes on the 5 × 5 tables. Step line lib. Constraint
-       tables come with hv_dfrbp_1 (hvcells:goals:hv_dfrbp_1.area_um2).
+     - The arcs check passes on the 5 × 5 tables, and on the 3 × 3
+       constraint tables of hv_dfrbp_1. Step line lib.
    * - 9
      - Sign-off confuses VDD and VDDH
      - A corner has one vdd, which the VDD pin takes by default, and VDDH
@@ -210,13 +221,15 @@ in the table below.
 The pending rows and the details behind the table are given below.
 
 For finding 1, the template deck's band check and its planted fault are
-pending (unbuilt:deck:template, unbuilt:fault:vddh_on_middle_rail), as are
-check_power_grid and the routed LVS on the block (hvcells:routed).
+pending (unbuilt:deck:template, unbuilt:fault:vddh_on_middle_rail).
+check_power_grid passes on VSS, VDD and VDDH in the block's flow (make
+block, run of 2026-12-20), and signoff's routed check passes LVS on the
+block.
 
-For finding 2, the block is placed and routed by the project's own script
-and the domain deck runs on it (unbuilt:deck:domain,
-unbuilt:run:routed_block_domain, hvcells:routed). The planted LV NMOS on
-VDDH is unbuilt:fault:lv_nmos_on_vddh.
+For finding 2, the block is placed and routed by the project's own script.
+The domain deck that must run on it is pending (unbuilt:deck:domain,
+unbuilt:run:routed_block_domain). The planted LV NMOS on VDDH is
+unbuilt:fault:lv_nmos_on_vddh.
 
 For finding 3, note that signoff's lvs does not judge a tap cell's ties in
 its own cell. The tap bench counts the body regions of hv_tap_1 that no tie
@@ -231,7 +244,7 @@ deletion of P4 and P5.
 For finding 5, sg13g2_sdfbbp_1 alone needed 13,568 operating points in the
 old count. The proof's row is hvcells:spec:weak_node_hit_rate.
 
-For finding 7, step lines for the block (hvcells:routed), the decks
+For finding 7, the block has its step line. Step lines for the decks
 (unbuilt:deck:template, unbuilt:deck:domain, unbuilt:deck:weak_node,
 unbuilt:deck:upset, unbuilt:run:sg13g2_stdcell) and the benches
 (unbuilt:bench:paper, unbuilt:bench:upset) are added as each is built.
@@ -325,7 +338,8 @@ The findings of the project's runs are listed in the table below.
      - M
      - The bench cin takes both cells by char's method (3.095 fF for
        sg13g2_inv_1, ratio 2.06).
-     - test_cin_bench_agrees_with_both_liberty_files.
+     - test_cin_bench_figures_follow_its_charges recomputes the bench's
+       figures from the charges it integrates.
 
 In finding b the check took the cell's VDD pin as the signal supply, and
 the inverter never switched. Findings c to g were found when the Liberty of
@@ -359,7 +373,7 @@ in the table below.
      - H
      - char/ holds B and C through hv_inv_1 with 5 fF on each net. signoff's
        arcs check can't hold them so, and is open under a 'tool:' row
-       (hvcells:arcs:hv_andxor3_1/*).
+       (hvcells:arcs:hv_andxor3_1/\*).
      - tests/test_andxor3.py, every arc at tt and A at wcs and bcf with the
        drivers, within 2 % of the tables. With ideal sources the A-to-X
        rise reads more than 4 % faster than the table, and the test fails
