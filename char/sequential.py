@@ -140,9 +140,13 @@ class Case:
 def start_levels(ff, clock, data, reset, stored, vdd):
     """Storage nets at rest, as nodesets, for pin levels and a stored value.
 
-    The nets of each latch are listed in loop order, each the complement of
-    the one before. The master's first net holds !Q while the clock is high
-    and !D while it is low; the slave's first net holds Q."""
+    The nets of each latch are listed in loop order, from the net that its
+    transmission gate drives, and each is the complement of the one before.
+    The master's first net holds !Q while the clock is high and !D while it
+    is low, and the slave's first net holds Q. The master's last net is the
+    output of its NAND on the reset, so with the reset low it is high
+    whatever the net before it holds (MB = D while CLK is low). The slave's
+    NAND output needs no exception, because a cleared flip-flop stores 0."""
     if not reset and stored:
         raise ConfigError("a cleared flip-flop can't store 1")
     master, slave = ff.storage
@@ -153,6 +157,8 @@ def start_levels(ff, clock, data, reset, stored, vdd):
     for nets, value in first.items():
         for n, net in enumerate(nets):
             levels[net] = vdd if (value if n % 2 == 0 else 1 - value) else 0.0
+    if not reset:
+        levels[master[-1]] = vdd
     return levels
 
 

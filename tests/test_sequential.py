@@ -2,6 +2,8 @@
 #  test_sequential.py    flip-flop stimulus, judging and leakage states
 # ----------------------------------------------------------------------------
 
+import os
+import re
 from pathlib import Path
 
 import pytest
@@ -9,6 +11,7 @@ import pytest
 from char import config, sequential
 from char.config import CellSpec, ConfigError
 from char.spice import SimulationError
+from conftest import ngspice_output
 
 ROOT = Path(__file__).resolve().parents[1]
 CELL_FILE = ROOT / "cells" / "hv_dfrbp_1" / "cell.toml"
@@ -253,6 +256,45 @@ def test_cleared_levels():
     assert sequential.start_levels(FF, 1, 1, 0, 0, VDD)["MA"] == VDD
     with pytest.raises(ConfigError):
         sequential.start_levels(FF, 0, 1, 0, 1, VDD)
+
+
+@pytest.mark.parametrize("clock, data, master", [
+    (0, 0, (VDD, 0.0, VDD)),
+    (0, 1, (0.0, VDD, VDD)),
+    (1, 0, (VDD, 0.0, VDD)),
+    (1, 1, (VDD, 0.0, VDD)),
+])
+def test_reset_holds_the_master_nand_high(clock, data, master):
+    levels = sequential.start_levels(FF, clock, data, 0, 0, VDD)
+    assert (levels["MA"], levels["MB"], levels["MF"]) == master
+    assert (levels["SA"], levels["SB"], levels["SF"]) == (0.0, VDD, 0.0)
+
+
+def test_cleared_levels_match_the_operating_point(tmp_path):
+    """With RESET_B low every storage net has one level, so ngspice's .op needs no nodeset."""
+    models = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
+    states = [(clock, data) for clock in (0, 1) for data in (0, 1)]
+    nets = [net.lower() for latch in FF.storage for net in latch]
+    lines = ["* hv_dfrbp_1 cleared, one instance per CLK and D",
+             f".lib {models / 'cornerMOShv.lib'} mos_tt",
+             f'.include "{ROOT / "cells" / "hv_dfrbp_1" / "hv_dfrbp_1.spice"}"',
+             f"vhigh vddh 0 {VDD}", "vcore vdd 0 1.2", "vlow rb 0 0"]
+    for clock, data in states:
+        pins = " ".join("vddh" if level else "0" for level in (clock, data))
+        lines.append(f"x{clock}{data} {pins} rb q{clock}{data} qn{clock}{data} vdd vddh 0 hv_dfrbp_1")
+    lines += [".control", "op"]
+    lines += [f"print v(x{clock}{data}.{net})" for clock, data in states for net in nets]
+    lines += [".endc", ".end"]
+    output = ngspice_output(tmp_path, "\n".join(lines) + "\n")
+
+    found = {(int(match[0]), int(match[1]), match[2]): float(match[3]) for match in re.findall(
+        r"^v\(x(\d)(\d)\.(\w+)\)\s*=\s*(\S+)", output, re.M)}
+    assert len(found) == len(states) * len(nets), output
+    for clock, data in states:
+        wanted = sequential.start_levels(FF, clock, data, 0, 0, VDD)
+        for net, level in wanted.items():
+            assert found[clock, data, net.lower()] == pytest.approx(level, abs=0.05 * VDD), \
+                (clock, data, net)
 
 
 def leakage_rows(q_of):
