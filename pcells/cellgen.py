@@ -14,6 +14,7 @@ from . import hvcells_pcells as pc
 from . import rules as r
 from . import template as tpl
 from . import upset
+from .netlist import ContinuationError, logical_lines
 
 ROOT = tpl.ROOT
 
@@ -98,10 +99,12 @@ class NetlistError(ValueError):
 def subckt_ports(path, name):
     """Port order of .subckt NAME in a SPICE file."""
     try:
-        text = Path(path).read_text()
+        lines = logical_lines(Path(path).read_text())
     except OSError as error:
         raise NetlistError(f"{path}: can't read ({error.strerror})") from None
-    for line in text.splitlines():
+    except ContinuationError as error:
+        raise NetlistError(f"{path}: {error}") from None
+    for line in lines:
         words = line.split()
         if len(words) >= 2 and words[0].lower() == ".subckt" and words[1] == name:
             return words[2:]
@@ -114,7 +117,10 @@ _DEVICE = re.compile(r"^\s*(x\S+)\s+(.*)$", re.IGNORECASE)
 def schematic_devices(path):
     """(name, model, w, l) of each MOS in a SPICE schematic."""
     devices = []
-    lines = Path(path).read_text().splitlines()
+    try:
+        lines = logical_lines(Path(path).read_text())
+    except ContinuationError as error:
+        raise NetlistError(f"{path}: {error}") from None
     for line in lines:
         match = _DEVICE.match(line)
         if not match:

@@ -12,6 +12,7 @@ from pathlib import Path
 from char.config import CELL_KEYS
 
 from . import template as tpl
+from .netlist import ContinuationError, logical_lines
 
 SPEC = tpl.ROOT / "spec" / "upset.toml"
 GRID_NM = 1000            # database units per um
@@ -102,14 +103,14 @@ def schematic_nets(path, name):
     """Ports and device terminals of .subckt NAME in a SPICE schematic."""
     path = Path(path)
     try:
-        lines = path.read_text().splitlines()
+        lines = logical_lines(path.read_text())
     except OSError as error:
         raise UpsetError(f"{path}: can't read the schematic ({error.strerror})") from None
+    except ContinuationError as error:
+        raise UpsetError(f"{path}: {error}") from None
     nets, inside = set(), False
     for line in lines:
         words = line.split()
-        if not words or words[0].startswith("*"):
-            continue
         keyword = words[0].lower()
         if keyword == ".subckt" and len(words) > 1 and words[1] == name:
             nets.update(words[2:])

@@ -9,7 +9,7 @@ from pathlib import Path
 
 import pytest
 
-from pcells import upset
+from pcells import cellgen, upset
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).resolve().parent / "cases"
@@ -158,6 +158,35 @@ def test_faulty_cell_file_is_refused(fault):
 def test_schematic_nets_include_inner_nodes():
     nets = upset.schematic_nets(SCHEMATIC, CELL)
     assert {"MA", "MB", "MF", "SA", "SB", "SF", "MN", "SN", "CLK_N", "CLK_P"} <= nets
+
+
+# ============================================================================
+#  Continuation lines
+# ============================================================================
+
+def test_schematic_nets_read_continuation_lines():
+    nets = upset.schematic_nets(CASES / "upset_continued.spice", "hv_cont")
+    assert nets == {"A", "Y", "VDD", "VDDH", "VSS", "MX"}
+
+
+def test_subckt_ports_read_continuation_lines():
+    assert cellgen.subckt_ports(CASES / "upset_continued.spice", "hv_cont") == \
+        ["A", "Y", "VDD", "VDDH", "VSS"]
+
+
+def test_schematic_devices_read_continuation_lines():
+    assert sorted(cellgen.schematic_devices(CASES / "upset_continued.spice")) == [
+        ("XN0", "sg13_hv_nmos", 0.44, 0.45), ("XP0", "sg13_hv_pmos", 2.66, 0.4)]
+
+
+def test_continuation_line_first_is_refused():
+    path = CASES / "upset_continuation_first.spice"
+    with pytest.raises(upset.UpsetError, match="continuation line opens the netlist"):
+        upset.schematic_nets(path, "hv_cont")
+    with pytest.raises(cellgen.NetlistError, match="continuation line opens the netlist"):
+        cellgen.subckt_ports(path, "hv_cont")
+    with pytest.raises(cellgen.NetlistError, match="continuation line opens the netlist"):
+        cellgen.schematic_devices(path)
 
 
 # ============================================================================
