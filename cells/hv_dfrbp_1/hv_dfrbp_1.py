@@ -14,9 +14,9 @@ from pcells import rules as r                         # noqa: E402
 
 NAME = "hv_dfrbp_1"
 SITES = 43
-WN, LN = 0.44, 0.45       # every NMOS, and each finger of XNQ and XNQN
-WP, LP = 1.00, 0.40       # every PMOS but the output pair
-WQ = 2.66                 # XPQ and XPQN, spanning the middle rail
+N_WIDTH, N_LENGTH = 0.44, 0.45    # every NMOS, and each finger of XNQ and XNQN
+P_WIDTH, P_LENGTH = 1.00, 0.40    # every PMOS but the output pair
+Q_WIDTH = 2.66                    # XPQ and XPQN, spanning the middle rail
 BAR = pc.RING_BAR
 RING_GAP = r.ACT_SPACE    # ring bar to the devices it holds, across the stacks
 WIDEN = 0.04              # on a PMOS diffusion whose Metal2 runs beside a gate's
@@ -36,12 +36,12 @@ Q_LOW = 2.45                        # output PMOS, as in hv_inv_1
 OUT_N_LOW = 0.77
 
 # wiring heights (um)
-RB_LOW = 1.05             # RESET_B under the PMOS ring
+RESET_LOW = 1.05          # RESET_B under the PMOS ring
 MB_LOW = 1.47             # MB under the PMOS ring
-RB_TOP = 2.52             # RESET_B over the master NMOS ring
-RB_HIGH = 6.56            # RESET_B strip's top contact, between MB and SF
+RESET_TOP = 2.52          # RESET_B over the master NMOS ring
+RESET_HIGH = 6.56         # RESET_B strip's top contact, between MB and SF
 MB_TOP = 2.94             # MB over the master NMOS ring
-K1_PAD = 2.76             # XPK1's gate contact, below the middle rail
+XPK1_CONTACT = 2.76       # XPK1's gate contact, below the middle rail
 Q_BEND = (1.60, 6.55)     # Q strap in each half
 QN_BEND = (1.60, 5.80)    # Q_N strap in each half
 JOGS = {"SB": 1.40, "SA": 1.98}
@@ -88,18 +88,19 @@ def build(template):
     #  Stacks
     # ------------------------------------------------------------------------
 
-    master_n = pc.mos_geometry("nmos", WN, LN, 6, "ccccncc", stretch=(0, 0, 0, 0, 0.05, 0, 0))
-    slave_n = pc.mos_geometry("nmos", WN, LN, 5, "cncccc", stretch=(0, 0.05, 0, 0, 0, 0))
+    master_n = pc.mos_geometry("nmos", N_WIDTH, N_LENGTH, 6, "ccccncc",
+                               stretch=(0, 0, 0, 0, 0.05, 0, 0))
+    slave_n = pc.mos_geometry("nmos", N_WIDTH, N_LENGTH, 5, "cncccc", stretch=(0, 0.05, 0, 0, 0, 0))
     # Only diffusions whose Metal2 meets a gate contact's Metal2 are widened.
     # The master's VDDH beside XPM0 is widened as well, to hold MB 2.04 um from MA.
     master_wide = (0, WIDEN, WIDEN, WIDEN, WIDEN, 0, END)
     front_wide = (0, WIDEN, WIDEN, 0, END)
     back_wide = (0, WIDEN, 0, 0)
-    master_p = pc.mos_geometry("pmos", WP, LP, 6, stretch=master_wide)
-    front_p = pc.mos_geometry("pmos", WP, LP, 4, stretch=front_wide)
-    back_p = pc.mos_geometry("pmos", WP, LP, 3, stretch=back_wide)
-    out_p = pc.mos_geometry("pmos", WQ, LP, 2)
-    out_n = pc.mos_geometry("nmos", WN, LN, 2)
+    master_p = pc.mos_geometry("pmos", P_WIDTH, P_LENGTH, 6, stretch=master_wide)
+    front_p = pc.mos_geometry("pmos", P_WIDTH, P_LENGTH, 4, stretch=front_wide)
+    back_p = pc.mos_geometry("pmos", P_WIDTH, P_LENGTH, 3, stretch=back_wide)
+    out_p = pc.mos_geometry("pmos", Q_WIDTH, P_LENGTH, 2)
+    out_n = pc.mos_geometry("nmos", N_WIDTH, N_LENGTH, 2)
 
     # Substrate rings of the NMOS, one a half. A ring is a substrate tie inside
     # ThickGateOx, so NW.f1 holds it off the NWell that a kit neighbour brings
@@ -127,42 +128,44 @@ def build(template):
     islands = [(p_left - r.NW_OVER_TIE_HV, P_RING[0] - r.NW_OVER_TIE_HV,
                 p_right + r.NW_OVER_TIE_HV, P_RING[1] + r.NW_OVER_TIE_HV),
                (x_out - r.NW_OVER_PACTIV_HV, Q_LOW - r.NW_OVER_PACTIV_HV,
-                well_right, Q_LOW + WQ + r.NW_OVER_PACTIV_HV)]
+                well_right, Q_LOW + Q_WIDTH + r.NW_OVER_PACTIV_HV)]
     thick_oxide = (t.tgo_keepout, t.tgo_keepout, width - t.tgo_keepout, flip(t.tgo_keepout))
 
     # ------------------------------------------------------------------------
     #  Devices
     # ------------------------------------------------------------------------
 
-    mn = cell.mos(["XND", "XNT1", "XNT2", "XNM1", "XNM2", "XNM0"], n_inner, N_ROW_LOW, "nmos",
-                  WN, LN, 6, "ccccncc", stretch=(0, 0, 0, 0, 0.05, 0, 0),
-                  nets=["VSS", "D_N", "MA", "MF", "MN", "VSS", "MB"])
+    master_nmos = cell.mos(["XND", "XNT1", "XNT2", "XNM1", "XNM2", "XNM0"], n_inner, N_ROW_LOW,
+                           "nmos", N_WIDTH, N_LENGTH, 6, "ccccncc",
+                           stretch=(0, 0, 0, 0, 0.05, 0, 0),
+                           nets=["VSS", "D_N", "MA", "MF", "MN", "VSS", "MB"])
     x = n_right - BAR - RING_GAP - slave_n.activ[2]
-    sn = cell.mos(["XNS1", "XNS2", "XNS0", "XNT4", "XNT3"], x, N_ROW_SLAVE, "nmos", WN, LN,
-                  5, "cncccc", stretch=(0, 0.05, 0, 0, 0, 0),
-                  nets=["SB", "SN", "VSS", "SF", "SA", "MB"])
+    slave_nmos = cell.mos(["XNS1", "XNS2", "XNS0", "XNT4", "XNT3"], x, N_ROW_SLAVE, "nmos",
+                          N_WIDTH, N_LENGTH, 5, "cncccc", stretch=(0, 0.05, 0, 0, 0, 0),
+                          nets=["SB", "SN", "VSS", "SF", "SA", "MB"])
     # CLK_P stands apart from the CLK_N gate beside it, so that both take stacked vias
-    kn = cell.mos(["XNK0", "XNK1"], n_inner, N_ROW_CLOCK, "nmos", WN, LN, 2,
-                  stretch=(0, 0, 0.18), nets=["CLK_N", "VSS", "CLK_P"])
+    clock_nmos = cell.mos(["XNK0", "XNK1"], n_inner, N_ROW_CLOCK, "nmos", N_WIDTH, N_LENGTH, 2,
+                          stretch=(0, 0, 0.18), nets=["CLK_N", "VSS", "CLK_P"])
 
-    mp = cell.mos(["XPM0", "XPD", "XPT1", "XPT2", "XPM1", "XPM2"], p_inner, P_ROW_LOW, "pmos",
-                  WP, LP, 6, stretch=master_wide, skip=skip(P_ROW_LOW),
-                  nets=["MB", "VDDH", "D_N", "MA", "MF", "VDDH", "MF"])
-    fp = cell.mos(["XPT3", "XPT4", "XPS0", "XPK0"], p_inner, P_ROW_HIGH, "pmos", WP, LP, 4,
-                  stretch=front_wide, skip=skip(P_ROW_HIGH),
-                  nets=["MB", "SA", "SF", "VDDH", "CLK_N"])
+    master_pmos = cell.mos(["XPM0", "XPD", "XPT1", "XPT2", "XPM1", "XPM2"], p_inner, P_ROW_LOW,
+                           "pmos", P_WIDTH, P_LENGTH, 6, stretch=master_wide,
+                           skip=skip(P_ROW_LOW),
+                           nets=["MB", "VDDH", "D_N", "MA", "MF", "VDDH", "MF"])
+    front_pmos = cell.mos(["XPT3", "XPT4", "XPS0", "XPK0"], p_inner, P_ROW_HIGH, "pmos",
+                          P_WIDTH, P_LENGTH, 4, stretch=front_wide, skip=skip(P_ROW_HIGH),
+                          nets=["MB", "SA", "SF", "VDDH", "CLK_N"])
     x = p_inner + front_p.activ[2] + r.ACT_SPACE
-    bp = cell.mos(["XPS2", "XPS1", "XPK1"], x, P_ROW_HIGH, "pmos", WP, LP, 3,
-                  stretch=back_wide, skip=skip(P_ROW_HIGH),
-                  nets=["VDDH", "SB", "VDDH", "CLK_P"])
+    back_pmos = cell.mos(["XPS2", "XPS1", "XPK1"], x, P_ROW_HIGH, "pmos", P_WIDTH, P_LENGTH, 3,
+                         stretch=back_wide, skip=skip(P_ROW_HIGH),
+                         nets=["VDDH", "SB", "VDDH", "CLK_P"])
 
-    qp = cell.mos(["XPQ", "XPQN"], x_out, Q_LOW, "pmos", WQ, LP, 2,
-                  skip=skip(Q_LOW))
-    qn_low = cell.mos(["XNQ", "XNQN"], x_out_n, OUT_N_LOW, "nmos", WN, LN, 2)
-    cell.mos(["XNQ", "XNQN"], x_out_n, flip(OUT_N_LOW), "nmos", WN, LN, 2, mirror=True)
+    output_pmos = cell.mos(["XPQ", "XPQN"], x_out, Q_LOW, "pmos", Q_WIDTH, P_LENGTH, 2,
+                           skip=skip(Q_LOW))
+    qn_low = cell.mos(["XNQ", "XNQN"], x_out_n, OUT_N_LOW, "nmos", N_WIDTH, N_LENGTH, 2)
+    cell.mos(["XNQ", "XNQN"], x_out_n, flip(OUT_N_LOW), "nmos", N_WIDTH, N_LENGTH, 2, mirror=True)
 
     # one pSD over both PMOS rows, whose own pSD would leave a narrow slot
-    cell.box("pSD", p_inner - r.PSD_OVER_PACTIV_NW, P_ROW_LOW + WP,
+    cell.box("pSD", p_inner - r.PSD_OVER_PACTIV_NW, P_ROW_LOW + P_WIDTH,
              p_right - BAR - RING_GAP + r.PSD_OVER_PACTIV_NW, P_ROW_HIGH)
 
     # ------------------------------------------------------------------------
@@ -183,7 +186,7 @@ def build(template):
     cell.place("HvGuardRing", p_left, low, kind="n", width=p_right - p_left,
                height=P_RING[1] - low, contacts="r", skip_from=0.0,
                skip_to=mid + rail_clear - low)
-    for x in (fp.column_centre(3), bp.column_centre(2)):
+    for x in (front_pmos.column_centre(3), back_pmos.column_centre(2)):
         draw.square(cell.top, "Cont", x, P_RING[1] - BAR / 2, r.CONT)
         cell.box("Metal1", x - r.CONT / 2, P_RING[1] - BAR / 2 - 0.13, x + r.CONT / 2,
                  P_RING[1] - BAR / 2 + 0.47)
@@ -240,7 +243,7 @@ def build(template):
         draw.square(cell.top, "Cont", x, y, r.CONT)
         if landing is None:
             # NMOS landings reach back over the row, PMOS ones away from it
-            toward, away = (0.29, 0.145) if gate[1] - gate[0] > LP + 1e-6 else (0.145, 0.285)
+            toward, away = (0.29, 0.145) if gate[1] - gate[0] > P_LENGTH + 1e-6 else (0.145, 0.285)
             landing = ((0.105, toward, 0.105, away) if y > edge else (0.105, away, 0.105, toward))
         draw.around(cell.top, "Metal1", x, y, landing)
         return x
@@ -268,25 +271,25 @@ def build(template):
     # ------------------------------------------------------------------------
 
     # gate contacts above the NMOS row and below the PMOS row
-    n_pad = N_ROW_LOW + WN + r.POLY_CONT_TO_ACTIV + r.CONT / 2
+    n_pad = N_ROW_LOW + N_WIDTH + r.POLY_CONT_TO_ACTIV + r.CONT / 2
     p_pad = P_ROW_LOW - r.POLY_CONT_TO_ACTIV - r.CONT / 2
-    n_gate = {net: gate_pad(mn.gates[i], N_ROW_LOW + WN, n_pad)
+    n_gate = {net: gate_pad(master_nmos.gates[i], N_ROW_LOW + N_WIDTH, n_pad)
               for i, net in enumerate(["D", "CLK_N", "CLK_P", "MB", "RB", "MA"])}
-    p_gate = {net: gate_pad(mp.gates[i], P_ROW_LOW, p_pad)
+    p_gate = {net: gate_pad(master_pmos.gates[i], P_ROW_LOW, p_pad)
               for i, net in enumerate(["MA", "D", "CLK_P", "CLK_N", "MB", "RB"])}
-    n_mid = draw.centre(mn.runs()[0])
+    n_mid = draw.centre(master_nmos.runs()[0])
     p_via = P_ROW_LOW + 0.24
 
     # sources to VSS through the ring's contacted bar
     bar_y = N_RING_LOW[0] + BAR / 2
     for index in (0, 5):
-        column(mn.column_centre(index), bar_y, n_mid)
+        column(master_nmos.column_centre(index), bar_y, n_mid)
     for x in (n_left + 0.5, n_right - 0.5):
         cell.box("Metal1", x - half, 0.0, x + half, bar_y)
 
     # sources to VDDH
     for index in (1, 5):
-        x = mp.column_centre(index)
+        x = master_pmos.column_centre(index)
         via1(x, p_via + 0.35)
         via2(x, t.vddh_centres[0])
         run("Metal2", x, p_via + 0.35, x, t.vddh_centres[0])
@@ -301,12 +304,12 @@ def build(template):
         drop(p_gate[net], p_pad, LOW_TRACKS[net])
         low_ends[net] += [n_gate[net], p_gate[net]]
     for net, index in (("D_N", 1), ("MA", 2), ("MF", 3)):
-        x = mn.column_centre(index)
+        x = master_nmos.column_centre(index)
         column(x, n_mid - 0.25, n_mid)
         drop(x, n_mid, LOW_TRACKS[net])
         low_ends[net].append(x)
     for net, index in (("D_N", 2), ("MA", 3), ("MF", 4), ("MF", 6)):
-        x = mp.column_centre(index)
+        x = master_pmos.column_centre(index)
         drop(x, p_via, LOW_TRACKS[net])
         low_ends[net].append(x)
 
@@ -322,57 +325,58 @@ def build(template):
     # MB on Metal1: under the PMOS row, across its strip, over the NMOS ring
     mb_strip = n_right + 0.30
     rb_strip = p_left - 0.30
-    x = mp.column_centre(0)
+    x = master_pmos.column_centre(0)
     column(x, MB_LOW, p_via)
-    m1(mn.column_centre(6), MB_LOW, p_gate["MB"], MB_LOW)
+    m1(master_nmos.column_centre(6), MB_LOW, p_gate["MB"], MB_LOW)
     m1(p_gate["MB"], MB_LOW, p_gate["MB"], p_pad)
     m1(n_gate["MB"], n_pad, n_gate["MB"], MB_TOP)
     m1(n_gate["MB"], MB_TOP, mb_strip, MB_TOP)
 
     # RESET_B on Metal1 from the NMOS gate to its strip, and on to the PMOS gate
-    m1(n_gate["RB"], n_pad, n_gate["RB"], RB_TOP)
-    m1(p_gate["RB"], RB_LOW, p_gate["RB"], p_pad)
-    m1(rb_strip, RB_LOW, p_gate["RB"], RB_LOW)
+    m1(n_gate["RB"], n_pad, n_gate["RB"], RESET_TOP)
+    m1(p_gate["RB"], RESET_LOW, p_gate["RB"], p_pad)
+    m1(rb_strip, RESET_LOW, p_gate["RB"], RESET_LOW)
 
     # ------------------------------------------------------------------------
     #  Upper half: slave latch and the clock inverters
     # ------------------------------------------------------------------------
 
-    s_pad = N_ROW_SLAVE + WN + r.POLY_CONT_TO_ACTIV + r.CONT / 2
-    k_pad = N_ROW_CLOCK + WN + r.POLY_CONT_TO_ACTIV + r.CONT / 2
-    u_pad = P_ROW_HIGH + WP + r.POLY_CONT_TO_ACTIV + r.CONT / 2
-    s_gate = {net: gate_pad(sn.gates[i], N_ROW_SLAVE + WN, s_pad)
+    s_pad = N_ROW_SLAVE + N_WIDTH + r.POLY_CONT_TO_ACTIV + r.CONT / 2
+    k_pad = N_ROW_CLOCK + N_WIDTH + r.POLY_CONT_TO_ACTIV + r.CONT / 2
+    upper_pad = P_ROW_HIGH + P_WIDTH + r.POLY_CONT_TO_ACTIV + r.CONT / 2
+    s_gate = {net: gate_pad(slave_nmos.gates[i], N_ROW_SLAVE + N_WIDTH, s_pad)
               for i, net in enumerate(["SA", "RB", "SB", "CLK_N", "CLK_P"])}
-    k_gate = {net: gate_pad(kn.gates[i], N_ROW_CLOCK + WN, k_pad)
+    k_gate = {net: gate_pad(clock_nmos.gates[i], N_ROW_CLOCK + N_WIDTH, k_pad)
               for i, net in enumerate(["CLK", "CLK_N"])}
-    u_gate = {}
-    for geometry, nets in ((fp, ["CLK_N", "CLK_P", "SB", "CLK"]), (bp, ["RB", "SA"])):
+    upper_gate = {}
+    for geometry, nets in ((front_pmos, ["CLK_N", "CLK_P", "SB", "CLK"]),
+                           (back_pmos, ["RB", "SA"])):
         for gate, net in zip(geometry.gates, nets):
-            u_gate.setdefault(net, []).append(gate_pad(gate, P_ROW_HIGH + WP, u_pad))
+            upper_gate.setdefault(net, []).append(gate_pad(gate, P_ROW_HIGH + P_WIDTH, upper_pad))
 
     # XPK1's gate runs down past the middle rail inside the well ring, beyond
     # the end of the master row. Contacted below the rail and above its row,
     # it carries CLK_N between the halves, so CLK_N needs no strip.
-    k1_x = gate_pad(bp.gates[2], P_ROW_HIGH, K1_PAD)
-    gate_pad(bp.gates[2], P_ROW_HIGH + WP, u_pad)
-    for y, vias, trunk in ((K1_PAD, low_vias, LOW_METAL4["CLK_N"]),
-                           (u_pad, high_vias, HIGH_METAL4["CLK_N"])):
-        drop(k1_x, y, trunk)
-        vias["CLK_N"].append((k1_x, trunk, TRUNK_PAD))
+    xpk1_x = gate_pad(back_pmos.gates[2], P_ROW_HIGH, XPK1_CONTACT)
+    gate_pad(back_pmos.gates[2], P_ROW_HIGH + P_WIDTH, upper_pad)
+    for y, vias, trunk in ((XPK1_CONTACT, low_vias, LOW_METAL4["CLK_N"]),
+                           (upper_pad, high_vias, HIGH_METAL4["CLK_N"])):
+        drop(xpk1_x, y, trunk)
+        vias["CLK_N"].append((xpk1_x, trunk, TRUNK_PAD))
 
-    s_mid = draw.centre(sn.runs()[0])
-    k_mid = draw.centre(kn.runs()[0])
-    u_via = P_ROW_HIGH + WP - 0.30
+    s_mid = draw.centre(slave_nmos.runs()[0])
+    k_mid = draw.centre(clock_nmos.runs()[0])
+    upper_via = P_ROW_HIGH + P_WIDTH - 0.30
 
     # VSS: the slave source through a contact on the ring's top bar, the clock
     # source under its row to the ring's contacted left bar
-    x = sn.column_centre(2)
+    x = slave_nmos.column_centre(2)
     top_bar = N_RING_HIGH[1] - BAR / 2
     column(x, s_mid, top_bar)
     draw.square(cell.top, "Cont", x, top_bar, r.CONT)
     cell.box("Metal1", x - half, top_bar - 0.13, x + half, top_bar + 0.13)
     under = mid + t.rail_width / 2 + r.M1_SPACE_WIDE + r.M1_WIDTH / 2
-    x = kn.column_centre(1)
+    x = clock_nmos.column_centre(1)
     column(x, under, k_mid)
     m1(n_left + BAR / 2, under, x, under, r.M1_WIDTH)
     cell.box("Metal1", n_left + BAR / 2 - half, under, n_left + BAR / 2 + half, t.height)
@@ -382,10 +386,10 @@ def build(template):
     # to the CLK track.
     y = t.vddh_centres[1]
     band_edge = mid + t.rail_width / 2 + t.band_clearance
-    for x in (fp.column_centre(3), bp.column_centre(0), bp.column_centre(2)):
-        via1(x, u_via - 0.35)
+    for x in (front_pmos.column_centre(3), back_pmos.column_centre(0), back_pmos.column_centre(2)):
+        via1(x, upper_via - 0.35)
         via2(x, y)
-        top = u_via - 0.35 + reach
+        top = upper_via - 0.35 + reach
         side = math.ceil(r.MN_AREA / (top - band_edge) / 2 / r.GRID) * r.GRID
         cell.box("Metal2", x - side, band_edge, x + side, top)
     x = p_right - BAR / 2
@@ -410,31 +414,34 @@ def build(template):
     lean_left, lean_right = (0.355, 0.145, 0.145, 0.145), (0.145, 0.145, 0.355, 0.145)
     high_drop(k_gate["CLK"], k_pad, "CLK")
     high_drop(k_gate["CLK_N"], k_pad, "CLK_N", lean_left)
-    for net, xs in u_gate.items():
+    for net, xs in upper_gate.items():
         for x in xs:
-            high_drop(x, u_pad, net, grow=-1 if net == "CLK" else 1)
-    for geometry, index, net, y in ((sn, 0, "SB", s_mid), (sn, 4, "SA", s_mid),
-                                    (kn, 0, "CLK_N", k_mid + 0.04), (kn, 2, "CLK_P", k_mid),
-                                    (fp, 1, "SA", u_via), (fp, 4, "CLK_N", u_via),
-                                    (bp, 1, "SB", u_via), (bp, 3, "CLK_P", u_via)):
+            high_drop(x, upper_pad, net, grow=-1 if net == "CLK" else 1)
+    for geometry, index, net, y in ((slave_nmos, 0, "SB", s_mid), (slave_nmos, 4, "SA", s_mid),
+                                    (clock_nmos, 0, "CLK_N", k_mid + 0.04),
+                                    (clock_nmos, 2, "CLK_P", k_mid),
+                                    (front_pmos, 1, "SA", upper_via),
+                                    (front_pmos, 4, "CLK_N", upper_via),
+                                    (back_pmos, 1, "SB", upper_via),
+                                    (back_pmos, 3, "CLK_P", upper_via)):
         x = geometry.column_centre(index)
-        if geometry is bp and index == 3:
-            x = k1_x + r.MN_WIDTH + r.MN_SPACE      # a Metal2 pitch from XPK1's gate
-        if geometry is kn:
+        if geometry is back_pmos and index == 3:
+            x = xpk1_x + r.MN_WIDTH + r.MN_SPACE      # a Metal2 pitch from XPK1's gate
+        if geometry is clock_nmos:
             column(x, y, y + 0.30)
-        elif geometry is sn:
+        elif geometry is slave_nmos:
             column(x, y, y + 0.25)
-        high_drop(x, y, net, lean_right if geometry is kn and index == 2 else ROW_PAD)
+        high_drop(x, y, net, lean_right if geometry is clock_nmos and index == 2 else ROW_PAD)
 
     # SF on Metal1 over both rings, MB on Metal1 across its strip
     sf_y = t.height - t.rail_width / 2 - r.M1_SPACE_WIDE - 0.105
-    x0, x1 = sn.column_centre(3), fp.column_centre(2)
+    x0, x1 = slave_nmos.column_centre(3), front_pmos.column_centre(2)
     column(x0, s_mid, sf_y)
     m1(x0, sf_y, x1, sf_y)
-    column(x1, u_via, sf_y)
-    x = fp.column_centre(0)
-    m1(sn.column_centre(5), s_mid, x, s_mid)
-    column(x, u_via, s_mid)
+    column(x1, upper_via, sf_y)
+    x = front_pmos.column_centre(0)
+    m1(slave_nmos.column_centre(5), s_mid, x, s_mid)
+    column(x, upper_via, s_mid)
 
     # ------------------------------------------------------------------------
     #  Strips across the middle rail
@@ -442,9 +449,9 @@ def build(template):
 
     # MB and RESET_B between the rings, CLK_P beyond the output NMOS
     strip(mb_strip, (MB_LOW, MB_TOP, s_mid))
-    strip(rb_strip, (RB_LOW, RB_TOP, RB_HIGH))
-    m1(n_gate["RB"], RB_TOP, rb_strip, RB_TOP)
-    drop(rb_strip, RB_HIGH, HIGH_TRACKS["RB"], low_landing)
+    strip(rb_strip, (RESET_LOW, RESET_TOP, RESET_HIGH))
+    m1(n_gate["RB"], RESET_TOP, rb_strip, RESET_TOP)
+    drop(rb_strip, RESET_HIGH, HIGH_TRACKS["RB"], low_landing)
     high_ends["RB"].append(rb_strip)
 
     # The CLK_P strip lies past the ends of the CLK_N trunks, so its vias come
@@ -466,7 +473,7 @@ def build(template):
     # Each gate jogs from the PMOS to its NMOS fingers, SB below SA so that
     # the two never cross.
     for index, net in enumerate(("SB", "SA")):
-        p_gate_x, n_gate_x = qp.gates[index], qn_low.gates[index]
+        p_gate_x, n_gate_x = output_pmos.gates[index], qn_low.gates[index]
         for low_half in (True, False):
             def y(value):
                 return value if low_half else flip(value)
@@ -474,18 +481,19 @@ def build(template):
             thick = 0.20 if low_half else 0.30
             cell.box("GatPoly", p_gate_x[0], y(jog), p_gate_x[1], y(Q_LOW))
             cell.box("GatPoly", p_gate_x[0], y(jog), n_gate_x[1], y(jog + thick))
-            cell.box("GatPoly", n_gate_x[0], y(OUT_N_LOW + WN), n_gate_x[1], y(jog + thick))
+            cell.box("GatPoly", n_gate_x[0], y(OUT_N_LOW + N_WIDTH), n_gate_x[1], y(jog + thick))
 
     # SB and SA contacts on the upper jogs
-    for net, x in (("SB", draw.centre(qp.gates[0]) + 0.03), ("SA", qp.gates[1][0] + 0.20)):
+    for net, x in (("SB", draw.centre(output_pmos.gates[0]) + 0.03),
+                   ("SA", output_pmos.gates[1][0] + 0.20)):
         y = flip(JOGS[net] + 0.15)
         draw.square(cell.top, "Cont", x, y, r.CONT)
         drop(x, y, HIGH_TRACKS[net], low_landing)
         high_ends[net].append(x)
 
     q_x, vss_x, qn_x = (qn_low.column_centre(i) for i in range(3))
-    pq_x, vddh_x, pqn_x = (qp.column_centre(i) for i in range(3))
-    low_run, high_run = qp.runs()
+    pq_x, vddh_x, pqn_x = (output_pmos.column_centre(i) for i in range(3))
+    low_run, high_run = output_pmos.runs()
     n_run = draw.centre(qn_low.runs()[0])
     for half_index, low_half in enumerate((True, False)):
         def y(value):
@@ -537,12 +545,12 @@ def build(template):
 
     x = n_gate["D"]
     cell.pin("Metal1", "D", n_left + 0.40, n_pad - 0.10, x + 0.105, n_pad + 0.10)
-    cell.pin("Metal1", "RESET_B", n_gate["MA"] - 0.10, RB_TOP - 0.10, rb_strip, RB_TOP + 0.10)
-    x = u_gate["CLK"][0]
-    cell.pin("Metal1", "CLK", x - 0.105, u_pad - 0.145, x + 0.105, u_pad + 0.70)
-    for net, geometry, index, y in (("MA", mn, 2, n_mid), ("MF", mn, 3, n_mid),
-                                    ("MB", mn, 6, n_mid), ("SB", sn, 0, s_mid),
-                                    ("SF", sn, 3, s_mid), ("SA", sn, 4, s_mid)):
+    cell.pin("Metal1", "RESET_B", n_gate["MA"] - 0.10, RESET_TOP - 0.10, rb_strip, RESET_TOP + 0.10)
+    x = upper_gate["CLK"][0]
+    cell.pin("Metal1", "CLK", x - 0.105, upper_pad - 0.145, x + 0.105, upper_pad + 0.70)
+    for net, geometry, index, y in (("MA", master_nmos, 2, n_mid), ("MF", master_nmos, 3, n_mid),
+                                    ("MB", master_nmos, 6, n_mid), ("SB", slave_nmos, 0, s_mid),
+                                    ("SF", slave_nmos, 3, s_mid), ("SA", slave_nmos, 4, s_mid)):
         draw.label(cell.top, "Metal1", net, geometry.column_centre(index), y)
 
     pc.check_frame(t, width, islands, [thick_oxide], draw.routed_metals(cell.top),
