@@ -1,4 +1,7 @@
 * cin    input capacitance of hv_inv_1 and sg13g2_inv_1 by charge over swing, one run
+* ----------------------------------------------------------------------------
+*  cin.sp    input capacitance of hv_inv_1 and sg13g2_inv_1
+* ----------------------------------------------------------------------------
 
 * the method of char: a straight ramp of 0.25 ns from 20 % to 80 %, 30 fF
 * on the output, the charge that the input source delivers over each edge

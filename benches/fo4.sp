@@ -1,4 +1,7 @@
 * fo4    FO4 delay of hv_inv_1 beside sg13g2_inv_1, one run
+* ----------------------------------------------------------------------------
+*  fo4.sp    FO4 delay of hv_inv_1 beside sg13g2_inv_1
+* ----------------------------------------------------------------------------
 
 .param tedge=50p period=4n
 

@@ -1,4 +1,7 @@
 * restore    node Q of hv_andxor3_1 at ABC = 111 with 10 MOhm to VSS
+* ----------------------------------------------------------------------------
+*  restore.sp    node Q of hv_andxor3_1 at ABC = 111
+* ----------------------------------------------------------------------------
 
 * N3 to N5 alone pass Q a high one NMOS threshold short of VDDH; the load
 * keeps the off devices' leakage from lifting it to the rail.

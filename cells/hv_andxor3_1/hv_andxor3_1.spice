@@ -1,4 +1,6 @@
-* hv_andxor3_1    3.3 V 16T hybrid AND/XOR, X = (A & B) ^ C
+* ----------------------------------------------------------------------------
+*  hv_andxor3_1.spice    3.3 V 16T hybrid AND/XOR, X = (A & B) ^ C
+* ----------------------------------------------------------------------------
 
 * Node Q is !((A & B) ^ C). N3 to N5 pass only a degraded high to Q at
 * ABC = 111, and P4 with P5 restore it from B.

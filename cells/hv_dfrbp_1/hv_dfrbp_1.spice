@@ -1,10 +1,7 @@
-* hv_dfrbp_1    3.3 V rising-edge D flip-flop with active-low reset
+* ----------------------------------------------------------------------------
+*  hv_dfrbp_1.spice    3.3 V rising-edge D flip-flop with active-low reset
+* ----------------------------------------------------------------------------
 
-* Both latches are a transmission gate, an inverter and a NAND2 on
-* RESET_B. The master is transparent while CLK is low and holds !D on MA;
-* the slave is transparent while CLK is high and holds Q on SA. With
-* RESET_B low, MF and SB go high, so MA is forced high while CLK is high
-* and SA is forced low while CLK is low, whichever latch holds.
 .subckt hv_dfrbp_1 CLK D RESET_B Q Q_N VDD VDDH VSS
 
 * clock and data inverters

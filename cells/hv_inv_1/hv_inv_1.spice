@@ -1,4 +1,6 @@
-* hv_inv_1    3.3 V inverter, two NMOS fingers and one PMOS
+* ----------------------------------------------------------------------------
+*  hv_inv_1.spice    3.3 V inverter, two NMOS fingers and one PMOS
+* ----------------------------------------------------------------------------
 
 .subckt hv_inv_1 A Y VDD VDDH VSS
 XN0 Y A VSS VSS sg13_hv_nmos w=0.44u l=0.45u

@@ -1,4 +1,6 @@
-* hv_nand2_1    3.3 V two-input NAND
+* ----------------------------------------------------------------------------
+*  hv_nand2_1.spice    3.3 V two-input NAND
+* ----------------------------------------------------------------------------
 
 * The NMOS stack is drawn once in each row, so each row has its own inner node.
 .subckt hv_nand2_1 A B Y VDD VDDH VSS

@@ -1,4 +1,6 @@
-* hv_tap_1    substrate ties under both VSS rails and a VDDH well tie
+* ----------------------------------------------------------------------------
+*  hv_tap_1.spice    substrate ties at both VSS rails, one well tie
+* ----------------------------------------------------------------------------
 
 .subckt hv_tap_1 VDD VDDH VSS
 .ends hv_tap_1

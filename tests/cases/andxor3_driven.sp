@@ -1,4 +1,7 @@
 * andxor3_driven, written for test_andxor3.py: one arc of hv_andxor3_1, B and C held through hv_inv_1
+* ----------------------------------------------------------------------------
+*  andxor3_driven.sp    one arc of hv_andxor3_1 with driven side inputs
+* ----------------------------------------------------------------------------
 
 .lib @MODELS@/cornerMOShv.lib mos_@PROCESS@
 .lib @MODELS@/cornerMOSlv.lib mos_@PROCESS@

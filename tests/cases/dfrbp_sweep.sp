@@ -1,4 +1,7 @@
 * dfrbp_sweep, written for test_dfrbp_sweep.py: setup or hold of hv_dfrbp_1 with D rising, over a grid of offsets
+* ----------------------------------------------------------------------------
+*  dfrbp_sweep.sp    setup or hold of hv_dfrbp_1 over offsets
+* ----------------------------------------------------------------------------
 
 .lib @MODELS@/cornerMOShv.lib mos_@PROCESS@
 .include "@CELL@"

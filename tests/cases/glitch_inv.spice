@@ -1,6 +1,10 @@
-* glitch_inv, written for test_char.py: an inverter with an exact 100 ps delay
-* and an output slew equal to its input slew, whose output flips to the other
-* rail for 40 ps from glitch_at, a parameter that the test sets
+* ----------------------------------------------------------------------------
+*  glitch_inv.spice    inverter whose output flips for 40 ps
+* ----------------------------------------------------------------------------
+
+* Written for test_measure.py. The inverter has an exact 100 ps delay and an
+* output slew equal to its input slew, and its output flips to the other rail
+* for 40 ps from glitch_at, a parameter that the test sets.
 
 .subckt glitch_inv A Y VDD VDDH VSS
 tdelay A VSS late VSS z0=50 td=100p

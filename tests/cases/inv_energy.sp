@@ -1,4 +1,7 @@
 * inv_energy, written for test_measure.py: energy that hv_inv_1 draws from VDDH on each output edge at tt
+* ----------------------------------------------------------------------------
+*  inv_energy.sp    energy of hv_inv_1 from VDDH on each edge
+* ----------------------------------------------------------------------------
 
 .lib @MODELS@/cornerMOShv.lib mos_tt
 .lib @MODELS@/cornerMOSlv.lib mos_tt

@@ -1,4 +1,7 @@
-* hv_tap_1, written for test_tap_bench.py: one untied substrate region
+* ----------------------------------------------------------------------------
+*  tap_untied_1.spice    one untied substrate region
+* ----------------------------------------------------------------------------
+* read by test_tap_bench.py
 .subckt hv_tap_1 VDD VDDH VSS
 Cw0 VDD VDDH 1.7893e-16
 Cw1 VDD VSS 4.5039e-16

@@ -1,4 +1,8 @@
-* hv_tap_1, written for test_tap_bench.py: untied substrate and NWell regions, one value on a continuation line
+* ----------------------------------------------------------------------------
+*  tap_untied_2.spice    untied substrate and NWell regions
+* ----------------------------------------------------------------------------
+* read by test_tap_bench.py
+* one value sits on a continuation line
 .subckt hv_tap_1 VDD VDDH VSS
 Cw0 VDD VDDH 1.7893e-16
 Cw1 VDD VSS 4.5039e-16
