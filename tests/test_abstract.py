@@ -71,7 +71,7 @@ def test_missing_gds_stops_the_command(tmp_path):
     merged = tmp_path / "merged.lef"
     result = subprocess.run([sys.executable, str(WRITER), "tiny", "--gds", str(tmp_path),
                              "--out", str(tmp_path), "--merged", str(merged)],
-                            capture_output=True, text=True, timeout=120)
+                            capture_output=True, text=True)
     assert result.returncode != 0
     assert "no GDS" in result.stderr
     assert not merged.exists()

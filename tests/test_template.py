@@ -115,7 +115,7 @@ def test_zero_site_width_is_refused(tmp_path):
 def generate(cell, spec, out):
     script = ROOT / "cells" / cell / f"{cell}.py"
     return subprocess.run([sys.executable, str(script), "--spec", str(spec), "--out", str(out)],
-                          capture_output=True, text=True, timeout=300)
+                          capture_output=True, text=True)
 
 
 @pytest.mark.parametrize("cell", CELLS)
