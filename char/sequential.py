@@ -120,9 +120,11 @@ class Wave:
         self.points += [(start, base), (start + ramp * share, peak), (start + ramp + width, base)]
         return start
 
+    def values(self):
+        return " ".join(f"{t:.6g} {v:.6g}" for t, v in self.points)
+
     def source(self, name, node):
-        text = " ".join(f"{t:.6g} {v:.6g}" for t, v in self.points)
-        return f"{name} {node} 0 pwl({text})"
+        return f"{name} {node} 0 pwl({self.values()})"
 
 
 @dataclass
@@ -229,24 +231,54 @@ def constraint_case(ff, kind, role, edge, pin_slew_ns, clock_slew_ns, value, vdd
     return Case(waves, levels, check, prior, final, stop, step)
 
 
-def constraint_deck(cell, ports, netlist, corner, ff, case):
+def source_name(pin):
+    return f"v{pin.lower()}"
+
+
+def constraint_circuit(cell, ports, netlist, corner, ff, case):
+    """The circuit of a trial with its sources, without commands."""
     lines = [spice.header(corner, f"constraint trial of {cell} at {corner.name}"),
              f'.include "{netlist}"']
     for pin, wave in case.waves.items():
-        lines.append(wave.source(f"v{pin.lower()}", f"pin_{pin}"))
+        lines.append(wave.source(source_name(pin), f"pin_{pin}"))
     named = {pin: f"pin_{pin}" for pin in case.waves}
     lines.append(instance(cell, ports, named, "out_"))
     lines.append(nodeset(case.levels))
     for port in ports:
         if port not in named and port not in SUPPLIES:
             lines.append(f"cload_{port} out_{port} 0 {CONSTRAINT_LOAD_PF * PF:g}")
-    lines += [".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=12",
-              f"stop after {point_budget(case.stop, case.step)}",
-              f"tran {case.step:g} {case.stop:g} 0 {case.step:g}",
-              f"wrdata trial.data v(pin_{ff.clock}) v(out_{ff.state})",
-              "let points = length(time)",
-              "echo RESULT $&points", ".endc", ".end", ""]
+    return lines
+
+
+TRIAL_SETUP = ("set wr_singlescale", "set wr_vecnames", "option numdgt=12")
+
+
+def trial_commands(ff, case, data):
+    """One bounded transient that writes CLK and Q to data and echoes its point count and end."""
+    return [f"stop after {point_budget(case.stop, case.step)}",
+            f"tran {case.step:g} {case.stop:g} 0 {case.step:g}",
+            f"wrdata {data} v(pin_{ff.clock}) v(out_{ff.state})",
+            "let points = length(time)",
+            "let last = time[points - 1]",
+            "echo RESULT $&points $&last"]
+
+
+def constraint_deck(cell, ports, netlist, corner, ff, case):
+    lines = constraint_circuit(cell, ports, netlist, corner, ff, case)
+    lines += [".control", *TRIAL_SETUP, *trial_commands(ff, case, "trial.data"), ".endc", ".end", ""]
     return "\n".join(lines)
+
+
+def check_rows(rows, case, where):
+    """The one RESULT row of a trial, which must have run to the trial's end."""
+    if len(rows) != 1 or len(rows[0]) != 2:
+        raise spice.SimulationError(f"{where}: RESULT rows {rows}, not one of points and end")
+    _, last = rows[0]
+    # ngspice echoes the end time to 6 digits
+    if last < float(f"{case.stop:g}") * (1 - 1e-5):
+        raise spice.SimulationError(f"{where}: a transient reached its bound of "
+                                    f"{point_budget(case.stop, case.step)} time points at "
+                                    f"{last / NS:.4f} ns of {case.stop / NS:.4f} ns")
 
 
 def judge(wave, case, vdd):
@@ -262,10 +294,55 @@ def judge(wave, case, vdd):
 
 
 def trial(folder, cell, ports, netlist, corner, ff, case):
+    """One trial in a process of its own."""
     rows = spice.run(folder, constraint_deck(cell, ports, netlist, corner, ff, case))
-    if len(rows) != 1:
-        raise spice.SimulationError(f"{folder}: {len(rows)} RESULT rows for one trial")
+    check_rows(rows, case, folder)
     return judge(read_wave(Path(folder) / "trial.data"), case, corner.vdd)
+
+
+class TrialSession:
+    """The trials of one search in one ngspice process.
+
+    The circuit is loaded once with the first trial's sources. Before every
+    trial, each source is given that trial's whole PWL with alter, so a pulse
+    may have a different number of points from one trial to the next, and the
+    transient starts again from the nodesets at its own operating point."""
+
+    def __init__(self, folder, cell, ports, netlist, corner, ff):
+        self.folder, self.cell, self.ports, self.netlist = Path(folder), cell, ports, netlist
+        self.corner, self.ff = corner, ff
+        self.session = None
+        self.levels, self.pins = None, None
+        self.trials = 0
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, kind, value, trace):
+        if self.session is not None:
+            self.session.__exit__(kind, value, trace)
+
+    def run(self, case):
+        """Q's waveform of one trial, checked to have run to its end."""
+        if self.session is None:
+            deck = constraint_circuit(self.cell, self.ports, self.netlist, self.corner, self.ff, case)
+            self.session = spice.Session(self.folder, "\n".join(deck + [".end", ""]), TRIAL_SETUP)
+            self.levels, self.pins = case.levels, set(case.waves)
+        if case.levels != self.levels or set(case.waves) != self.pins:
+            raise spice.SimulationError(f"{self.folder}: a trial with other nodesets or sources "
+                                        f"than the session's circuit")
+        data = f"trial_{self.trials}.data"
+        self.trials += 1
+        commands = ["destroy all", "delete all"]
+        commands += [f"alter @{source_name(pin)}[pwl] = [ {wave.values()} ]"
+                     for pin, wave in case.waves.items()]
+        commands += trial_commands(self.ff, case, data)
+        where = f"{self.folder} {data}"
+        check_rows(spice.parse(self.session.send(commands), where), case, where)
+        return read_wave(self.folder / data)
+
+    def works(self, case):
+        return judge(self.run(case), case, self.corner.vdd)
 
 
 @dataclass
@@ -296,19 +373,20 @@ def constraint_table(cell, ports, netlist, corner, ff, kind, role, edge, folder)
         # a pulse width's only slew is that of the pulsed pin
         clock_slew = CONSTRAINT_SLEWS[j]
         pin_slew = CONSTRAINT_SLEWS[j] if pulse else pin_slews[i]
-        count = itertools.count()
+        session = TrialSession(folder / f"p{i}{j}", cell, ports, netlist, corner, ff)
 
         def works(value):
             case = constraint_case(ff, kind, role, edge, pin_slew, clock_slew, value, corner.vdd)
-            return trial(folder / f"p{i}{j}_{next(count)}", cell, ports, netlist, corner, ff, case)
+            return session.works(case)
 
         try:
-            if neighbour is None:
-                result = search(works, FIRST_START, FIRST_WIDTH, FIRST_STEPS, MOVES,
-                                floor=0.0 if pulse else None)
-            else:
-                result = search(works, found[neighbour], NEIGHBOUR_WIDTH, NEIGHBOUR_STEPS, MOVES,
-                                floor=0.0 if pulse else None)
+            with session:
+                if neighbour is None:
+                    result = search(works, FIRST_START, FIRST_WIDTH, FIRST_STEPS, MOVES,
+                                    floor=0.0 if pulse else None)
+                else:
+                    result = search(works, found[neighbour], NEIGHBOUR_WIDTH, NEIGHBOUR_STEPS, MOVES,
+                                    floor=0.0 if pulse else None)
         except SearchError as error:
             raise spice.SimulationError(f"{cell} {kind} {role} {edge} at {corner.name}, "
                                         f"point ({i}, {j}): {error}") from None
