@@ -58,6 +58,7 @@ def characterise(names, corners, extracted, gds, out, workers, runs_root):
             jobs += arc_jobs(spec, corner, netlist, ports, folder, drivers_of(spec, extracted))
 
     started = time.time()
+    booked = len(spice.costs())
     with ThreadPoolExecutor(max_workers=workers) as pool:
         # the constraint searches are long chains of short runs, so they start first
         searches = [flop.submit(pool) for flop in flops]
@@ -89,22 +90,25 @@ def characterise(names, corners, extracted, gds, out, workers, runs_root):
         path.write_text(liberty.library(corner, slews, loads, cells))
         print(f"char: wrote {path}")
 
+    spent = spice.costs()[booked:]
     for corner in corners:
-        mine = [job for job in jobs if job.corner is corner]
-        points = [point for job in mine for point in job.points.values()]
-        trials = sum(flop.trials for flop in flops if flop.corner is corner)
-        others = len([job for job in leakage_jobs if job[0] is corner]) + \
-            len([flop for flop in flops if flop.corner is corner])
-        print(f"char: {corner.name}: {sum(job.runs for job in mine) + trials + others} ngspice runs, "
-              f"{sum(job.runs for job in mine)} of them arc passes and {trials} constraint trials, "
-              f"{len(points)} points")
+        for spec in specs:
+            folder = Path(runs_root) / corner.name / spec.name
+            print(f"char: {corner.name} {spec.name}: "
+                  f"{cost_text([cost for cost in spent if cost.folder.is_relative_to(folder)])}")
     shares = [point.time_points / measure.point_budget(measure.schedule(slews[i], loads[j])[2], point.step)
               for job in jobs if isinstance(job.arc if hasattr(job, "arc") else None, logic.Arc)
               for (i, j), point in job.points.items()]
     print(f"char: largest share of a combinational transient's time-point bound used: "
           f"{max(shares, default=0):.2f}")
-    total = sum(job.runs for job in jobs) + len(leakage_jobs) + sum(flop.trials + 1 for flop in flops)
-    print(f"char: {total} ngspice runs on {workers} workers in {time.time() - started:.0f} s")
+    print(f"char: total: {cost_text(spent)} on {workers} workers in {time.time() - started:.0f} s")
+
+
+def cost_text(costs):
+    processes = sum(cost.processes for cost in costs)
+    transients = sum(cost.transients for cost in costs)
+    cpu = sum(cost.cpu for cost in costs)
+    return f"{processes} ngspice processes, {transients} transients, {cpu:.1f} CPU s"
 
 
 class FlopJobs:
