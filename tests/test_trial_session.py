@@ -111,6 +111,14 @@ def test_unreadable_answer_fails(tmp_path):
             spice.parse(session.send(["echo RESULT 1 2x"]))
 
 
+def test_undecodable_line_fails(tmp_path):
+    with spice.Session(tmp_path / "run", SMALL) as session:
+        # ngspice echoes the command back, byte for byte
+        session.process.stdin.write(b"echo \xff\xfe\n")
+        with pytest.raises(spice.SimulationError, match="unreadable line"):
+            session.send([])
+
+
 def test_transient_that_reaches_its_bound_fails(tmp_path):
     with spice.Session(tmp_path / "run", SMALL) as session:
         rows = spice.parse(session.send(["stop after 2000", *SMALL_TRANSIENT]))
