@@ -67,7 +67,6 @@ def characterise(names, corners, extracted, gds, out, workers, runs_root):
         run_arcs(jobs, slews, loads, pool)
         for flop, search, pins in zip(flops, searches, pin_runs):
             flop.constraints = [table.result() for table in search]
-            flop.trials = sum(table.runs for table in flop.constraints)
             flop.pin_rows = pins.result()
 
     out = Path(out)
@@ -120,7 +119,6 @@ class FlopJobs:
         self.arcs = [sequential.SequentialArcJob(corner, spec, ff, related, ports, netlist, folder / related)
                      for related in (ff.clock, ff.reset)]
         self.constraints = []
-        self.trials = 0
         self.pin_rows = None
 
     def leakage_deck(self, index):

@@ -136,7 +136,10 @@ def run(folder, deck):
         process = start(["ngspice", "-b", "deck.sp"], folder, environment,
                         stdin=subprocess.DEVNULL, stdout=log, stderr=subprocess.STDOUT)
         code = reap(process, folder, count_transients(deck.splitlines()))
-    text = (folder / "ngspice.log").read_bytes().decode(errors="replace")
+    try:
+        text = (folder / "ngspice.log").read_bytes().decode()
+    except UnicodeDecodeError as error:
+        raise SimulationError(f"{folder}: unreadable ngspice output at byte {error.start}") from None
     if code != 0:
         errors = [line.strip() for line in text.splitlines() if error_line(line)]
         first = f" ({errors[0]})" if errors else ""
