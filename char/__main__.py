@@ -37,7 +37,7 @@ def characterise(names, corners, extracted, gds, out, workers, runs_root):
     loads = config.check_index(config.LOADS, "load")
     specs = [config.cell(name) for name in names]
     areas = {spec.name: area(spec.name, gds) for spec in specs}
-    jobs, leakage_jobs, flops = [], [], []
+    jobs, leakage_jobs, flops, still_jobs = [], [], [], []
     for corner in corners:
         for spec in specs:
             netlist = Path(extracted) / f"{spec.name}.spice"
@@ -55,7 +55,12 @@ def characterise(names, corners, extracted, gds, out, workers, runs_root):
                 continue
             leakage_jobs.append((corner, spec, folder / "leakage",
                                  measure.leakage_deck(spec.name, ports, netlist, corner, spec.inputs)))
-            jobs += arc_jobs(spec, corner, netlist, ports, folder, drivers_of(spec, extracted))
+            drivers = drivers_of(spec, extracted)
+            jobs += arc_jobs(spec, corner, netlist, ports, folder, drivers)
+            for edge in measure.still_edges(spec.inputs, spec.functions):
+                still_jobs.append((corner, spec, edge, folder / edge.tag,
+                                   measure.still_deck(spec.name, ports, netlist, corner, edge, spec.outputs,
+                                                      slews, drivers)))
 
     started = time.time()
     with ThreadPoolExecutor(max_workers=workers) as pool:
@@ -63,6 +68,7 @@ def characterise(names, corners, extracted, gds, out, workers, runs_root):
         searches = [flop.submit(pool) for flop in flops]
         pin_runs = [pool.submit(spice.run, flop.folder / "pins", flop.pin_deck(slews)) for flop in flops]
         leakage_rows = list(pool.map(lambda job: spice.run(job[2], job[3]), leakage_jobs))
+        still_rows = list(pool.map(lambda job: spice.run(job[3], job[4]), still_jobs))
         run_arcs(jobs, slews, loads, pool)
         for flop, search, pins in zip(flops, searches, pin_runs):
             flop.constraints = [table.result() for table in search]
@@ -72,7 +78,7 @@ def characterise(names, corners, extracted, gds, out, workers, runs_root):
     out = Path(out)
     out.mkdir(parents=True, exist_ok=True)
     for corner in corners:
-        cells = []
+        cells, still = [], {}
         for spec in specs:
             found = [rows for job, rows in zip(leakage_jobs, leakage_rows)
                      if job[0] is corner and job[1] is spec]
@@ -84,9 +90,13 @@ def characterise(names, corners, extracted, gds, out, workers, runs_root):
             mean_leakage = sum(power for _, power in leakage) / len(leakage)
             tables = [measure.arc_tables(job.points, job.arc, corner, slews, loads, mean_leakage)
                       for job in jobs if job.corner is corner and job.spec is spec]
+            still[spec.name] = [measure.still_energy(rows, job[3], job[2], spec.outputs, corner, slews,
+                                                     mean_leakage)
+                                for job, rows in zip(still_jobs, still_rows)
+                                if job[0] is corner and job[1] is spec]
             cells.append((spec, areas[spec.name], leakage, tables))
         path = out / Path(corner.lib).name
-        path.write_text(liberty.library(corner, slews, loads, cells))
+        path.write_text(liberty.library(corner, slews, loads, cells, still))
         print(f"char: wrote {path}")
 
     for corner in corners:
@@ -137,10 +147,10 @@ class FlopJobs:
         leakage = sequential.leakage_from([row for rows in leakage_rows for row in rows], self.corner,
                                           self.ff, self.spec.inputs)
         mean_leakage = sequential.mean(power for _, power in leakage)
-        arcs = [sequential.sequential_tables(job, output, slews, loads, mean_leakage)
-                for job in self.arcs for output in (self.ff.state, self.ff.inverse)]
         pins = sequential.pin_energy(self.pin_rows, self.folder / "pins", self.corner, self.ff, slews,
                                      mean_leakage)
+        arcs = [sequential.sequential_tables(job, output, slews, loads, mean_leakage, pins)
+                for job in self.arcs for output in (self.ff.state, self.ff.inverse)]
         return (self.spec, area, leakage, (self.ff, arcs, pins, self.constraints))
 
 

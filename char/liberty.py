@@ -221,8 +221,11 @@ def flip_flop_cell(spec, area, leakage, tables, slews, loads):
     return lines
 
 
-def cell(spec, area, leakage, tables, loads):
-    """Cell group: pg_pins, leakage per state, pins, timing and internal power."""
+def cell(spec, area, leakage, tables, loads, still=()):
+    """Cell group: pg_pins, leakage per state, pins, timing and internal power.
+
+    still holds the energy of input edges that move no output, which goes in
+    the input pin's own internal_power with the side state as its when."""
     lines = [f"  cell ({spec.name}) {{", f"    area : {area:.4f};"]
     for pin, driver in sorted(spec.drivers.items()):
         lines.append(f"    /* side input {pin} is held through {driver} with "
@@ -239,7 +242,14 @@ def cell(spec, area, leakage, tables, loads):
                   "      related_power_pin : VDDH;", "      related_ground_pin : VSS;",
                   f"      capacitance : {worst((rise, fall)):.6f};",
                   f"      rise_capacitance : {rise:.6f};",
-                  f"      fall_capacitance : {fall:.6f};", "    }"]
+                  f"      fall_capacitance : {fall:.6f};"]
+        for energy in (energy for energy in still if energy.edge.related == pin):
+            lines += ["      internal_power () {", f'        when : "{energy.edge.when}";',
+                      "        related_pg_pin : VDDH;"]
+            lines += _vector(8, "rise_power", "pin_energy_5", energy.slews, energy.rise_power)
+            lines += _vector(8, "fall_power", "pin_energy_5", energy.slews, energy.fall_power)
+            lines.append("      }")
+        lines.append("    }")
 
     for pin in spec.outputs:
         lines += [f"    pin ({pin}) {{", "      direction : output;",
@@ -270,13 +280,17 @@ def cell(spec, area, leakage, tables, loads):
     return lines
 
 
-def library(corner, slews, loads, cells):
-    """Whole library text from (spec, area, leakage, tables) of each cell."""
+def library(corner, slews, loads, cells, still=None):
+    """Whole library text from (spec, area, leakage, tables) of each cell.
+
+    still maps a combinational cell's name to the energy of its input edges
+    that move no output."""
+    still = still or {}
     lines = header(corner, slews, loads)
     for spec, area, leakage, tables in cells:
         if spec.kind == "flip_flop":
             lines += flip_flop_cell(spec, area, leakage, tables, slews, loads)
         else:
-            lines += cell(spec, area, leakage, tables, loads)
+            lines += cell(spec, area, leakage, tables, loads, still.get(spec.name, ()))
     lines.append("}")
     return "\n".join(lines) + "\n"

@@ -2,13 +2,14 @@
 #  measure.py    arc, leakage and capacitance runs of one cell
 # ----------------------------------------------------------------------------
 
+import itertools
 import math
 from dataclasses import dataclass, field
 from pathlib import Path
 
 from . import spice
 from .config import SUPPLIES
-from .logic import condition, evaluate, states
+from .logic import condition, evaluate, parse, states
 
 NS = 1e-9
 PF = 1e-12
@@ -412,3 +413,109 @@ def leakage_states(rows, corner, inputs):
         power = -(row[1] * corner.vdd + row[2] * corner.vdd_core)
         found.append((condition(state), power))
     return found
+
+
+# ============================================================================
+#  Input edges that move no output
+# ============================================================================
+
+@dataclass(frozen=True)
+class StillEdge:
+    """An input and a state of the other inputs in which its edges move no output."""
+    related: str
+    side: tuple             # ((pin, value), ...)
+
+    @property
+    def when(self):
+        return " & ".join(pin if value else f"!{pin}" for pin, value in self.side)
+
+    @property
+    def tag(self):
+        return f"still_{self.related}" + "".join(f"_{pin}{value}" for pin, value in self.side)
+
+
+@dataclass
+class StillEnergy:
+    """Energy (pJ) of an input's rise and fall by slew, in one side state."""
+    edge: StillEdge
+    slews: tuple
+    rise_power: list
+    fall_power: list
+
+
+def still_edges(inputs, functions):
+    """Every input and side state in which no output follows the input."""
+    trees = [parse(function) for function in functions.values()]
+    found = []
+    for pin in inputs:
+        others = [name for name in inputs if name != pin]
+        for values in itertools.product((0, 1), repeat=len(others)):
+            side = dict(zip(others, values))
+            if all(evaluate(tree, {**side, pin: 0}) == evaluate(tree, {**side, pin: 1}) for tree in trees):
+                found.append(StillEdge(pin, tuple(sorted(side.items()))))
+    return found
+
+
+def still_name(i, output):
+    return f"still_{i}_{output}.data"
+
+
+def still_deck(cell, ports, netlist, corner, edge, outputs, slews, drivers=()):
+    """The input rises and falls once per slew with its side state held; no output may move.
+
+    Every output carries 1 fF, and side inputs named in drivers are held
+    through their driving cell, as in an arc run."""
+    lines = [spice.header(corner, f"input {edge.related} of {cell} moving no output at {corner.name}"),
+             f'.include "{netlist}"']
+    side = dict(edge.side)
+    drivers = {driver.pin: driver for driver in drivers if driver.pin in side}
+    for path in sorted({str(driver.netlist) for driver in drivers.values()}):
+        lines.append(f'.include "{path}"')
+    if drivers:
+        lines.append("vvddh_drive vddh_drive 0 {vdd}")
+    lines.append(".param slew=1n hold=1n")
+    lines.append(".param ramp='slew/0.6' t2='{:g}+ramp+hold'".format(T1))
+    lines.append(f"vin in 0 pwl(0 0 {T1:g} 0 '{T1:g}+ramp' {{vdd}} 't2' {{vdd}} 't2+ramp' 0)")
+    for pin, value in side.items():
+        if pin in drivers:
+            lines += driver_lines(drivers[pin], value)
+        else:
+            lines.append(f"vside_{pin} side_{pin} 0 {'{vdd}' if value else '0'}")
+    named = {edge.related: "in", **{pin: f"side_{pin}" for pin in side}}
+    lines.append(instance(cell, ports, named, "out_"))
+    for port in outputs:
+        lines.append(f"cfree_{port} out_{port} 0 1f")
+    lines += [".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=12"]
+    for i, slew in enumerate(slews):
+        ramp, t2, stop = schedule(slew, 0.0)
+        step = coarse_step(ramp)
+        lines += [f"alterparam slew={slew * NS:g}", f"alterparam hold={t2 - T1 - ramp:g}",
+                  "reset", "delete all", f"stop after {point_budget(stop, step)}",
+                  f"tran {step:g} {stop:g} 0 {step:g}"]
+        lines += [f"wrdata {still_name(i, port)} v(in) v(out_{port})" for port in outputs]
+        lines += [f"meas tran energy_rise integ i(vvddh) from={T1:g} to={t2:g}",
+                  f"meas tran energy_fall integ i(vvddh) from={t2:g} to={stop:g}",
+                  f"echo RESULT {i} $&energy_rise $&energy_fall", "destroy all"]
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def still_energy(rows, folder, edge, outputs, corner, slews, leakage_w):
+    """Rise and fall energy by slew, after checking that no output crossed half the supply."""
+    if len(rows) != len(slews):
+        raise spice.SimulationError(f"{folder}: {len(rows)} rows for {len(slews)} slews")
+    vdd = corner.vdd
+    rise, fall = [], []
+    for i, row in enumerate(rows):
+        if len(row) != 3 or int(row[0]) != i:
+            raise spice.SimulationError(f"{folder}: row {row} does not fit slew {i}")
+        _, t2, stop = schedule(slews[i], 0.0)
+        for port in outputs:
+            times, inputs, volts = read_wave(Path(folder) / still_name(i, port))
+            only_crossing(times, inputs, vdd / 2, T1, t2, 1, "the input")
+            only_crossing(times, inputs, vdd / 2, t2, stop, -1, "the input")
+            if crossings(times, volts, vdd / 2, 0.0, times[-1]):
+                raise spice.SimulationError(f"{folder}: {port} moves although {edge.when} holds it")
+        rise.append((-row[1] * vdd - leakage_w * (t2 - T1)) / PF)
+        fall.append((-row[2] * vdd - leakage_w * (stop - t2)) / PF)
+    return StillEnergy(edge, tuple(slews), rise, fall)

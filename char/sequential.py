@@ -428,11 +428,11 @@ class SequentialArcJob:
                 f"wrdata {wave_name(i, j)} v(pin_{moving}) v(out_{ff.state})",
                 f"wrdata {twin_name(i, j)} v(pin_{moving}) v(out_{ff.inverse})",
                 "let points = length(time)",
-                f"meas tran q1 integ i(v{moving.lower()}) from={times['t1']:g} to={first_end:g}",
-                f"meas tran q2 integ i(v{moving.lower()}) from={charge[0]:g} to={charge[1]:g}",
-                f"meas tran e1 integ i(vvddh) from={times['t1']:g} to={first_end:g}",
-                f"meas tran e2 integ i(vvddh) from={times['t2']:g} to={stop:g}",
-                f"echo RESULT {i} {j} $&points $&q1 $&q2 $&e1 $&e2",
+                f"meas tran charge_first integ i(v{moving.lower()}) from={times['t1']:g} to={first_end:g}",
+                f"meas tran charge_second integ i(v{moving.lower()}) from={charge[0]:g} to={charge[1]:g}",
+                f"meas tran energy_first integ i(vvddh) from={times['t1']:g} to={first_end:g}",
+                f"meas tran energy_second integ i(vvddh) from={times['t2']:g} to={stop:g}",
+                f"echo RESULT {i} {j} $&points $&charge_first $&charge_second $&energy_first $&energy_second",
                 "destroy all",
             ]
         lines += [".endc", ".end", ""]
@@ -458,20 +458,22 @@ class SequentialArcJob:
     def _point(self, row, wave, step, slew, load, sense):
         """Edges of one output; sense is +1 for the state output and -1 for its inverse."""
         vdd = self.corner.vdd
-        points, q1, q2, e1, e2 = row[2:]
+        points, charge_first, charge_second, energy_first, energy_second = row[2:]
         if self.clocked:
             times = clocked_schedule(slew, load)
             first = output_edge(wave, vdd, times["t1"], times["falls"], 1, sense)
             second = output_edge(wave, vdd, times["t2"], times["stop"], 1, -sense)
             if crossings(wave[0], wave[2], vdd / 2, times["falls"], times["t2"]):
                 raise spice.SimulationError("an output moves while CLK falls")
-            return Point(step, int(points), first, second, q1, q2, e1, e2,
+            return Point(step, int(points), first, second, charge_first, charge_second,
+                         energy_first, energy_second,
                          times["falls"] - times["t1"], times["stop"] - times["t2"])
         times = reset_schedule(slew, load)
         only = output_edge(wave, vdd, times["t1"], times["t2"], -1, -sense)
         if crossings(wave[0], wave[2], vdd / 2, times["t2"], times["stop"]):
             raise spice.SimulationError("an output moves as reset rises")
-        return Point(step, int(points), only, only, q2, q1, e1, e2,
+        return Point(step, int(points), only, only, charge_second, charge_first,
+                     energy_first, energy_second,
                      times["t2"] - times["t1"], times["stop"] - times["t2"])
 
 
@@ -496,17 +498,30 @@ class SequentialTables:
     input_fall_cap: float = 0.0
 
 
-def sequential_tables(job, output, slews, loads, leakage_w):
+# OpenSTA's report_power charges an input pin's own internal_power at every
+# transition of the pin, at the mean of its rise and fall tables, scaled by
+# the share of time its when holds (1 without a when). It charges an
+# output's internal_power at every transition of the output, at the mean of
+# each group's rise and fall tables, with the groups weighted by their related
+# pins' transition densities. So char writes each energy once: an input edge
+# that moves no output in the input pin's group, and the rest of an edge that
+# moves outputs in the arcs, split evenly where it moves both Q and Q_N.
+def sequential_tables(job, output, slews, loads, leakage_w, pins):
     """Tables of one output from a run of both.
 
-    Every edge measured makes one output rise into the point's load, so that
-    load's energy comes off both outputs' figures for the edge."""
+    Every edge measured moves both outputs and makes one of them rise into
+    the point's load. The load's energy, and the energy of the same input
+    edge when it moves no output (held by the input pin's own group), come
+    off the edge, and each output's group holds half of what is left."""
     points = job.points if output == job.ff.state else job.twin
     expected = {(i, j) for i in range(len(slews)) for j in range(len(loads))}
     if set(points) != expected:
         raise spice.SimulationError(f"{job.title}: {len(points)} points for {len(expected)}")
     vdd = job.corner.vdd
     rises = output == job.ff.state
+    still = pins.energy["clock_rise" if job.clocked else "reset_fall"]
+    if len(still) != len(slews):
+        raise spice.SimulationError(f"{job.title}: {len(still)} pin energies for {len(slews)} slews")
     grid = lambda: [[0.0] * len(loads) for _ in slews]      # noqa: E731
     delay_a, delay_b, slew_a, slew_b, power_a, power_b = (grid() for _ in range(6))
     for (i, j), p in points.items():
@@ -516,8 +531,9 @@ def sequential_tables(job, output, slews, loads, leakage_w):
         load_energy = loads[j] * PF * vdd * vdd
         delay_a[i][j], slew_a[i][j] = p.in_rise.delay / NS, p.in_rise.slew / NS
         delay_b[i][j], slew_b[i][j] = p.in_fall.delay / NS, p.in_fall.slew / NS
-        power_a[i][j] = (-p.e_in_rise * vdd - leakage_w * p.window_rise - load_energy) / PF
-        power_b[i][j] = (-p.e_in_fall * vdd - leakage_w * p.window_fall - load_energy) / PF
+        rest = load_energy + still[i] * PF
+        power_a[i][j] = (-p.e_in_rise * vdd - leakage_w * p.window_rise - rest) / PF / 2
+        power_b[i][j] = (-p.e_in_fall * vdd - leakage_w * p.window_fall - rest) / PF / 2
 
     middle = points[(len(slews) // 2, len(loads) // 2)]
     if job.clocked:

@@ -288,6 +288,16 @@ with that state's `when` and its own delay, so that setup analysis finds the
 slowest state and hold analysis the fastest. Leakage is written for every
 input state, and the cell's figure is the largest of them.
 
+Each energy is written in exactly one internal_power group, so that a power
+tool that adds every group that applies to an event gets the simulated
+energy. An arc's group holds the energy of the input edge that moves its
+output, and an input pin's own group, with the side state as its `when`,
+holds the energy of an input edge that moves no output (hv_nand2_1's A with
+B low, for example), from one run of both edges for each such state.
+tests/test_power.py compares OpenSTA's report_power over a VCD of a
+sequence with the VDDH energy that ngspice integrates over the same
+sequence.
+
 The side inputs B and C of hv_andxor3_1 carry node Q's channel current, so
 char holds them through hv_inv_1 with 5 fF on each net, from a supply of
 their own, while the switching input follows the straight ramp of the
@@ -321,7 +331,9 @@ grid. Each point is one transient that starts from a stored 0, set by
 nodesets on the storage nets. CLK rises and stores a 1, falls, D falls, and
 CLK rises again to store a 0. Both outputs carry the point's load, so one
 run gives the tables of both. The energy of an edge is taken from VDDH, less
-leakage and less the charge of the load of the output that rises.
+leakage, the charge of the load of the output that rises, and the energy of
+the same CLK or RESET_B edge when it moves no output, which the input pin's
+own group holds. Q's and Q_N's groups each hold half of what is left.
 
 Its constraints are tables over the transitions of the constrained pin and
 of CLK, each 0.02, 0.25 and 2 ns (a pulse width has one index, its own
@@ -354,12 +366,6 @@ transition, in which RESET_B, CLK and D move one at a time and Q stays at
 for every input state and both stored values (12 states, since RESET_B low
 stores only 0), each an operating point from nodesets for its state, and
 char stops when a state does not hold its value.
-
-Note that the internal_power groups of Q and Q_N related to CLK each hold
-the whole energy of the clock edge that moves both, and that this energy
-includes the clock inverters, which CLK's own group also holds for an edge
-that moves no output. A power tool that adds every group that applies
-therefore counts a storing edge more than once.
 
 In the run of 2026-12-20 after the flip-flop's clock trunks were moved out
 of the VDDH bands (8 workers, 450 s), char made 1,922 ngspice runs for the
