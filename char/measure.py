@@ -460,6 +460,17 @@ def still_name(i, output):
     return f"still_{i}_{output}.data"
 
 
+def still_schedule(slew_ns):
+    """(ramp, rise, fall, stop): the measured rise starts at rise and the fall at fall.
+
+    A first rise and fall come before them, because a node that the side
+    state leaves floating starts from its operating point only in the first
+    cycle (hv_andxor3_1's A with B low draws 0.0007 pJ less on that rise)."""
+    ramp, t2, _ = schedule(slew_ns, 0.0)
+    period = t2 - T1
+    return ramp, T1 + 2 * period, T1 + 3 * period, T1 + 4 * period
+
+
 def still_deck(cell, ports, netlist, corner, edge, outputs, slews, drivers=()):
     """The input rises and falls once per slew with its side state held; no output may move.
 
@@ -474,8 +485,10 @@ def still_deck(cell, ports, netlist, corner, edge, outputs, slews, drivers=()):
     if drivers:
         lines.append("vvddh_drive vddh_drive 0 {vdd}")
     lines.append(".param slew=1n hold=1n")
-    lines.append(".param ramp='slew/0.6' t2='{:g}+ramp+hold'".format(T1))
-    lines.append(f"vin in 0 pwl(0 0 {T1:g} 0 '{T1:g}+ramp' {{vdd}} 't2' {{vdd}} 't2+ramp' 0)")
+    lines.append(".param ramp='slew/0.6' period='ramp+hold'")
+    lines.append("vin in 0 pwl(0 0 " + " ".join(
+        f"'{T1:g}+{n}*period' {level} '{T1:g}+{n}*period+ramp' {rail}"
+        for n, (level, rail) in enumerate([("0", "{vdd}"), ("{vdd}", "0")] * 2)) + ")")
     for pin, value in side.items():
         if pin in drivers:
             lines += driver_lines(drivers[pin], value)
@@ -487,14 +500,14 @@ def still_deck(cell, ports, netlist, corner, edge, outputs, slews, drivers=()):
         lines.append(f"cfree_{port} out_{port} 0 1f")
     lines += [".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=12"]
     for i, slew in enumerate(slews):
-        ramp, t2, stop = schedule(slew, 0.0)
+        ramp, rise, fall, stop = still_schedule(slew)
         step = coarse_step(ramp)
-        lines += [f"alterparam slew={slew * NS:g}", f"alterparam hold={t2 - T1 - ramp:g}",
+        lines += [f"alterparam slew={slew * NS:g}", f"alterparam hold={fall - rise - ramp:g}",
                   "reset", "delete all", f"stop after {point_budget(stop, step)}",
                   f"tran {step:g} {stop:g} 0 {step:g}"]
         lines += [f"wrdata {still_name(i, port)} v(in) v(out_{port})" for port in outputs]
-        lines += [f"meas tran energy_rise integ i(vvddh) from={T1:g} to={t2:g}",
-                  f"meas tran energy_fall integ i(vvddh) from={t2:g} to={stop:g}",
+        lines += [f"meas tran energy_rise integ i(vvddh) from={rise:g} to={fall:g}",
+                  f"meas tran energy_fall integ i(vvddh) from={fall:g} to={stop:g}",
                   f"echo RESULT {i} $&energy_rise $&energy_fall", "destroy all"]
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
@@ -509,13 +522,13 @@ def still_energy(rows, folder, edge, outputs, corner, slews, leakage_w):
     for i, row in enumerate(rows):
         if len(row) != 3 or int(row[0]) != i:
             raise spice.SimulationError(f"{folder}: row {row} does not fit slew {i}")
-        _, t2, stop = schedule(slews[i], 0.0)
+        _, start, middle, stop = still_schedule(slews[i])
         for port in outputs:
             times, inputs, volts = read_wave(Path(folder) / still_name(i, port))
-            only_crossing(times, inputs, vdd / 2, T1, t2, 1, "the input")
-            only_crossing(times, inputs, vdd / 2, t2, stop, -1, "the input")
+            only_crossing(times, inputs, vdd / 2, start, middle, 1, "the input")
+            only_crossing(times, inputs, vdd / 2, middle, stop, -1, "the input")
             if crossings(times, volts, vdd / 2, 0.0, times[-1]):
                 raise spice.SimulationError(f"{folder}: {port} moves although {edge.when} holds it")
-        rise.append((-row[1] * vdd - leakage_w * (t2 - T1)) / PF)
-        fall.append((-row[2] * vdd - leakage_w * (stop - t2)) / PF)
+        rise.append((-row[1] * vdd - leakage_w * (middle - start)) / PF)
+        fall.append((-row[2] * vdd - leakage_w * (stop - middle)) / PF)
     return StillEnergy(edge, tuple(slews), rise, fall)

@@ -12,6 +12,7 @@ from pathlib import Path
 from . import spice
 from .config import SUPPLIES
 from .measure import NS, PF, coarse_step, crossings, driver_lines, instance, point_budget, ramp_of
+from .sequential import nodeset, start_levels
 
 # Stimulus of every sequence
 PERIOD = 10e-9
@@ -62,7 +63,6 @@ def flop_sequence(ff, cell, toggling, vdd, data_offset=PERIOD / 4):
 
     D moves data_offset after each clock rise when toggling, and is held high
     otherwise, so that the held case stores a 1 at the warm-up edge."""
-    from .sequential import start_levels
     clock = square(START, PERIOD, 2 * (CYCLES + 1))
     if toggling:
         data = (False, [START + n * PERIOD + data_offset for n in range(CYCLES + 1)])
@@ -124,8 +124,7 @@ def deck(sequence, netlist, ports, corner):
     named = {pin: f"side_{pin}" if pin in driven else f"pin_{pin}" for pin in sequence.inputs}
     lines.append(instance(sequence.cell, ports, named, "pin_"))
     if sequence.levels:
-        lines.append(".nodeset " + " ".join(f"v(xdut.{net})={value:g}"
-                                             for net, value in sequence.levels.items()))
+        lines.append(nodeset(sequence.levels))
     for port in sequence.outputs:
         lines.append(f"cload_{port} pin_{port} 0 {LOAD_PF * PF:g}")
     for port in ports:

@@ -266,3 +266,64 @@ def test_andxor3_energy_agrees(tmp_path, pin, held, before, moves):
     found = power.compare(name, tmp_path, sequence, netlist, ports_of(spec, netlist), tt(), LIBERTY)
     print(found.line())
     assert found.agrees, found.line()
+
+
+# ============================================================================
+#  Input edges that move no output
+# ============================================================================
+
+NAND_EDGE = measure.StillEdge("A", (("B", 0),))
+
+
+def level_at(wave, t):
+    """Volts of a piecewise-linear wave at time t."""
+    times, volts = wave
+    for k in range(1, len(times)):
+        if times[k - 1] <= t <= times[k]:
+            if times[k] == times[k - 1]:
+                return volts[k]
+            share = (t - times[k - 1]) / (times[k] - times[k - 1])
+            return volts[k - 1] + share * (volts[k] - volts[k - 1])
+    return volts[-1]
+
+
+def still_wave(folder, slew, output_edges=()):
+    """A still run's wave: the input's two cycles, the output at 0 but for the given edges."""
+    _, rise, fall, stop = measure.still_schedule(slew)
+    period = fall - rise
+    inputs = ramp_wave([(rise - 2 * period, True), (rise - period, False), (rise, True), (fall, False)],
+                       stop)
+    outputs = ramp_wave(list(output_edges), stop)
+    times = sorted(set(inputs[0]) | set(outputs[0]))
+    lines = ["time v(in) v(out_Y)"]
+    for t in times:
+        lines.append(f"{t:.6e} {level_at(inputs, t):.6f} {level_at(outputs, t):.6f}")
+    (folder / measure.still_name(0, "Y")).write_text("\n".join(lines) + "\n")
+
+
+def test_still_schedule_measures_the_second_cycle():
+    ramp, rise, fall, stop = measure.still_schedule(0.08)
+    period = fall - rise
+    assert rise == pytest.approx(measure.T1 + 2 * period)
+    assert stop - fall == pytest.approx(period)
+    assert period == pytest.approx(ramp + measure.hold_time(ramp, 0.0))
+
+
+def test_still_energy_is_read_from_the_second_cycle(tmp_path):
+    still_wave(tmp_path, 0.08)
+    energy = measure.still_energy([[0, 1e-14, -2e-14]], tmp_path, NAND_EDGE, ["Y"], tt(), (0.08,), 0.0)
+    assert energy.rise_power == pytest.approx([-1e-14 * tt().vdd / power.PF])
+    assert energy.fall_power == pytest.approx([2e-14 * tt().vdd / power.PF])
+
+
+def test_still_energy_fails_when_the_output_moves(tmp_path):
+    _, rise, _, _ = measure.still_schedule(0.08)
+    still_wave(tmp_path, 0.08, [(rise + 0.5e-9, True)])
+    with pytest.raises(SimulationError, match="moves"):
+        measure.still_energy([[0, 1e-14, -2e-14]], tmp_path, NAND_EDGE, ["Y"], tt(), (0.08,), 0.0)
+
+
+def test_still_energy_with_a_row_missing_fails(tmp_path):
+    still_wave(tmp_path, 0.08)
+    with pytest.raises(SimulationError):
+        measure.still_energy([[0, 1e-14, -2e-14]], tmp_path, NAND_EDGE, ["Y"], tt(), (0.08, 0.25), 0.0)
