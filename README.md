@@ -293,7 +293,10 @@ tool that adds every group that applies to an event gets the simulated
 energy. An arc's group holds the energy of the input edge that moves its
 output, and an input pin's own group, with the side state as its `when`,
 holds the energy of an input edge that moves no output (hv_nand2_1's A with
-B low, for example), from one run of both edges for each such state.
+B low, for example). It comes from one run for each such state, in which
+the input rises and falls twice and the second cycle is measured, because
+a node that the side state leaves floating starts from its operating point
+only in the first.
 tests/test_power.py compares OpenSTA's report_power over a VCD of a
 sequence with the VDDH energy that ngspice integrates over the same
 sequence.
