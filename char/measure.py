@@ -465,7 +465,8 @@ def still_schedule(slew_ns):
 
     A first rise and fall come before them, because a node that the side
     state leaves floating starts from its operating point only in the first
-    cycle (hv_andxor3_1's A with B low draws 0.0007 pJ less on that rise)."""
+    cycle (at tt the first rise of hv_andxor3_1's A with B and C low draws
+    0.011 pJ more than the next)."""
     ramp, t2, _ = schedule(slew_ns, 0.0)
     period = t2 - T1
     return ramp, T1 + 2 * period, T1 + 3 * period, T1 + 4 * period

@@ -432,7 +432,8 @@ class SequentialArcJob:
                 f"meas tran charge_second integ i(v{moving.lower()}) from={charge[0]:g} to={charge[1]:g}",
                 f"meas tran energy_first integ i(vvddh) from={times['t1']:g} to={first_end:g}",
                 f"meas tran energy_second integ i(vvddh) from={times['t2']:g} to={stop:g}",
-                f"echo RESULT {i} {j} $&points $&charge_first $&charge_second $&energy_first $&energy_second",
+                f"echo RESULT {i} {j} $&points $&charge_first $&charge_second "
+                "$&energy_first $&energy_second",
                 "destroy all",
             ]
         lines += [".endc", ".end", ""]
@@ -502,10 +503,12 @@ class SequentialTables:
 # transition of the pin, at the mean of its rise and fall tables, scaled by
 # the share of time its when holds (1 without a when). It charges an
 # output's internal_power at every transition of the output, at the mean of
-# each group's rise and fall tables, with the groups weighted by their related
-# pins' transition densities. So char writes each energy once: an input edge
-# that moves no output in the input pin's group, and the rest of an edge that
-# moves outputs in the arcs, split evenly where it moves both Q and Q_N.
+# each group's rise and fall tables, with the groups weighted by their
+# related pins' transition densities. Where the output's function names the
+# related pin, a group's when is not read, so the groups of one related pin
+# share its weight evenly. char therefore writes each energy once: an input
+# edge that moves no output in the input pin's group, and the rest of an edge
+# that moves outputs in the arcs, split evenly where it moves both Q and Q_N.
 def sequential_tables(job, output, slews, loads, leakage_w, pins):
     """Tables of one output from a run of both.
 
@@ -531,9 +534,9 @@ def sequential_tables(job, output, slews, loads, leakage_w, pins):
         load_energy = loads[j] * PF * vdd * vdd
         delay_a[i][j], slew_a[i][j] = p.in_rise.delay / NS, p.in_rise.slew / NS
         delay_b[i][j], slew_b[i][j] = p.in_fall.delay / NS, p.in_fall.slew / NS
-        rest = load_energy + still[i] * PF
-        power_a[i][j] = (-p.e_in_rise * vdd - leakage_w * p.window_rise - rest) / PF / 2
-        power_b[i][j] = (-p.e_in_fall * vdd - leakage_w * p.window_fall - rest) / PF / 2
+        elsewhere = load_energy + still[i] * PF
+        power_a[i][j] = (-p.e_in_rise * vdd - leakage_w * p.window_rise - elsewhere) / PF / 2
+        power_b[i][j] = (-p.e_in_fall * vdd - leakage_w * p.window_fall - elsewhere) / PF / 2
 
     middle = points[(len(slews) // 2, len(loads) // 2)]
     if job.clocked:
