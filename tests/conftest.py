@@ -26,6 +26,41 @@ def pytest_sessionstart(session):
                     returncode=pytest.ExitCode.USAGE_ERROR)
 
 
+# ============================================================================
+#  Listed misses
+# ============================================================================
+
+MISS = "misses:case:"
+
+
+def listed_misses(path=ROOT / "signoff" / "pending"):
+    """{test node id under tests/: reason} of the misses:case rows of the pending list."""
+    found = {}
+    for number, line in enumerate(Path(path).read_text().splitlines(), 1):
+        words = line.split(None, 1)
+        if not words or not words[0].startswith(MISS):
+            continue
+        name = words[0][len(MISS):]
+        if "::" not in name or len(words) < 2:
+            raise ValueError(f"{path}:{number}: a misses:case row needs FILE::TEST and a reason")
+        if name in found:
+            raise ValueError(f"{path}:{number}: {name} is listed twice")
+        found[name] = words[1].strip()
+    return found
+
+
+def pytest_collection_modifyitems(config, items):
+    """A listed miss runs and must still fail; once it passes, its row must go."""
+    misses = listed_misses()
+    collected = {item.nodeid.removeprefix("tests/"): item for item in items}
+    files = {name.split("::")[0] for name in collected}
+    for name, reason in misses.items():
+        if name in collected:
+            collected[name].add_marker(pytest.mark.xfail(strict=True, reason=reason))
+        elif name.split("::")[0] in files:
+            raise pytest.UsageError(f"signoff/pending lists {MISS}{name}, which is no test")
+
+
 @pytest.fixture(scope="session")
 def template():
     return tpl.load()

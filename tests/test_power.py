@@ -249,9 +249,9 @@ def test_flip_flop_with_double_counted_edges_fails(tmp_path):
 
 
 ANDXOR = [
-    ("A", {"B": 1, "C": 0}, {}, 2 * power.CYCLES),
-    ("C", {"A": 0, "B": 0}, {}, 2 * power.CYCLES),
-    ("A", {"B": 0, "C": 0}, {"B": 1}, 0),
+    pytest.param("A", {"B": 1, "C": 0}, {}, 2 * power.CYCLES, id="A_with_B_high"),
+    pytest.param("C", {"A": 0, "B": 0}, {}, 2 * power.CYCLES, id="C_with_A_B_low"),
+    pytest.param("A", {"B": 0, "C": 0}, {"B": 1}, 0, id="A_with_B_low"),
 ]
 
 
