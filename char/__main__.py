@@ -98,11 +98,6 @@ def characterise(names, corners, extracted, gds, out, workers, runs_root):
         print(f"char: {corner.name}: {sum(job.runs for job in mine) + trials + others} ngspice runs, "
               f"{sum(job.runs for job in mine)} of them arc passes and {trials} constraint trials, "
               f"{len(points)} points")
-    shares = [point.time_points / measure.point_budget(measure.schedule(slews[i], loads[j])[2], point.step)
-              for job in jobs if isinstance(job.arc if hasattr(job, "arc") else None, logic.Arc)
-              for (i, j), point in job.points.items()]
-    print(f"char: largest share of a combinational transient's time-point bound used: "
-          f"{max(shares, default=0):.2f}")
     total = sum(job.runs for job in jobs) + len(leakage_jobs) + sum(flop.trials + 1 for flop in flops)
     print(f"char: {total} ngspice runs on {workers} workers in {time.time() - started:.0f} s")
 

@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-#  arcs.py    arc runs in passes of finer steps
+#  arcs.py    arc runs of combinational cells
 # ----------------------------------------------------------------------------
 
 from dataclasses import dataclass, field
@@ -30,12 +30,6 @@ class ArcJob:
 
     def read(self, rows, folder, steps, slews, loads):
         return measure.read_points(rows, folder, self.arc, self.corner, slews, loads, steps)
-
-    def steps_wanted(self, slews, loads):
-        return measure.steps_wanted(self.points, slews, loads)
-
-    def unresolved(self):
-        return measure.unresolved(self.points)
 
 
 def ports_of(spec, netlist):
@@ -73,9 +67,9 @@ def arc_jobs(spec, corner, netlist, ports, folder, drivers=()):
     return jobs
 
 
-def run_pass(job, steps, slews, loads):
+def run_arc(job, steps, slews, loads, folder=None):
     """One ngspice run of the points named in steps; their figures by point."""
-    folder = job.folder / f"pass{job.runs + 1}"
+    folder = job.folder if folder is None else folder
     rows = spice.run(folder, job.deck(steps, slews, loads))
     try:
         return job.read(rows, folder, steps, slews, loads)
@@ -84,19 +78,9 @@ def run_pass(job, steps, slews, loads):
 
 
 def run_arcs(jobs, slews, loads, pool):
-    """Run every arc in passes until each point's step follows its output edge."""
-    for _ in range(measure.PASSES):
-        work = [(job, job.steps_wanted(slews, loads)) for job in jobs]
-        work = [(job, steps) for job, steps in work if steps]
-        if not work:
-            break
-        found = list(pool.map(lambda item: run_pass(item[0], item[1], slews, loads), work))
-        for (job, _), points in zip(work, found):
-            job.points.update(points)
-            job.runs += 1
-    for job in jobs:
-        left = job.unresolved()
-        if left:
-            raise spice.SimulationError(
-                f"{job.title}: after {measure.PASSES} passes the step still spans more than "
-                f"1/{measure.LEAST_EDGE_STEPS} of the output edge at points {left}")
+    """Every point of every arc in one run of the arc under the step rule."""
+    steps = measure.grid_steps(slews, loads)
+    found = list(pool.map(lambda job: run_arc(job, steps, slews, loads), jobs))
+    for job, points in zip(jobs, found):
+        job.points.update(points)
+        job.runs += 1

@@ -16,16 +16,21 @@ PF = 1e-12
 # Each point is one transient: the input rises at T1, holds, then falls.
 T1 = 0.1e-9
 
-# Time steps across the output's 20 % to 80 % edge: the run aims at
-# EDGE_STEPS and accepts no fewer than LEAST_EDGE_STEPS.
-EDGE_STEPS = 20
-LEAST_EDGE_STEPS = 16
-PASSES = 3
-SMALLEST_STEP = 0.1e-12
+# Step rule of every arc and pin energy transient. ngspice's truncation
+# error control (trtol) places the time points at the edges, and the largest
+# step only spaces them where nothing moves. tests/test_step_rule.py holds
+# the rule to 1 % of a run at REFERENCE_STEP.
+LARGEST_STEP = 200e-12
+TRTOL = 0.05
+REFERENCE_STEP = 0.25e-12
 
-# Accepted time points a transient may take, per maximum step of its window
+# Bound of accepted time points of one transient. A flat stretch takes one
+# point per largest step, and each source edge, with the output edge that
+# follows it, takes a few hundred under the rule, so the bound counts both.
 POINTS_PER_STEP = 4
+POINTS_PER_EDGE = 1000
 SPARE_POINTS = 2000
+ARC_EDGES = 2
 
 RESULT_FIELDS = ("time_points", "q_in_rise", "q_in_fall", "e_in_rise", "e_in_fall")
 SLEW_LEVELS = (0.2, 0.5, 0.8)
@@ -109,46 +114,18 @@ def schedule(slew_ns, load_pf):
     return ramp, t2, t2 + ramp + hold
 
 
-def coarse_step(ramp):
-    """First step of a point, from the input ramp alone."""
-    return max(0.5e-12, min(ramp / 25, 20e-12))
+def grid_steps(slews, loads, step=LARGEST_STEP):
+    """{(i, j): largest step} of every point of the grid."""
+    return {(i, j): step for i in range(len(slews)) for j in range(len(loads))}
 
 
-def edge_step(ramp, slews):
-    """Step that puts EDGE_STEPS steps across the faster output edge."""
-    return max(SMALLEST_STEP, min(coarse_step(ramp), min(slews) / EDGE_STEPS))
+def step_option():
+    return f".option trtol={TRTOL:g}"
 
 
-def resolved(point):
-    return point.step <= min(point.in_rise.slew, point.in_fall.slew) / LEAST_EDGE_STEPS * (1 + 1e-9)
-
-
-def steps_wanted(points, slews, loads):
-    """{(i, j): step} of the points still to run: new ones coarse, coarse ones finer.
-
-    A point whose edge step is already no larger than its last step is not run
-    again, because no finer step can be asked of it."""
-    wanted = {}
-    for i, slew in enumerate(slews):
-        ramp = ramp_of(slew)
-        for j in range(len(loads)):
-            point = points.get((i, j))
-            if point is None:
-                wanted[(i, j)] = coarse_step(ramp)
-            elif not resolved(point):
-                finer = edge_step(ramp, (point.in_rise.slew, point.in_fall.slew))
-                if finer < point.step * (1 - 1e-9):
-                    wanted[(i, j)] = finer
-    return wanted
-
-
-def unresolved(points):
-    return sorted(key for key, point in points.items() if not resolved(point))
-
-
-def point_budget(stop, step):
+def point_budget(stop, step, edges=0):
     """Accepted time points allowed to one transient before ngspice stops it."""
-    return POINTS_PER_STEP * math.ceil(stop / step) + SPARE_POINTS
+    return POINTS_PER_STEP * math.ceil(stop / step) + POINTS_PER_EDGE * edges + SPARE_POINTS
 
 
 # ============================================================================
@@ -179,11 +156,12 @@ def driver_lines(driver, value):
 
 
 def arc_deck(cell, ports, netlist, corner, arc, slews, loads, steps, drivers=()):
-    """One ngspice deck that runs the (slew, load) points of an arc named in steps.
+    """One ngspice deck that runs the (slew, load) points of an arc, each at its largest step in steps.
 
     Side inputs named in drivers are held through their driving cell; the
     others, and the switching input, come from ideal sources."""
-    lines = [spice.header(corner, f"arc {arc.related} to {arc.output} of {cell} at {corner.name}")]
+    lines = [spice.header(corner, f"arc {arc.related} to {arc.output} of {cell} at {corner.name}"),
+             step_option()]
     lines.append(f'.include "{netlist}"')
     side = dict(arc.side)
     drivers = {driver.pin: driver for driver in drivers if driver.pin in side}
@@ -214,7 +192,7 @@ def arc_deck(cell, ports, netlist, corner, arc, slews, loads, steps, drivers=())
             f"alterparam hold={t2 - T1 - ramp:g}",
             "reset",
             "delete all",
-            f"stop after {point_budget(stop, step)}",
+            f"stop after {point_budget(stop, step, ARC_EDGES)}",
             f"tran {step:g} {stop:g} 0 {step:g}",
             f"wrdata {wave_name(i, j)} v(in) v(out_{arc.output})",
             "let points = length(time)",

@@ -10,8 +10,8 @@ from pathlib import Path
 from . import spice
 from .bisect import SearchError, search
 from .config import SUPPLIES, ConfigError
-from .measure import (NS, PF, Point, coarse_step, crossings, hold_time, instance, output_edge,
-                      point_budget, ramp_of, read_wave, steps_wanted, unresolved, wave_name)
+from .measure import (LARGEST_STEP, NS, PF, Point, crossings, hold_time, instance, output_edge,
+                      point_budget, ramp_of, read_wave, step_option, wave_name)
 
 # The data edge between the two clock edges of an arc run is this fast
 FAST_SLEW_NS = 0.02
@@ -339,6 +339,11 @@ def clocked_schedule(slew_ns, load_pf):
     return {"t1": t1, "falls": falls, "data": data, "t2": t2, "stop": t2 + ramp + hold}
 
 
+# Source edges of one clocked and one reset transient
+CLOCKED_EDGES = 4
+RESET_EDGES = 2
+
+
 def reset_schedule(slew_ns, load_pf):
     """From a stored 1: reset falls at t1 and rises at t2."""
     ramp = ramp_of(slew_ns)
@@ -368,15 +373,6 @@ class SequentialArcJob:
     def title(self):
         return f"{self.spec.name} {self.related} to {self.ff.state} and {self.ff.inverse} at {self.corner.name}"
 
-    def steps_wanted(self, slews, loads):
-        wanted = steps_wanted(self.points, slews, loads)
-        for key, step in steps_wanted(self.twin, slews, loads).items():
-            wanted[key] = min(step, wanted.get(key, step))
-        return wanted
-
-    def unresolved(self):
-        return sorted(set(unresolved(self.points)) | set(unresolved(self.twin)))
-
     @property
     def clocked(self):
         return self.related == self.ff.clock
@@ -384,7 +380,7 @@ class SequentialArcJob:
     def deck(self, steps, slews, loads):
         ff = self.ff
         fast = ramp_of(FAST_SLEW_NS)
-        lines = [spice.header(self.corner, self.title), f'.include "{self.netlist}"',
+        lines = [spice.header(self.corner, self.title), step_option(), f'.include "{self.netlist}"',
                  ".param cload=1f ramp=1n t1=1n t2=2n falls=1n data=1n"]
         if self.clocked:
             moving = ff.clock
@@ -423,7 +419,7 @@ class SequentialArcJob:
             lines += [
                 "reset",
                 "delete all",
-                f"stop after {point_budget(stop, step)}",
+                f"stop after {point_budget(stop, step, CLOCKED_EDGES if self.clocked else RESET_EDGES)}",
                 f"tran {step:g} {stop:g} 0 {step:g}",
                 f"wrdata {wave_name(i, j)} v(pin_{moving}) v(out_{ff.state})",
                 f"wrdata {twin_name(i, j)} v(pin_{moving}) v(out_{ff.inverse})",
@@ -557,7 +553,8 @@ def pin_schedule(slew_ns):
 
 def pin_deck(cell, ports, netlist, corner, ff, slews):
     """Reset, clock and data edges that leave Q low, one run per slew."""
-    lines = [spice.header(corner, f"pin energy of {cell} at {corner.name}"), f'.include "{netlist}"',
+    lines = [spice.header(corner, f"pin energy of {cell} at {corner.name}"), step_option(),
+             f'.include "{netlist}"',
              ".param ramp=1n " + " ".join(f"s_{event}={n + 1}n" for n, event in enumerate(PIN_EVENTS))]
     named = {pin: f"pin_{pin}" for pin in (ff.clock, ff.data, ff.reset)}
     for role in ("reset", "clock", "data"):
@@ -573,11 +570,10 @@ def pin_deck(cell, ports, netlist, corner, ff, slews):
         ramp = ramp_of(slew)
         starts, window = pin_schedule(slew)
         stop = starts[PIN_EVENTS[-1]] + window
-        step = coarse_step(ramp)
         lines.append(f"alterparam ramp={ramp:g}")
         lines += [f"alterparam s_{event}={start:g}" for event, start in starts.items()]
-        lines += ["reset", "delete all", f"stop after {point_budget(stop, step)}",
-                  f"tran {step:g} {stop:g} 0 {step:g}",
+        lines += ["reset", "delete all", f"stop after {point_budget(stop, LARGEST_STEP, len(PIN_EVENTS))}",
+                  f"tran {LARGEST_STEP:g} {stop:g} 0 {LARGEST_STEP:g}",
                   f"wrdata pins_{i}.data v(pin_{ff.clock}) v(out_{ff.state})"]
         names = []
         for event, start in starts.items():

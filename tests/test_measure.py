@@ -32,15 +32,13 @@ class Serial:
         return [function(item) for item in items]
 
 
-def run_points(folder, name, netlist, slews, loads, steps=None):
-    """Points of one arc of a cell, by char's passes or at the steps given."""
+def run_points(folder, name, netlist, slews, loads):
+    """Points of one arc of a cell, as char runs them."""
     spec = config.CellSpec(name, "logic", ["A"], ["Y"], {"Y": "!A"})
     ports = arcs.ports_of(spec, netlist)
     job = arcs.ArcJob(tt(), spec, INVERTING, ports, netlist, folder)
-    if steps is None:
-        arcs.run_arcs([job], slews, loads, Serial)
-        return job.points, job.runs
-    return arcs.run_pass(job, steps, slews, loads), 1
+    arcs.run_arcs([job], slews, loads, Serial)
+    return job.points, job.runs
 
 
 # ============================================================================
@@ -166,59 +164,29 @@ def test_missing_grid_point_fails():
 
 
 # ============================================================================
-#  Steps that follow the output edge
+#  Step rule
 # ============================================================================
 
-def point(step, rise_slew, fall_slew):
-    return measure.Point(step, 1000, measure.Edge(1e-10, rise_slew), measure.Edge(1e-10, fall_slew),
-                         0, 0, 0, 0, 1e-9, 1e-9)
+def test_every_point_of_the_grid_gets_the_largest_step():
+    steps = measure.grid_steps((0.02, 2.0), (0.002, 0.01, 0.2))
+    assert steps == {(i, j): measure.LARGEST_STEP for i in range(2) for j in range(3)}
 
 
-@pytest.mark.parametrize("slews", [(40e-12, 80e-12), (80e-12, 40e-12)])
-def test_edge_step_follows_the_faster_edge(slews):
-    assert measure.edge_step(1e-9, slews) == pytest.approx(40e-12 / measure.EDGE_STEPS)
+def test_arc_deck_runs_under_the_rule():
+    deck = measure.arc_deck("hv_x", ["A", "Y", "VDD", "VDDH", "VSS"], Path("x.spice"), tt(), INVERTING,
+                            (0.02, 2.0), (0.002, 0.2), measure.grid_steps((0.02, 2.0), (0.002, 0.2)))
+    lines = deck.splitlines()
+    assert f".option trtol={measure.TRTOL:g}" in lines
+    trans = [line.split() for line in lines if line.startswith("tran ")]
+    assert len(trans) == 4
+    assert all(float(words[1]) == float(words[4]) == measure.LARGEST_STEP for words in trans)
 
 
-def test_edge_step_is_never_above_the_coarse_step():
-    ramp = 0.05e-9
-    assert measure.edge_step(ramp, (1e-9, 1e-9)) == measure.coarse_step(ramp)
-
-
-def test_point_at_the_least_edge_steps_is_resolved():
-    slew = 64e-12
-    at_limit = point(slew / measure.LEAST_EDGE_STEPS, slew, 2 * slew)
-    just_past = point(slew / measure.LEAST_EDGE_STEPS * 1.001, 2 * slew, slew)
-    assert measure.steps_wanted({(0, 0): at_limit}, (0.25,), (0.002,)) == {}
-    wanted = measure.steps_wanted({(0, 0): just_past}, (0.25,), (0.002,))
-    assert wanted == {(0, 0): pytest.approx(slew / measure.EDGE_STEPS)}
-
-
-def test_new_points_start_coarse():
-    wanted = measure.steps_wanted({}, (0.02, 2.0), (0.002,))
-    assert wanted == {(0, 0): measure.coarse_step(measure.ramp_of(0.02)),
-                      (1, 0): measure.coarse_step(measure.ramp_of(2.0))}
-
-
-def test_point_that_cannot_get_finer_stays_unresolved():
-    stuck = point(measure.SMALLEST_STEP, 1e-12, 1e-12)
-    assert measure.steps_wanted({(0, 0): stuck}, (0.25,), (0.002,)) == {}
-    assert measure.unresolved({(0, 0): stuck}) == [(0, 0)]
-
-
-def test_step_converges_at_a_fast_output_edge(tmp_path):
-    """tt, 0.25 ns input and 0.002 pF: char's passes against the same deck at 0.25 ps."""
+def test_one_run_for_each_arc(tmp_path):
     assert NETLIST.is_file(), "run make first: no extracted netlist"
-    slews, loads = (0.25,), (0.002,)
-    found, runs = run_points(tmp_path / "char", "hv_inv_1", NETLIST, slews, loads)
-    fine, _ = run_points(tmp_path / "fine", "hv_inv_1", NETLIST, slews, loads, {(0, 0): 0.25e-12})
-    finer, _ = run_points(tmp_path / "finer", "hv_inv_1", NETLIST, slews, loads, {(0, 0): 0.125e-12})
-    ours, reference, check = found[(0, 0)], fine[(0, 0)], finer[(0, 0)]
-    assert runs == 2, "the coarse first pass must have been refined at this point"
-    for edge in ("in_rise", "in_fall"):
-        # the reference has converged: halving its step moves it by under 0.05 %
-        assert getattr(check, edge).slew == pytest.approx(getattr(reference, edge).slew, rel=5e-4)
-        assert getattr(ours, edge).slew == pytest.approx(getattr(reference, edge).slew, rel=0.01)
-        assert getattr(ours, edge).delay == pytest.approx(getattr(reference, edge).delay, rel=0.01)
+    found, runs = run_points(tmp_path, "hv_inv_1", NETLIST, (0.08, 0.7), (0.01,))
+    assert runs == 1 and sorted(found) == [(0, 0), (1, 0)]
+    assert all(point.step == measure.LARGEST_STEP for point in found.values())
 
 
 # ============================================================================
@@ -255,15 +223,27 @@ def test_glitch_before_the_second_edge_fails(tmp_path):
 #  Bound of time points
 # ============================================================================
 
-def test_transient_past_its_bound_fails(tmp_path):
-    assert NETLIST.is_file(), "run make first: no extracted netlist"
+def rule_deck(bound=None):
     ports = spice.subckt_ports(NETLIST, "hv_inv_1")
     deck = measure.arc_deck("hv_inv_1", ports, NETLIST, tt(), INVERTING, (0.25,), (0.002,),
-                            {(0, 0): measure.coarse_step(measure.ramp_of(0.25))})
-    bounds = re.findall(r"^stop after (\d+)$", deck, re.MULTILINE)
-    assert len(bounds) == 1 and int(bounds[0]) > 50
-    with pytest.raises(spice.SimulationError, match="reached its bound of 50 time points"):
-        spice.run(tmp_path, re.sub(r"^stop after \d+$", "stop after 50", deck, flags=re.MULTILINE))
+                            measure.grid_steps((0.25,), (0.002,)))
+    if bound is not None:
+        deck = re.sub(r"^stop after \d+$", f"stop after {bound}", deck, flags=re.MULTILINE)
+    return deck
+
+
+def test_transient_at_its_bound_fails(tmp_path):
+    """The rule's own run takes some count of points; a bound of one more passes, of exactly it fails."""
+    assert NETLIST.is_file(), "run make first: no extracted netlist"
+    bounds = re.findall(r"^stop after (\d+)$", rule_deck(), re.MULTILINE)
+    _, _, stop = measure.schedule(0.25, 0.002)
+    assert bounds == [str(measure.point_budget(stop, measure.LARGEST_STEP, measure.ARC_EDGES))]
+    rows = spice.run(tmp_path / "free", rule_deck())
+    taken = int(rows[0][2])
+    assert taken < int(bounds[0])
+    assert int(spice.run(tmp_path / "above", rule_deck(taken + 1))[0][2]) == taken
+    with pytest.raises(spice.SimulationError, match=f"reached its bound of {taken} time points"):
+        spice.run(tmp_path / "at", rule_deck(taken))
 
 
 def test_every_transient_carries_a_bound():
@@ -276,9 +256,16 @@ def test_every_transient_carries_a_bound():
         assert lines[n - 2] == "delete all" and lines[n - 1].startswith("stop after ")
 
 
-def test_bound_grows_with_the_run():
-    assert measure.point_budget(10e-9, 1e-12) > measure.point_budget(5e-9, 1e-12)
-    assert measure.point_budget(10e-9, 1e-12) > measure.point_budget(10e-9, 2e-12)
+def test_bound_grows_with_the_window_and_the_edges():
+    base = measure.point_budget(10e-9, 200e-12, 2)
+    assert measure.point_budget(20e-9, 200e-12, 2) > base
+    assert measure.point_budget(10e-9, 100e-12, 2) > base
+    assert measure.point_budget(10e-9, 200e-12, 3) - base == measure.POINTS_PER_EDGE
+
+
+def test_bound_without_edges_counts_steps_alone():
+    """Fixed-step runs, such as the constraint trials, keep one bound per largest step."""
+    assert measure.point_budget(10e-9, 1e-12) == measure.POINTS_PER_STEP * 10000 + measure.SPARE_POINTS
 
 
 # ============================================================================
