@@ -1,0 +1,165 @@
+# ----------------------------------------------------------------------------
+#  libdiff.py    largest change of each figure between Liberty files
+# ----------------------------------------------------------------------------
+
+import argparse
+import math
+import sys
+from pathlib import Path
+
+from .libread import LibertyError, parse, table
+
+# Kind of figure of each table or attribute
+TABLES = {
+    "cell_rise": "delay", "cell_fall": "delay",
+    "rise_transition": "slew", "fall_transition": "slew",
+    "rise_constraint": "constraint", "fall_constraint": "constraint",
+    "rise_power": "energy", "fall_power": "energy", "power": "energy",
+}
+CAPACITANCES = ("capacitance", "rise_capacitance", "fall_capacitance")
+KINDS = ("delay", "slew", "constraint", "energy", "capacitance", "leakage")
+
+# Kinds that the step rule must leave within LIMIT
+HELD = ("energy", "capacitance", "leakage")
+LIMIT = 0.01
+
+
+def number(text, where):
+    try:
+        value = float(text)
+    except (TypeError, ValueError):
+        raise LibertyError(f"{where}: {text!r} is no number") from None
+    if not math.isfinite(value):
+        raise LibertyError(f"{where}: {text}")
+    return value
+
+
+def group_key(group):
+    """A timing or power group by what selects it."""
+    keys = ("related_pin", "timing_type", "timing_sense", "when")
+    return ",".join(f"{key}={group.attributes[key]}" for key in keys if key in group.attributes)
+
+
+def figures(library, cells=None):
+    """{(cell, kind, place): value} of every figure of the cells named (default: all)."""
+    found = {}
+
+    def put(cell, kind, place, value):
+        key = (cell, kind, place)
+        if key in found:
+            raise LibertyError(f"{cell}: {place} is given twice")
+        found[key] = value
+
+    for cell in library.find("cell"):
+        name = cell.names[0]
+        if cells is not None and name not in cells:
+            continue
+        if "cell_leakage_power" in cell.attributes:
+            put(name, "leakage", "cell_leakage_power",
+                number(cell.attributes["cell_leakage_power"], f"{name} cell_leakage_power"))
+        for group in cell.find("leakage_power"):
+            place = f"leakage_power {group_key(group)}"
+            put(name, "leakage", place, number(group.attributes.get("value"), f"{name} {place}"))
+        for pin in cell.find("pin"):
+            for attribute in CAPACITANCES:
+                if attribute in pin.attributes:
+                    place = f"pin {pin.names[0]} {attribute}"
+                    put(name, "capacitance", place, number(pin.attributes[attribute], f"{name} {place}"))
+            for group in pin.find("timing") + pin.find("internal_power"):
+                for part in group.groups:
+                    kind = TABLES.get(part.kind)
+                    if kind is None:
+                        continue
+                    for i, row in enumerate(table(part)):
+                        for j, value in enumerate(row):
+                            put(name, kind, f"pin {pin.names[0]} {group.kind} ({group_key(group)}) "
+                                f"{part.kind} [{i}][{j}]", value)
+    return found
+
+
+def change(old, new):
+    """Relative change of new against old."""
+    if old == new:
+        return 0.0
+    if old == 0:
+        return math.inf
+    return abs(new - old) / abs(old)
+
+
+def largest_changes(old, new):
+    """{kind: (change, cell, place, old, new)} of the largest change of each kind.
+
+    Both sides must hold exactly the same figures."""
+    if not new:
+        raise LibertyError("no figures to compare")
+    missing = sorted(set(old) ^ set(new))
+    if missing:
+        cell, kind, place = missing[0]
+        side = "new" if missing[0] in old else "old"
+        raise LibertyError(f"{len(missing)} figures are in one file only, the first {cell} {place} "
+                           f"missing from the {side} one")
+    found = {}
+    for key in sorted(new):
+        cell, kind, place = key
+        moved = change(old[key], new[key])
+        if kind not in found or moved > found[kind][0]:
+            found[kind] = (moved, cell, place, old[key], new[key])
+    return found
+
+
+def read(path):
+    try:
+        return parse(Path(path).read_text())
+    except OSError as error:
+        raise LibertyError(f"{path}: can't read ({error.strerror})") from None
+    except LibertyError as error:
+        raise LibertyError(f"{path}: {error}") from None
+
+
+def compare(old_path, new_path):
+    """Largest changes of the cells of the new file against the old one."""
+    new = read(new_path)
+    cells = {cell.names[0] for cell in new.find("cell")}
+    if not cells:
+        raise LibertyError(f"{new_path}: no cell")
+    old = read(old_path)
+    absent = cells - {cell.names[0] for cell in old.find("cell")}
+    if absent:
+        raise LibertyError(f"{old_path}: no cell {sorted(absent)}")
+    return largest_changes(figures(old, cells), figures(new, cells))
+
+
+def main():
+    parser = argparse.ArgumentParser(prog="python -m char.libdiff",
+                                     description="largest change of each figure between Liberty files")
+    parser.add_argument("old", help="Liberty file or folder")
+    parser.add_argument("new", help="Liberty file or folder; the files of a folder are matched by name")
+    args = parser.parse_args()
+    old, new = Path(args.old), Path(args.new)
+    pairs = [(old / path.name, path) for path in sorted(new.glob("*.lib"))] if new.is_dir() else [(old, new)]
+    if not pairs:
+        print(f"char.libdiff: {new}: no Liberty file", file=sys.stderr)
+        return 1
+    held = []
+    try:
+        for old_path, new_path in pairs:
+            print(f"{new_path.name}:")
+            found = compare(old_path, new_path)
+            for kind in KINDS:
+                if kind not in found:
+                    continue
+                moved, cell, place, before, after = found[kind]
+                print(f"  {kind:<12} {100 * moved:8.3f} %  {cell} {place}: {before:g} to {after:g}")
+                if kind in HELD and moved >= LIMIT:
+                    held.append(f"{new_path.name} {kind}")
+    except LibertyError as error:
+        print(f"char.libdiff: {error}", file=sys.stderr)
+        return 1
+    if held:
+        print(f"char.libdiff: {', '.join(held)} moved by {100 * LIMIT:g} % or more", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

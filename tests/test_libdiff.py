@@ -1,0 +1,109 @@
+# ----------------------------------------------------------------------------
+#  test_libdiff.py    largest change of each figure between Liberty files
+# ----------------------------------------------------------------------------
+
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from char import libdiff
+from char.libread import LibertyError, parse
+
+ROOT = Path(__file__).resolve().parents[1]
+
+
+def library(delay=("0.1, 0.2", "0.3, 0.4"), energy="0.05", cap="0.0060", leakage="0.0011", extra=""):
+    rows = ", ".join(f'"{row}"' for row in delay)
+    return f"""library (x) {{
+  cell (hv_a) {{
+    cell_leakage_power : {leakage};
+    leakage_power () {{ when : "A"; value : {leakage}; }}
+    pin (A) {{ direction : input; capacitance : {cap}; }}
+    pin (Y) {{
+      timing () {{
+        related_pin : "A";
+        timing_sense : negative_unate;
+        cell_rise (t) {{ values ({rows}); }}
+        rise_transition (t) {{ values ("0.1, 0.2", "0.3, 0.4"); }}
+      }}
+      internal_power () {{
+        related_pin : "A";
+        rise_power (p) {{ values ("{energy}"); }}
+      }}
+      {extra}
+    }}
+  }}
+}}
+"""
+
+
+def changes(old, new):
+    return libdiff.largest_changes(libdiff.figures(parse(old)), libdiff.figures(parse(new)))
+
+
+def test_same_files_have_no_change():
+    found = changes(library(), library())
+    assert set(found) == {"delay", "slew", "energy", "capacitance", "leakage"}
+    assert all(moved == 0 for moved, *_ in found.values())
+
+
+@pytest.mark.parametrize("kind, new", [
+    ("energy", library(energy="0.0505001")),
+    ("capacitance", library(cap="0.0060601")),
+    ("leakage", library(leakage="0.0011111")),
+])
+def test_change_just_past_one_percent_is_found(kind, new):
+    moved, cell, place, before, after = changes(library(), new)[kind]
+    assert moved > libdiff.LIMIT and moved == pytest.approx(0.01, rel=0.01)
+    assert cell == "hv_a" and before != after
+
+
+def test_largest_change_is_found_in_either_order():
+    """Two delays move, by 2 % and by 5 %, in both places of the table."""
+    old = library(delay=("0.1, 0.2", "0.3, 0.4"))
+    first = library(delay=("0.102, 0.2", "0.3, 0.42"))
+    second = library(delay=("0.105, 0.2", "0.3, 0.408"))
+    moved, _, place, *_ = changes(old, first)["delay"]
+    assert moved == pytest.approx(0.05) and place.endswith("cell_rise [1][1]")
+    moved, _, place, *_ = changes(old, second)["delay"]
+    assert moved == pytest.approx(0.05) and place.endswith("cell_rise [0][0]")
+
+
+def test_change_from_zero_is_infinite():
+    assert libdiff.change(0.0, 1e-6) == float("inf")
+    assert libdiff.change(0.0, 0.0) == 0.0
+
+
+def test_figure_in_one_file_only_fails():
+    extra = 'timing () { related_pin : "B"; cell_fall (t) { values ("0.1"); } }'
+    with pytest.raises(LibertyError, match="1 figures are in one file only"):
+        changes(library(), library(extra=extra))
+    with pytest.raises(LibertyError, match="missing from the new one"):
+        changes(library(extra=extra), library())
+
+
+@pytest.mark.parametrize("new", [library(cap="abc"), library(leakage="nan")])
+def test_garbled_figure_fails(new):
+    with pytest.raises(LibertyError):
+        changes(library(), new)
+
+
+def test_command_fails_when_a_held_figure_moves(tmp_path):
+    (tmp_path / "old").mkdir()
+    (tmp_path / "new").mkdir()
+    (tmp_path / "old" / "x.lib").write_text(library())
+    (tmp_path / "new" / "x.lib").write_text(library(energy="0.0506"))
+    done = subprocess.run([sys.executable, "-m", "char.libdiff", str(tmp_path / "old"), str(tmp_path / "new")],
+                          cwd=ROOT, capture_output=True, text=True)
+    assert done.returncode == 1 and "x.lib energy moved" in done.stderr
+    assert "1.200 %  hv_a pin Y internal_power" in done.stdout
+
+
+def test_command_fails_on_a_missing_file(tmp_path):
+    (tmp_path / "new").mkdir()
+    (tmp_path / "new" / "x.lib").write_text(library())
+    done = subprocess.run([sys.executable, "-m", "char.libdiff", str(tmp_path / "old"), str(tmp_path / "new")],
+                          cwd=ROOT, capture_output=True, text=True)
+    assert done.returncode == 1 and "can't read" in done.stderr

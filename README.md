@@ -270,8 +270,8 @@ access between touching neighbours is not checked.
 ## 7 Characterisation
 
 char/ writes NLDM Liberty from ngspice runs on the netlists of `signoff
-extract`, one ngspice process with one thread for each pass of an arc at a
-corner, and as many workers as the machine has cores. The corners are those of
+extract`, one ngspice process with one thread for each arc at a corner, and
+as many workers as the machine has cores. The corners are those of
 signoff/hvcells.limits.toml that carry a Liberty file.
 
 | Corner | Process | VDDH (V) | VDD (V) | Temperature (C) | File                           |
@@ -301,13 +301,18 @@ signoff/pending. tests/test_andxor3.py stands in. It simulates every arc of
 the cell at tt, and A to X at wcs and bcf, with the drivers in a deck
 written apart from char, and holds the tables to 2 % at 0.08 ns and 0.01 pF.
 
-The time step follows the output edge. Each point is first run with a
-largest step of 1/25 of the input ramp (at most 20 ps), and a point whose
-step is coarser than 1/16 of its faster output edge (20 % to 80 %) is run
-again at 1/20 of it, in three passes at most. A point still too coarse
-after them stops the run. Every transient carries a bound of accepted time
-points (ngspice's `stop after`, four per largest step of the run plus
-2,000), and a run that reaches it fails.
+Every arc is run once, with all its points in one ngspice process. The time
+points are placed by ngspice's truncation error control at `trtol` 0.05,
+with a largest step of 200 ps that only applies where nothing moves. The
+same rule holds for the flip-flop's arcs and its pin energy run. Under this
+rule every delay and transition agrees within 1 % with a run at a largest
+step of 0.25 ps, for hv_inv_1, hv_andxor3_1 (A to X, with its drivers) and
+CLK to Q and Q_N of hv_dfrbp_1, at the fastest and slowest points of the
+grid at tt and wcs. tests/test_step_rule.py runs this study, and `python -m
+char.study` prints its table. Every transient carries a bound of accepted
+time points (ngspice's `stop after`), and a run that reaches it fails. The
+bound is four points per largest step of the run, 1,000 for each source
+edge, and 2,000 more.
 
 Each edge is read from the waveform between the start of its own input
 edge and the start of the next one. Inside that window the input must
