@@ -5,6 +5,7 @@
 import argparse
 import math
 import sys
+from dataclasses import dataclass
 from pathlib import Path
 
 from .libread import LibertyError, parse, table
@@ -41,11 +42,13 @@ def group_key(group):
 
 
 def figures(library, cells=None):
-    """{(cell, kind, place): value} of every figure of the cells named (default: all)."""
+    """{(cell, kind, place, entry): value} of every figure of the cells named (default: all).
+
+    entry is (i, j) inside a table and () for an attribute."""
     found = {}
 
-    def put(cell, kind, place, value):
-        key = (cell, kind, place)
+    def put(cell, kind, place, value, entry=()):
+        key = (cell, kind, place, entry)
         if key in found:
             raise LibertyError(f"{cell}: {place} is given twice")
         found[key] = value
@@ -70,10 +73,10 @@ def figures(library, cells=None):
                     kind = TABLES.get(part.kind)
                     if kind is None:
                         continue
+                    place = f"pin {pin.names[0]} {group.kind} ({group_key(group)}) {part.kind}"
                     for i, row in enumerate(table(part)):
                         for j, value in enumerate(row):
-                            put(name, kind, f"pin {pin.names[0]} {group.kind} ({group_key(group)}) "
-                                f"{part.kind} [{i}][{j}]", value)
+                            put(name, kind, place, value, (i, j))
     return found
 
 
@@ -86,24 +89,56 @@ def change(old, new):
     return abs(new - old) / abs(old)
 
 
-def largest_changes(old, new):
-    """{kind: (change, cell, place, old, new)} of the largest change of each kind.
+@dataclass
+class Change:
+    share: float            # relative change of the figure
+    cell: str
+    place: str
+    old: float
+    new: float
 
-    Both sides must hold exactly the same figures."""
+    def where(self):
+        return f"{self.cell} {self.place}: {self.old:g} to {self.new:g}"
+
+
+def name_of(key):
+    cell, _, place, entry = key
+    return cell, place + "".join(f"[{n}]" for n in entry)
+
+
+def largest_changes(old, new):
+    """{kind: (largest relative change, largest change against its table)}.
+
+    The second share is taken against the largest magnitude of the figure's
+    own table (or the figure itself outside a table), because an energy near
+    zero can move by a large share while its table hardly moves. Both sides
+    must hold exactly the same figures."""
     if not new:
         raise LibertyError("no figures to compare")
     missing = sorted(set(old) ^ set(new))
     if missing:
-        cell, kind, place = missing[0]
+        cell, place = name_of(missing[0])
         side = "new" if missing[0] in old else "old"
         raise LibertyError(f"{len(missing)} figures are in one file only, the first {cell} {place} "
                            f"missing from the {side} one")
+    scale = {}
+    for (cell, kind, place, entry), value in old.items():
+        scale[(cell, place)] = max(scale.get((cell, place), 0.0), abs(value))
+
     found = {}
     for key in sorted(new):
-        cell, kind, place = key
-        moved = change(old[key], new[key])
-        if kind not in found or moved > found[kind][0]:
-            found[kind] = (moved, cell, place, old[key], new[key])
+        cell, kind, place, _ = key
+        before, after = old[key], new[key]
+        relative = Change(change(before, after), *name_of(key), before, after)
+        size = scale[(cell, place)]
+        scaled = Change(0.0 if before == after else abs(after - before) / size if size else math.inf,
+                        *name_of(key), before, after)
+        if kind not in found:
+            found[kind] = (relative, scaled)
+            continue
+        top, top_scaled = found[kind]
+        found[kind] = (relative if relative.share > top.share else top,
+                       scaled if scaled.share > top_scaled.share else top_scaled)
     return found
 
 
@@ -148,9 +183,10 @@ def main():
             for kind in KINDS:
                 if kind not in found:
                     continue
-                moved, cell, place, before, after = found[kind]
-                print(f"  {kind:<12} {100 * moved:8.3f} %  {cell} {place}: {before:g} to {after:g}")
-                if kind in HELD and moved >= LIMIT:
+                relative, scaled = found[kind]
+                print(f"  {kind:<12} {100 * relative.share:8.3f} %  {relative.where()}")
+                print(f"  {'':<12} {100 * scaled.share:8.3f} %  of its table, {scaled.where()}")
+                if kind in HELD and relative.share >= LIMIT:
                     held.append(f"{new_path.name} {kind}")
     except LibertyError as error:
         print(f"char.libdiff: {error}", file=sys.stderr)

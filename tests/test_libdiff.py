@@ -46,7 +46,7 @@ def changes(old, new):
 def test_same_files_have_no_change():
     found = changes(library(), library())
     assert set(found) == {"delay", "slew", "energy", "capacitance", "leakage"}
-    assert all(moved == 0 for moved, *_ in found.values())
+    assert all(relative.share == scaled.share == 0 for relative, scaled in found.values())
 
 
 @pytest.mark.parametrize("kind, new", [
@@ -55,9 +55,10 @@ def test_same_files_have_no_change():
     ("leakage", library(leakage="0.0011111")),
 ])
 def test_change_just_past_one_percent_is_found(kind, new):
-    moved, cell, place, before, after = changes(library(), new)[kind]
-    assert moved > libdiff.LIMIT and moved == pytest.approx(0.01, rel=0.01)
-    assert cell == "hv_a" and before != after
+    relative, scaled = changes(library(), new)[kind]
+    assert relative.share > libdiff.LIMIT and relative.share == pytest.approx(0.01, rel=0.01)
+    assert scaled.share == relative.share
+    assert relative.cell == "hv_a" and relative.old != relative.new
 
 
 def test_largest_change_is_found_in_either_order():
@@ -65,10 +66,30 @@ def test_largest_change_is_found_in_either_order():
     old = library(delay=("0.1, 0.2", "0.3, 0.4"))
     first = library(delay=("0.102, 0.2", "0.3, 0.42"))
     second = library(delay=("0.105, 0.2", "0.3, 0.408"))
-    moved, _, place, *_ = changes(old, first)["delay"]
-    assert moved == pytest.approx(0.05) and place.endswith("cell_rise [1][1]")
-    moved, _, place, *_ = changes(old, second)["delay"]
-    assert moved == pytest.approx(0.05) and place.endswith("cell_rise [0][0]")
+    relative, _ = changes(old, first)["delay"]
+    assert relative.share == pytest.approx(0.05) and relative.place.endswith("cell_rise[1][1]")
+    relative, _ = changes(old, second)["delay"]
+    assert relative.share == pytest.approx(0.05) and relative.place.endswith("cell_rise[0][0]")
+
+
+def test_change_near_zero_is_also_taken_against_its_table():
+    """0.001 to 0.002 doubles, but moves by a quarter of a per cent of the table's 0.4."""
+    old = library(delay=("0.001, 0.2", "0.3, 0.4"))
+    new = library(delay=("0.002, 0.2", "0.3, 0.4"))
+    relative, scaled = changes(old, new)["delay"]
+    assert relative.share == pytest.approx(1.0)
+    assert scaled.share == pytest.approx(0.0025) and scaled.place.endswith("cell_rise[0][0]")
+
+
+def test_largest_change_against_its_table_is_found_in_either_order():
+    """Against the table's 0.4, 0.004 is 1 % and 0.002 is 0.5 %, at either end of the table."""
+    first = library(delay=("0.104, 0.2", "0.3, 0.402"))
+    second = library(delay=("0.102, 0.2", "0.3, 0.404"))
+    relative, scaled = changes(library(), first)["delay"]
+    assert scaled.share == pytest.approx(0.01) and scaled.place.endswith("cell_rise[0][0]")
+    relative, scaled = changes(library(), second)["delay"]
+    assert scaled.share == pytest.approx(0.01) and scaled.place.endswith("cell_rise[1][1]")
+    assert relative.share == pytest.approx(0.02) and relative.place.endswith("cell_rise[0][0]")
 
 
 def test_change_from_zero_is_infinite():
@@ -98,7 +119,7 @@ def test_command_fails_when_a_held_figure_moves(tmp_path):
     done = subprocess.run([sys.executable, "-m", "char.libdiff", str(tmp_path / "old"), str(tmp_path / "new")],
                           cwd=ROOT, capture_output=True, text=True)
     assert done.returncode == 1 and "x.lib energy moved" in done.stderr
-    assert "1.200 %  hv_a pin Y internal_power" in done.stdout
+    assert "1.200 %  hv_a pin Y internal_power (related_pin=A) rise_power[0][0]" in done.stdout
 
 
 def test_command_fails_on_a_missing_file(tmp_path):
