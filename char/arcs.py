@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-#  arcs.py    arc runs of combinational cells
+#  arcs.py    arc jobs and their ngspice runs
 # ----------------------------------------------------------------------------
 
 from dataclasses import dataclass, field
@@ -67,9 +67,9 @@ def arc_jobs(spec, corner, netlist, ports, folder, drivers=()):
     return jobs
 
 
-def run_arc(job, steps, slews, loads, folder=None):
+def run_arc(job, steps, slews, loads):
     """One ngspice run of the points named in steps; their figures by point."""
-    folder = job.folder if folder is None else folder
+    folder = job.folder
     rows = spice.run(folder, job.deck(steps, slews, loads))
     try:
         return job.read(rows, folder, steps, slews, loads)
