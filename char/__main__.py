@@ -105,11 +105,6 @@ def characterise(names, corners, extracted, gds, out, workers, runs_root):
             folder = Path(runs_root) / corner.name / spec.name
             print(f"char: {corner.name} {spec.name}: "
                   f"{cost_text([cost for cost in spent if cost.folder.is_relative_to(folder)])}")
-    shares = [point.time_points / measure.point_budget(measure.schedule(slews[i], loads[j])[2], point.step)
-              for job in jobs if isinstance(job.arc if hasattr(job, "arc") else None, logic.Arc)
-              for (i, j), point in job.points.items()]
-    print(f"char: largest share of a combinational transient's time-point bound used: "
-          f"{max(shares, default=0):.2f}")
     print(f"char: total: {cost_text(spent)} on {workers} workers in {time.time() - started:.0f} s")
 
 

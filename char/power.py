@@ -11,7 +11,7 @@ from pathlib import Path
 
 from . import spice
 from .config import SUPPLIES
-from .measure import NS, PF, coarse_step, crossings, driver_lines, instance, point_budget, ramp_of
+from .measure import NS, PF, crossings, driver_lines, instance, point_budget, ramp_of
 from .sequential import nodeset, start_levels
 
 # Stimulus of every sequence
@@ -22,6 +22,10 @@ CYCLES = 20
 START = 1e-9              # first edge of the warm-up cycle
 LEAD = 1e-9               # the window opens this long before a clock rise
 TOLERANCE = 0.05
+
+# The sequence runs at a fixed step of 1/25 of its ramp, not under char's
+# step rule, so that it stays a simulation apart from the tables it checks.
+STEPS_PER_RAMP = 25
 
 TIME_UNIT = 1e-12         # VCD timescale
 TOTAL = re.compile(r"^Total\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+\S+%\s*$")
@@ -132,7 +136,7 @@ def deck(sequence, netlist, ports, corner):
             raise PowerCheckError(f"{sequence.cell}: port {port} is neither driven nor loaded")
     start, stop = sequence.window
     end = stop + LEAD
-    step = coarse_step(ramp)
+    step = max(0.5e-12, min(ramp / STEPS_PER_RAMP, 20e-12))
     signals = list(sequence.inputs) + list(sequence.outputs)
     nodes = " ".join(f"v({named.get(pin, f'pin_{pin}')})" for pin in signals)
     lines += [".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=12",
