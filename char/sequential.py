@@ -34,9 +34,6 @@ MOVES = 16
 # A trial ends this long after its last edge has ended
 AFTER = 3.0e-9
 
-# A constraint run's largest time step, as a share of its fastest ramp
-CONSTRAINT_STEP_SHARE = 1 / 4
-CONSTRAINT_STEP_MAX = 10e-12
 
 # Constraints as (Liberty timing_type, constrained pin role, edge)
 CONSTRAINTS = (
@@ -232,9 +229,14 @@ def constraint_case(ff, kind, role, edge, pin_slew_ns, clock_slew_ns, value, vdd
     else:
         raise ConfigError(f"no constraint {kind} of the {role} pin's {edge}")
 
-    step = min(CONSTRAINT_STEP_MAX, min(pin_ramp, clock_ramp) * CONSTRAINT_STEP_SHARE)
     stop = last + AFTER
-    return Case(waves, levels, check, prior, final, stop, step)
+    return Case(waves, levels, check, prior, final, stop, LARGEST_STEP)
+
+
+def source_edges(case):
+    """Moving segments of a trial's sources, which the time-point bound counts."""
+    return sum(1 for wave in case.waves.values()
+               for (_, before), (_, after) in zip(wave.points, wave.points[1:]) if before != after)
 
 
 def source_name(pin):
@@ -243,7 +245,7 @@ def source_name(pin):
 
 def constraint_circuit(cell, ports, netlist, corner, ff, case):
     """The circuit of a trial with its sources, without commands."""
-    lines = [spice.header(corner, f"constraint trial of {cell} at {corner.name}"),
+    lines = [spice.header(corner, f"constraint trial of {cell} at {corner.name}"), step_option(),
              f'.include "{netlist}"']
     for pin, wave in case.waves.items():
         lines.append(wave.source(source_name(pin), f"pin_{pin}"))
@@ -261,7 +263,7 @@ TRIAL_SETUP = ("set wr_singlescale", "set wr_vecnames", "option numdgt=12")
 
 def trial_commands(ff, case, data):
     """One bounded transient that writes CLK and Q to data and echoes its point count and end."""
-    return [f"stop after {point_budget(case.stop, case.step)}",
+    return [f"stop after {point_budget(case.stop, case.step, source_edges(case))}",
             f"tran {case.step:g} {case.stop:g} 0 {case.step:g}",
             f"wrdata {data} v(pin_{ff.clock}) v(out_{ff.state})",
             "let points = length(time)",
@@ -283,7 +285,7 @@ def check_rows(rows, case, where):
     # ngspice echoes the end time to 6 digits
     if last < float(f"{case.stop:g}") * (1 - 1e-5):
         raise spice.SimulationError(f"{where}: a transient reached its bound of "
-                                    f"{point_budget(case.stop, case.step)} time points at "
+                                    f"{point_budget(case.stop, case.step, source_edges(case))} time points at "
                                     f"{last / NS:.4f} ns of {case.stop / NS:.4f} ns")
 
 

@@ -145,7 +145,7 @@ def test_overlapping_edges_are_refused():
 def test_constraint_cases_place_the_edge_under_test(kind, role, edge, prior, final, value):
     case = sequential.constraint_case(FF, kind, role, edge, 0.25, 2.0, value, VDD)
     assert (case.prior, case.final) == (prior, final)
-    assert case.check < case.stop and 0 < case.step <= sequential.CONSTRAINT_STEP_MAX
+    assert case.check < case.stop and 0 < case.step <= sequential.LARGEST_STEP
     for wave in case.waves.values():
         times = [t for t, _ in wave.points]
         assert times == sorted(times)

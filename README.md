@@ -373,8 +373,10 @@ Each next point starts from its neighbour's value with a bracket of 128 ps
 and halves it 6 times, so every value is known to 2 ps. A bracket whose
 upper end fails or whose lower end works is moved by its width, 16 times
 at most, and a search that still has not found both outcomes stops char
-with an error. The largest time step of a trial is a quarter of its faster
-ramp, and at most 10 ps.
+with an error. A trial runs under the step rule of the arcs, and the trials
+of one search share one ngspice process, which loads the models once and
+changes the sources with `alter` before each transient. Every transient
+starts again from the operating point of the nodesets.
 
 Pin energy and the capacitance of D and RESET_B come from one run for each
 transition, in which RESET_B, CLK and D move one at a time and Q stays at
