@@ -406,10 +406,10 @@ analysis then finds the slowest state and hold analysis the fastest. Each
 that a delay is that of the slowest side state its ``when`` allows.
 
 
-4 Findings of the review of the routability changes
-===================================================
+4 Findings of the review of the routability, power and cost changes
+====================================================================
 
-The findings 14 to 16 of Design review of the architecture, section 3,
+The findings 14 to 17 of Design review of the architecture, section 3,
 came from a routed probe of the central five cells and the review that
 followed it. They are listed in the table below.
 
@@ -464,3 +464,18 @@ followed it. They are listed in the table below.
        bands. test_forbidden_shape_is_refused (a Metal4 VDDH strap among
        nine cases) and test_allowed_shape_passes in
        tests/test_grid_rules.py, and signoff's routed check.
+   * - 17
+     - The CI budget is about 58 minutes on 2 cores, not 44
+     - Counted per cell from measured costs, the Liberty step of the full
+       library alone is about 25 CPU minutes, and signoff's checks grow to
+       about 23 with ten more cells.
+     - M
+     - The step rule of char (one transient for each arc, a largest step
+       of 200 ps with trtol 0.05) and one ngspice process for each
+       constraint search, which cut the Liberty step of the five cells
+       from 1,922 ngspice processes to 297 (README, section 7).
+     - The step lines of ``make test`` (gds, lef, pinaccess, extract, lib,
+       block, pytest, fo4, cin and signoff) and char's cost print of
+       processes, transients and CPU seconds for each cell and corner.
+       tests/test_step_rule.py holds the rule to 1 % of a 0.25 ps
+       reference.

@@ -17,7 +17,7 @@ WCS_LIB = ROOT / "lib" / "hvcells_ss_2p97V_125C.lib"
 TINY_REPORT = CASES / "block_timing_tiny.rpt"
 
 # delay of the tiny design's u1 A rise to Y fall at wcs, as OpenSTA reported it
-TINY_DELAY = 0.17929
+TINY_DELAY = 0.17944
 
 
 def small(text=None):
@@ -133,9 +133,9 @@ def test_mistakes_miss_the_tolerance():
 
 def test_report_of_the_tiny_design():
     report = timing.parse_report(TINY_REPORT.read_text())
-    assert timing.worst(report.setup, "setup") == ("output_setup", "q", 6.44438)
-    assert timing.worst(report.hold, "hold") == ("hold", "r0/D", 1.46935)
-    assert timing.worst(report.reg2reg, "register-to-register")[2] == 8.39063
+    assert timing.worst(report.setup, "setup") == ("output_setup", "q", 6.44424)
+    assert timing.worst(report.hold, "hold") == ("hold", "r0/D", 1.46955)
+    assert timing.worst(report.reg2reg, "register-to-register")[2] == 8.39022
     assert report.period == 10.0
     assert [pin.name for pin in report.path] == ["clk", "r0/CLK", "r0/Q", "u1/A", "u1/Y", "q"]
 
@@ -171,7 +171,7 @@ def test_report_picks_the_least_slack_in_either_order(label):
 def test_delay_calculation_of_the_slowest_when_case_is_used(order):
     text = TINY_REPORT.read_text()
     line = next(line for line in text.splitlines() if line.startswith("sta: dcalc u1 A Y ^ v"))
-    faster = "sta: dcalc u1 A Y ^ v ceff 0.02025 delay 0.15000"
+    faster = "sta: dcalc u1 A Y ^ v ceff 0.02028 delay 0.15000"
     both = f"{faster}\n{line}" if order == "before" else f"{line}\n{faster}"
     report = timing.parse_report(text.replace(line, both))
     arcs = timing.path_arcs(report, parse(WCS_LIB.read_text()))
@@ -199,12 +199,12 @@ def test_report_missing_delay_calculation_fails():
 
 
 @pytest.mark.parametrize("old, new", [
-    ("sta: worst_setup_ns 6.44438", "sta: worst_setup_ns 6.4x438"),
-    ("sta: worst_setup_ns 6.44438", "sta: worst_setup_ns 6.54438"),
+    ("sta: worst_setup_ns 6.44424", "sta: worst_setup_ns 6.4x424"),
+    ("sta: worst_setup_ns 6.44424", "sta: worst_setup_ns 6.54424"),
     ("sta: unit time ns", "sta: unit time ps"),
     ("sta: clock clk period 10.00000", "sta clock clk period 10.00000"),
-    ("0.17929    1.55529 v u1/Y", "0.17929 v u1/Y"),
-    ("sta: dcalc u1 A Y ^ v ceff 0.02025 delay 0.17929", "sta: dcalc u1 A Y ^ v ceff 0.02025 delay 0.27929"),
+    ("0.17944    1.55543 v u1/Y", "0.17944 v u1/Y"),
+    ("sta: dcalc u1 A Y ^ v ceff 0.02028 delay 0.17944", "sta: dcalc u1 A Y ^ v ceff 0.02028 delay 0.27944"),
 ])
 def test_garbled_report_fails(old, new):
     text = TINY_REPORT.read_text()

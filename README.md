@@ -175,7 +175,7 @@ agrees with the SIZE of sg13g2_dfrbp_1 in the kit's LEF (13.92 x 3.78 um).
 
 | Cell       | Area (um2) | Clock to output (ps) | Setup (ps) | Hold (ps) | Leakage (pW) | Kit cell       | Area (um2) | Clock to output (ps) | Setup (ps) | Hold (ps) | Leakage (pW) |
 |------------|-----------:|---------------------:|-----------:|----------:|-------------:|----------------|-----------:|---------------------:|-----------:|----------:|-------------:|
-| hv_dfrbp_1 |     156.04 |                895.5 |       74.5 |      85.0 |         5.67 | sg13g2_dfrbp_1 |      52.62 |                243.4 |      123.0 |     -38.8 |          652 |
+| hv_dfrbp_1 |     156.04 |                895.6 |       74.5 |      85.0 |         5.67 | sg13g2_dfrbp_1 |      52.62 |                243.4 |      123.0 |     -38.8 |          652 |
 
 hv_dfrbp_1 is 3.0 times the area of sg13g2_dfrbp_1 and 1 % smaller than
 the 22.08 x 7.14 um (157.65 um2) dfrbp_1 of a dedicated-row thick-oxide
@@ -305,6 +305,7 @@ B low, for example). It comes from one run for each such state, in which
 the input rises and falls twice and the second cycle is measured, because
 a node that the side state leaves floating starts from its operating point
 only in the first.
+
 tests/test_power.py compares OpenSTA's report_power over a VCD of a
 sequence with the VDDH energy that ngspice integrates over the same
 sequence.
@@ -385,13 +386,29 @@ for every input state and both stored values (12 states, since RESET_B low
 stores only 0), each an operating point from nodesets for its state, and
 char stops when a state does not hold its value.
 
-In the run of 2026-12-20 after the flip-flop's clock trunks were moved out
-of the VDDH bands (8 workers, 450 s), char made 1,922 ngspice runs for the
-five cells at three corners. hv_dfrbp_1 took 1,793 constraint trials (594
-at tt, 610 at wcs, 589 at bcf), 6 arc passes, 36 leakage points and 3 pin
-energy runs. The run took 52.8 CPU minutes (user time of `make lib`),
-against 32 for the four other cells alone in the last run before the
-flip-flop was added.
+char prints its cost for each cell and corner: ngspice processes, transient
+analyses and the CPU seconds of the ngspice processes (user and system
+time, read when each process ends). The figures of the `make lib` run of
+2026-12-20 on 8 workers (140 s) are given in the table below.
+
+| Cell         | Processes per corner | Transients (tt, wcs, bcf) | CPU s (tt, wcs, bcf)  |
+|--------------|---------------------:|---------------------------|-----------------------|
+| hv_inv_1     |                    2 | 25, 25, 25                | 1.3, 1.2, 1.1         |
+| hv_nand2_1   |                    5 | 60, 60, 60                | 5.9, 5.6, 4.6         |
+| hv_andxor3_1 |                   13 | 220, 220, 220             | 76.1, 62.8, 77.8      |
+| hv_dfrbp_1   |                   78 | 648, 663, 644             | 237.6, 238.0, 252.9   |
+| hv_tap_1     |                    1 | 0, 0, 0                   | 0.1, 0.1, 0.1         |
+
+The whole run took 297 processes, 2,870 transients and 965 CPU seconds
+(16.1 CPU minutes). A second run on 4 workers, under `/usr/bin/time` and
+beside other jobs, took 19.1 CPU minutes for char with its ngspice
+processes, of which 18.9 were ngspice. The same five cells took 1,922
+processes and 66.3 CPU minutes (user and system time of char,
+`/usr/bin/time`) before the step rule and the shared search process, in a
+run of the same day at commit fdf509d. The flip-flop's constraint searches are most of the cost, with
+593, 608 and 589 trials at tt, wcs and bcf, one process for each of the
+63 table points of a corner.
+
 tests/test_dfrbp_sweep.py simulates setup and hold of D rising at tt, at
 0.25 ns on both pins, again in a deck written apart from char, over offsets
 0.5 ps apart. It finds where Q stops being correct and holds the tables to
@@ -491,13 +508,13 @@ is routed as a signal net and is propagated. The slacks are listed below
 
 | Corner | Liberty                   | Worst setup (ns) | Worst hold (ns) | Register to register setup (ns) |
 |--------|---------------------------|-----------------:|----------------:|--------------------------------:|
-| tt     | hvcells_tt_3p30V_25C.lib  |           5.9032 |          1.0988 |                          7.9867 |
-| wcs    | hvcells_ss_2p97V_125C.lib |           4.8021 |          1.5455 |                          6.8549 |
-| bcf    | hvcells_ff_3p63V_m40C.lib |           6.4844 |          0.7735 |                          8.5434 |
+| tt     | hvcells_tt_3p30V_25C.lib  |           5.9028 |          1.0991 |                          7.9861 |
+| wcs    | hvcells_ss_2p97V_125C.lib |           4.8015 |          1.5459 |                          6.8541 |
+| bcf    | hvcells_ff_3p63V_m40C.lib |           6.4841 |          0.7737 |                          8.5432 |
 
 The worst setup path ends at `parity` at every corner, where the SDC's
 2 ns output delay sets the budget. The block's highest clock frequency at
-wcs is 318.0 MHz, taken as 1 / (10 ns - 6.8549 ns) over the register to
+wcs is 317.9 MHz, taken as 1 / (10 ns - 6.8541 ns) over the register to
 register paths alone. Every combinational arc of the wcs critical path is
 read again from the wcs Liberty tables at the slew and the effective load
 that OpenSTA used, and must agree within 1 ps. The u_low arc (hv_andxor3_1,
