@@ -18,7 +18,7 @@ SIGNOFF ?= signoff
 CELLS := $(shell $(PYTHON) -c 'import tomllib; print(*tomllib.load(open("signoff/hvcells.toml", "rb"))["library"]["cells"])')
 $(if $(CELLS),,$(error signoff/hvcells.toml lists no cells))
 GDS   := $(foreach cell,$(CELLS),build/gds/$(cell).gds)
-PCELLS := $(wildcard pcells/*.py) spec/template.toml
+PCELLS := $(wildcard pcells/*.py) spec/template.toml char/config.py
 
 # Liberty files as the locked corners name them
 LIBS    := $(patsubst lib/%,build/lib/%,$(shell sed -n 's/^lib *= *\["\(.*\)"\]/\1/p' signoff/hvcells.limits.toml))

@@ -61,7 +61,7 @@ wcs and bcf. The results of ``signoff run signoff/hvcells.toml`` (run of
      - Pass at tt, wcs and bcf
      - Pass at tt, wcs and bcf
      - Open under a 'tool:' row. In 18 of its delay and slew items the
-       tables exceed signoff's runs by 5.1 to 13.4 %, because signoff holds
+       tables exceed signoff's runs by 5.2 to 13.5 %, because signoff holds
        B and C with ideal sources and char holds them through hv_inv_1.
        tests/test_andxor3.py stands in
      - Pass at tt, wcs and bcf, constraints included
