@@ -3,7 +3,6 @@
 # ----------------------------------------------------------------------------
 
 import argparse
-import resource
 import sys
 from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass
@@ -94,26 +93,20 @@ def output_edges(job, point, twin):
     return {(job.arc.output, rising): point.in_rise, (job.arc.output, falling): point.in_fall}
 
 
-def children_cpu():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
-
-
 def transient(case, corner_name, point, step, extracted, folder):
     """One run of an arc of the study at one grid point and largest step."""
     cell, related, output, side = case
     corner = [one for one in config.corners() if one.name == corner_name][0]
     job = arc_job(cell, related, output, side, corner, extracted, folder)
-    before = children_cpu()
+    booked = len(spice.costs())
     points = arcs.run_arc(job, {(0, 0): step}, (point[0],), (point[1],))
-    cpu = children_cpu() - before
+    cpu = sum(cost.cpu for cost in spice.costs()[booked:])
     twin = getattr(job, "twin", {}).get((0, 0))
     return Run(output_edges(job, points[(0, 0)], twin), points[(0, 0)].time_points, cpu)
 
 
 def run_one(task):
-    """One run in a worker process of its own, so the CPU time of the
-    children it has waited for is that of this run alone."""
+    """One run in a worker process of its own, whose cost ledger holds this run alone."""
     case, corner_name, point, kind, extracted, folder = task
     return transient(case, corner_name, point, STEPS[kind], extracted, folder)
 
