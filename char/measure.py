@@ -157,6 +157,25 @@ def driver_lines(driver, value):
             f"cnet_{driver.pin} side_{driver.pin} 0 {driver.load * PF:g}"]
 
 
+def side_lines(side, drivers):
+    """(includes, sources) that hold each side input at its value.
+
+    A side input named in drivers is held through its driving cell, whose
+    netlist is included and which has a VDDH of its own, so that its energy
+    stays out of the cell's. The others come from ideal sources."""
+    drivers = {driver.pin: driver for driver in drivers if driver.pin in side}
+    includes = [f'.include "{path}"' for path in sorted({str(driver.netlist) for driver in drivers.values()})]
+    if drivers:
+        includes.append("vvddh_drive vddh_drive 0 {vdd}")
+    sources = []
+    for pin, value in side.items():
+        if pin in drivers:
+            sources += driver_lines(drivers[pin], value)
+        else:
+            sources.append(f"vside_{pin} side_{pin} 0 {'{vdd}' if value else '0'}")
+    return includes, sources
+
+
 def arc_deck(cell, ports, netlist, corner, arc, slews, loads, steps, drivers=()):
     """One ngspice deck that runs the (slew, load) points of an arc, each at its largest step in steps.
 
@@ -166,19 +185,12 @@ def arc_deck(cell, ports, netlist, corner, arc, slews, loads, steps, drivers=())
              step_option()]
     lines.append(f'.include "{netlist}"')
     side = dict(arc.side)
-    drivers = {driver.pin: driver for driver in drivers if driver.pin in side}
-    for path in sorted({str(driver.netlist) for driver in drivers.values()}):
-        lines.append(f'.include "{path}"')
-    if drivers:
-        lines.append("vvddh_drive vddh_drive 0 {vdd}")
+    includes, sources = side_lines(side, drivers)
+    lines += includes
     lines.append(".param slew=1n cload=1f hold=1n")
     lines.append(".param ramp='slew/0.6' t2='{:g}+ramp+hold'".format(T1))
     lines.append(f"vin in 0 pwl(0 0 {T1:g} 0 '{T1:g}+ramp' {{vdd}} 't2' {{vdd}} 't2+ramp' 0)")
-    for pin, value in side.items():
-        if pin in drivers:
-            lines += driver_lines(drivers[pin], value)
-        else:
-            lines.append(f"vside_{pin} side_{pin} 0 {'{vdd}' if value else '0'}")
+    lines += sources
     named = {arc.related: "in", **{pin: f"side_{pin}" for pin in side}}
     lines.append(instance(cell, ports, named, "out_"))
     lines.append(f"cload out_{arc.output} 0 {{cload}}")
@@ -213,33 +225,37 @@ def arc_deck(cell, ports, netlist, corner, arc, slews, loads, steps, drivers=())
 #  Edges from waveforms
 # ============================================================================
 
-def read_wave(path):
-    """Time, input and output columns of a wrdata file."""
+def read_columns(path, signals, error=spice.SimulationError):
+    """Time and one column per signal of a wrdata file, as lists of floats."""
     path = Path(path)
     try:
         text = path.read_text()
-    except OSError as error:
-        raise spice.SimulationError(f"{path}: can't read the waveform ({error.strerror})") from None
+    except OSError as failure:
+        raise error(f"{path}: can't read the waveform ({failure.strerror})") from None
     lines = text.splitlines()
-    if not lines or lines[0].split()[:1] != ["time"] or len(lines[0].split()) != 3:
-        raise spice.SimulationError(f"{path}: no 'time v(in) v(out)' heading")
-    times, inputs, outputs = [], [], []
+    width = signals + 1
+    if not lines or lines[0].split()[:1] != ["time"] or len(lines[0].split()) != width:
+        raise error(f"{path}: the heading does not name time and {signals} signals")
+    columns = [[] for _ in range(width)]
     for number, line in enumerate(lines[1:], 2):
-        words = line.split()
         try:
-            values = [float(word) for word in words]
+            values = [float(word) for word in line.split()]
         except ValueError:
-            raise spice.SimulationError(f"{path}:{number}: unreadable line {line.strip()!r}") from None
-        if len(values) != 3 or not all(math.isfinite(value) for value in values):
-            raise spice.SimulationError(f"{path}:{number}: needs three finite values")
-        if times and values[0] < times[-1]:
-            raise spice.SimulationError(f"{path}:{number}: time runs backwards")
-        times.append(values[0])
-        inputs.append(values[1])
-        outputs.append(values[2])
-    if len(times) < 2:
-        raise spice.SimulationError(f"{path}: fewer than two time points")
-    return times, inputs, outputs
+            raise error(f"{path}:{number}: unreadable line {line.strip()!r}") from None
+        if len(values) != width or not all(math.isfinite(value) for value in values):
+            raise error(f"{path}:{number}: needs {width} finite values")
+        if columns[0] and values[0] < columns[0][-1]:
+            raise error(f"{path}:{number}: time runs backwards")
+        for column, value in zip(columns, values):
+            column.append(value)
+    if len(columns[0]) < 2:
+        raise error(f"{path}: fewer than two time points")
+    return columns
+
+
+def read_wave(path):
+    """Time, input and output columns of a wrdata file."""
+    return tuple(read_columns(path, 2))
 
 
 def crossings(times, values, level, start, end):
@@ -459,21 +475,14 @@ def still_deck(cell, ports, netlist, corner, edge, outputs, slews, drivers=()):
     lines = [spice.header(corner, f"input {edge.related} of {cell} moving no output at {corner.name}"),
              step_option(), f'.include "{netlist}"']
     side = dict(edge.side)
-    drivers = {driver.pin: driver for driver in drivers if driver.pin in side}
-    for path in sorted({str(driver.netlist) for driver in drivers.values()}):
-        lines.append(f'.include "{path}"')
-    if drivers:
-        lines.append("vvddh_drive vddh_drive 0 {vdd}")
+    includes, sources = side_lines(side, drivers)
+    lines += includes
     lines.append(".param slew=1n hold=1n")
     lines.append(".param ramp='slew/0.6' period='ramp+hold'")
     lines.append("vin in 0 pwl(0 0 " + " ".join(
         f"'{T1:g}+{n}*period' {level} '{T1:g}+{n}*period+ramp' {rail}"
         for n, (level, rail) in enumerate([("0", "{vdd}"), ("{vdd}", "0")] * 2)) + ")")
-    for pin, value in side.items():
-        if pin in drivers:
-            lines += driver_lines(drivers[pin], value)
-        else:
-            lines.append(f"vside_{pin} side_{pin} 0 {'{vdd}' if value else '0'}")
+    lines += sources
     named = {edge.related: "in", **{pin: f"side_{pin}" for pin in side}}
     lines.append(instance(cell, ports, named, "out_"))
     for port in outputs:

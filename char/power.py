@@ -11,8 +11,8 @@ from pathlib import Path
 
 from . import spice
 from .config import SUPPLIES
-from .measure import NS, PF, crossings, driver_lines, instance, point_budget, ramp_of
-from .sequential import nodeset, start_levels
+from .measure import NS, PF, crossings, driver_lines, instance, point_budget, ramp_of, read_columns
+from .sequential import Wave, nodeset, start_levels
 
 # Stimulus of every sequence
 PERIOD = 10e-9
@@ -99,12 +99,11 @@ def toggle_sequence(cell, pin, held, moves, drivers=(), before=None):
 # ============================================================================
 
 def pwl(high, starts, ramp, vdd):
-    level = vdd if high else 0.0
-    points = [(0.0, level)]
+    """PWL text of a level that toggles with a ramp starting at each time of starts."""
+    wave = Wave(vdd, high)
     for start in starts:
-        points += [(start, level), (start + ramp, vdd - level)]
-        level = vdd - level
-    return " ".join(f"{t:.6g} {v:.6g}" for t, v in points)
+        wave.edge(start + ramp / 2, ramp, not wave.level)
+    return wave.values()
 
 
 def deck(sequence, netlist, ports, corner):
@@ -150,25 +149,7 @@ def deck(sequence, netlist, ports, corner):
 
 def read_waves(path, signals):
     """{signal: (times, volts)} from a wrdata file of one time column and a column per signal."""
-    path = Path(path)
-    try:
-        lines = path.read_text().splitlines()
-    except OSError as error:
-        raise PowerCheckError(f"{path}: can't read the waves ({error.strerror})") from None
-    if not lines or len(lines[0].split()) != len(signals) + 1:
-        raise PowerCheckError(f"{path}: heading does not name time and {len(signals)} signals")
-    columns = [[] for _ in range(len(signals) + 1)]
-    for number, line in enumerate(lines[1:], 2):
-        try:
-            values = [float(word) for word in line.split()]
-        except ValueError:
-            raise PowerCheckError(f"{path}:{number}: unreadable line {line.strip()!r}") from None
-        if len(values) != len(columns) or not all(map(math.isfinite, values)):
-            raise PowerCheckError(f"{path}:{number}: needs {len(columns)} finite values")
-        for column, value in zip(columns, values):
-            column.append(value)
-    if len(columns[0]) < 2:
-        raise PowerCheckError(f"{path}: fewer than two time points")
+    columns = read_columns(path, len(signals), PowerCheckError)
     return {signal: (columns[0], columns[n + 1]) for n, signal in enumerate(signals)}
 
 

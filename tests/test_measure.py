@@ -101,8 +101,8 @@ def test_output_that_never_switches_fails():
     ("", "heading"),
     (" time v(in)\n 0 0\n", "heading"),
     (" time v(in) v(out)\n 0 0 0\n 1e-9 0 abc\n", "unreadable line"),
-    (" time v(in) v(out)\n 0 0 0\n 1e-9 0\n", "three finite values"),
-    (" time v(in) v(out)\n 0 0 0\n 1e-9 0 nan\n", "three finite values"),
+    (" time v(in) v(out)\n 0 0 0\n 1e-9 0\n", "needs 3 finite values"),
+    (" time v(in) v(out)\n 0 0 0\n 1e-9 0 nan\n", "needs 3 finite values"),
     (" time v(in) v(out)\n 2e-9 0 0\n 1e-9 0 0\n", "time runs backwards"),
     (" time v(in) v(out)\n 0 0 0\n", "fewer than two"),
 ])
