@@ -11,6 +11,10 @@ $(error PYTHON_EXE is not set; it must name a Python 3.11 with the klayout modul
 endif
 export PDK_ROOT
 PYTHON := $(PYTHON_EXE)
+
+# a recipe that fails leaves no target that a later make takes as built
+.DELETE_ON_ERROR:
+
 VENV   := build/venv
 SIGNOFF ?= signoff
 
@@ -21,7 +25,7 @@ GDS   := $(foreach cell,$(CELLS),build/gds/$(cell).gds)
 PCELLS := $(wildcard pcells/*.py) spec/template.toml char/config.py
 
 # Liberty files as the locked corners name them
-LIBS    := $(patsubst lib/%,build/lib/%,$(shell sed -n 's/^lib *= *\["\(.*\)"\]/\1/p' signoff/hvcells.limits.toml))
+LIBS    := $(patsubst lib/%,build/lib/%,$(shell $(PYTHON) -c 'import tomllib; print(*(lib for corner in tomllib.load(open("signoff/hvcells.limits.toml", "rb"))["corner"] for lib in corner.get("lib", [])))'))
 $(if $(LIBS),,$(error signoff/hvcells.limits.toml names no Liberty file))
 TT_LIB  := $(strip $(foreach lib,$(LIBS),$(if $(findstring _tt_,$(notdir $(lib))),$(lib))))
 $(if $(filter 1,$(words $(TT_LIB))),,$(error signoff/hvcells.limits.toml names no single tt Liberty file))
@@ -46,7 +50,8 @@ $(foreach cell,$(CELLS),$(eval $(call gds_rule,$(cell))))
 
 lef: build/lef/hvcells.lef
 
-build/lef/hvcells.lef: $(GDS) lef/abstract.py $(foreach cell,$(CELLS),cells/$(cell)/cell.toml)
+build/lef/hvcells.lef $(foreach cell,$(CELLS),build/lef/$(cell).lef) &: $(GDS) lef/abstract.py \
+    $(foreach cell,$(CELLS),cells/$(cell)/cell.toml cells/$(cell)/$(cell).spice) spec/template.toml
 	$(PYTHON) lef/abstract.py $(CELLS)
 
 # every signal pin reached by the detailed router, each cell in all four row orientations

@@ -6,6 +6,10 @@ import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from pcells.textfile import read_text
+
+from . import logic
+
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "hvcells.limits.toml"
 
@@ -54,10 +58,9 @@ class CellSpec:
 
 
 def _read_toml(path):
+    text = read_text(path, ConfigError, "file")
     try:
-        return tomllib.loads(Path(path).read_text())
-    except OSError as error:
-        raise ConfigError(f"{path}: can't read ({error.strerror})") from None
+        return tomllib.loads(text)
     except tomllib.TOMLDecodeError as error:
         raise ConfigError(f"{path}: not valid TOML ({error})") from None
 
@@ -95,12 +98,9 @@ def cell(name, folder=None):
         raise ConfigError(f"{folder}/cell.toml: pins of unknown direction {bad}")
     inputs = [pin for pin, kind in pins.items() if kind == "input"]
     outputs = [pin for pin, kind in pins.items() if kind == "output"]
-    functions = data.get("function", {})
-    missing = [pin for pin in outputs if pin not in functions]
-    if missing:
-        raise ConfigError(f"{folder}/cell.toml: outputs {missing} have no function")
-    drivers, load = side_drivers(data.get("char", {}), inputs, f"{folder}/cell.toml")
     kind = data.get("kind", "logic")
+    functions = output_functions(data.get("function", {}), inputs, outputs, kind, f"{folder}/cell.toml")
+    drivers, load = side_drivers(data.get("char", {}), inputs, f"{folder}/cell.toml")
     ff, storage = data.get("ff", {}), data.get("storage", {})
     if (kind == "flip_flop") != bool(ff):
         raise ConfigError(f"{folder}/cell.toml: a flip_flop needs an [ff] table, and only it")
@@ -109,6 +109,32 @@ def cell(name, folder=None):
     if ff:
         flip_flop_tables(ff, storage, f"{folder}/cell.toml")
     return CellSpec(name, kind, inputs, outputs, dict(functions), drivers, load, dict(ff), dict(storage))
+
+
+def output_functions(functions, inputs, outputs, kind, where):
+    """[function]: one expression of the inputs for each output, and nothing else."""
+    if not isinstance(functions, dict):
+        raise ConfigError(f"{where}: [function] must be a table")
+    missing = [pin for pin in outputs if pin not in functions]
+    if missing:
+        raise ConfigError(f"{where}: outputs {missing} have no function")
+    strangers = sorted(set(functions) - set(outputs))
+    if strangers:
+        raise ConfigError(f"{where}: [function] names {strangers}, which are no outputs")
+
+    # a flip-flop's outputs follow its state
+    names = set(inputs) | ({"IQ", "IQN"} if kind == "flip_flop" else set())
+    for pin, text in functions.items():
+        if not isinstance(text, str):
+            raise ConfigError(f"{where}: the function of {pin} must be a string, not {text!r}")
+        try:
+            unknown = logic.pins_of(logic.parse(text)) - names
+        except logic.FunctionError as error:
+            raise ConfigError(f"{where}: function of {pin}: {error}") from None
+        if unknown:
+            raise ConfigError(f"{where}: the function of {pin} names {sorted(unknown)}, "
+                              f"which are no inputs")
+    return dict(functions)
 
 
 def flip_flop_tables(ff, storage, where):

@@ -14,6 +14,8 @@ class FunctionError(ValueError):
 
 
 def _tokens(text):
+    if not isinstance(text, str):
+        raise FunctionError(f"a function must be a string, not {text!r}")
     position, tokens = 0, []
     text = text.rstrip()
     while position < len(text):

@@ -7,6 +7,8 @@ import math
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from pcells.textfile import read_text
+
 from . import spice
 from .config import SUPPLIES
 from .logic import condition, evaluate, parse, states
@@ -228,10 +230,7 @@ def arc_deck(cell, ports, netlist, corner, arc, slews, loads, steps, drivers=())
 def read_columns(path, signals, error=spice.SimulationError):
     """Time and one column per signal of a wrdata file, as lists of floats."""
     path = Path(path)
-    try:
-        text = path.read_text()
-    except OSError as failure:
-        raise error(f"{path}: can't read the waveform ({failure.strerror})") from None
+    text = read_text(path, error, "waveform")
     lines = text.splitlines()
     width = signals + 1
     if not lines or lines[0].split()[:1] != ["time"] or len(lines[0].split()) != width:

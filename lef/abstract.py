@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------------
 
 import argparse
+import os
 import sys
 from pathlib import Path
 
@@ -35,10 +36,10 @@ def subckt_ports(schematic, name):
         raise AbstractError(str(error)) from None
 
 
-def directions(name):
+def directions(name, folder=None):
     """Signal pin directions from the cell's cell.toml."""
     try:
-        spec = config.cell(name)
+        spec = config.cell(name, folder)
     except config.ConfigError as error:
         raise AbstractError(str(error)) from None
     return {**{pin: "INPUT" for pin in spec.inputs}, **{pin: "OUTPUT" for pin in spec.outputs}}
@@ -63,51 +64,67 @@ ROUTING = [name for metal in layers.METALS
 
 def connectivity(layout, cell):
     """Nets of the cell through diffusion, poly, contacts, metals and vias."""
-    l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, cell, []))
+    extractor = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, cell, []))
 
     def drawn(name):
-        return l2n.make_polygon_layer(layers.layer(layout, name), name)
+        return extractor.make_polygon_layer(layers.layer(layout, name), name)
 
     activ, poly, contact = drawn("Activ"), drawn("GatPoly"), drawn("Cont")
     diffusion = activ - poly
-    l2n.register(diffusion, "diffusion")
+    extractor.register(diffusion, "diffusion")
     metals = {metal: drawn(metal) for metal in layers.METALS}
     for region in (diffusion, poly, contact, *metals.values()):
-        l2n.connect(region)
-    l2n.connect(contact, diffusion)
-    l2n.connect(contact, poly)
-    l2n.connect(contact, metals["Metal1"])
+        extractor.connect(region)
+    extractor.connect(contact, diffusion)
+    extractor.connect(contact, poly)
+    extractor.connect(contact, metals["Metal1"])
     cuts = {}
     for via, (lower, upper) in layers.VIAS.items():
         cut = cuts[via] = drawn(via)
-        l2n.connect(cut)
-        l2n.connect(cut, metals[lower])
-        l2n.connect(cut, metals[upper])
-    l2n.extract_netlist()
-    return l2n, metals, cuts, {"GatPoly": poly, "diffusion": diffusion, "Activ": activ}
+        extractor.connect(cut)
+        extractor.connect(cut, metals[lower])
+        extractor.connect(cut, metals[upper])
+    extractor.extract_netlist()
+    return extractor, metals, cuts, {"GatPoly": poly, "diffusion": diffusion, "Activ": activ}
 
 
-def net_metal(layout, cell, points):
+def net_metal(layout, cell, points, row_joined=()):
     """Metal and vias of each port's own net, from its label points, as {port: {layer: Region}},
-    and each port's gate and diffusion area in um2, as {port: (gate, diffusion)}."""
-    l2n, metals, cuts, devices = connectivity(layout, cell)
+    and each port's gate and diffusion area in um2, as {port: (gate, diffusion)}.
+
+    A port may label more than one net only where every such label is in
+    row_joined, the labels of the outer ground rails that the row joins."""
+    extractor, metals, cuts, devices = connectivity(layout, cell)
     activ = db.Region(cell.begin_shapes_rec(layers.layer(layout, "Activ")))
     owner = {}
+    net_of = {}
     found = {}
     areas = {}
+    seen = set()
     for name, metal, point in points:
-        net = l2n.probe_net(metals[metal], point)
+        net = extractor.probe_net(metals[metal], point)
         if net is None:
             raise AbstractError(f"{cell.name}: label {name} lies on no {metal} shape")
         key = net.cluster_id
         if owner.setdefault(key, name) != name:
             raise AbstractError(f"{cell.name}: ports {owner[key]} and {name} are one net")
+
+        # a second label of a port must sit on the net of its first
+        first = net_of.setdefault(name, (key, (name, metal, point)))
+        if first[0] != key and not (first[1] in row_joined and (name, metal, point) in row_joined):
+            raise AbstractError(f"{cell.name}: port {name} labels two nets that the cell does not "
+                                f"join, one at {point.to_dtype(layout.dbu)} on {metal}")
+        if (name, key) in seen:
+            continue
+        seen.add((name, key))
+
         shapes = found.setdefault(name, {each: db.Region() for each in ROUTING})
         for each, region in {**metals, **cuts}.items():
-            shapes[each] += l2n.shapes_of_net(net, region, True)
-        gate = (l2n.shapes_of_net(net, devices["GatPoly"], True) & activ).area()
-        diffusion = l2n.shapes_of_net(net, devices["diffusion"], True).area()
-        areas[name] = (gate * layout.dbu ** 2, diffusion * layout.dbu ** 2)
+            shapes[each] += extractor.shapes_of_net(net, region, True)
+        gate = (extractor.shapes_of_net(net, devices["GatPoly"], True) & activ).area()
+        diffusion = extractor.shapes_of_net(net, devices["diffusion"], True).area()
+        total = areas.get(name, (0.0, 0.0))
+        areas[name] = (total[0] + gate * layout.dbu ** 2, total[1] + diffusion * layout.dbu ** 2)
     return found, areas
 
 
@@ -161,7 +178,12 @@ def macro(layout, cell, template, ports):
         raise AbstractError(f"{cell.name}: pins {extra} are not ports")
 
     # each port's own net, and every other metal as obstruction
-    owned, areas = net_metal(layout, cell, points)
+    half_rail = round(template.rail_width / 2 / dbu)
+    outer = (0, round(template.height / dbu))
+    row_joined = {(name, metal, point) for name, metal, point in points
+                  if name == template.ground and metal == "Metal1"
+                  and any(abs(point.y - y) <= half_rail for y in outer)}
+    owned, areas = net_metal(layout, cell, points, row_joined)
     for (name, metal), region in pins.items():
         owned[name][metal] += region
     drawn, ported, obstruction = {}, {}, {}
@@ -250,31 +272,49 @@ def uncovered(name, text, drawn, dbu):
             raise AbstractError(f"{name}: {metal} at {box} is in no PORT and no OBS")
 
 
-def write(cells, gds_folder, out_folder, merged, template):
+def read_gds(gds, name):
+    if not gds.is_file():
+        raise AbstractError(f"{gds}: no GDS")
+    layout = db.Layout()
+    try:
+        layout.read(str(gds))
+    except RuntimeError as error:
+        reason = str(error).split(" in Layout.read")[0]
+        raise AbstractError(f"{gds}: can't read the GDS ({reason})") from None
+    cell = layout.cell(name)
+    if cell is None:
+        raise AbstractError(f"{gds}: no cell {name}")
+    return layout, cell
+
+
+def replace(path, text):
+    """Write a whole file or leave the old one, so that a killed writer leaves no part of one."""
+    path = Path(path)
+    partial = path.with_name(f".{path.name}.partial")
+    partial.write_text(text)
+    os.replace(partial, path)
+
+
+def write(cells, gds_folder, out_folder, merged, template, cell_folder=ROOT / "cells"):
     out_folder = Path(out_folder)
     out_folder.mkdir(parents=True, exist_ok=True)
-    texts = []
+    texts = {}
     for name in cells:
-        gds = Path(gds_folder) / f"{name}.gds"
-        if not gds.is_file():
-            raise AbstractError(f"{gds}: no GDS")
-        layout = db.Layout()
-        layout.read(str(gds))
-        cell = layout.cell(name)
-        if cell is None:
-            raise AbstractError(f"{gds}: no cell {name}")
-        kinds = directions(name)
+        layout, cell = read_gds(Path(gds_folder) / f"{name}.gds", name)
+        kinds = directions(name, Path(cell_folder) / name)
         for supply in (template.ground, template.pass_through, template.high_supply):
             kinds[supply] = "INOUT"
-        order = subckt_ports(ROOT / "cells" / name / f"{name}.spice", name)
+        order = subckt_ports(Path(cell_folder) / name / f"{name}.spice", name)
         unknown = [port for port in order if port not in kinds]
         if unknown:
             raise AbstractError(f"{name}: ports {unknown} are in no model")
         ports = {port: kinds[port] for port in order}
-        text = macro(layout, cell, template, ports)
-        (out_folder / f"{name}.lef").write_text(HEADER + "\n" + text + "\nEND LIBRARY\n")
-        texts.append(text)
-    Path(merged).write_text(HEADER + "\n" + "\n".join(texts) + "\nEND LIBRARY\n")
+        texts[name] = macro(layout, cell, template, ports)
+
+    # written once every cell is read, so that a refusal leaves no new file
+    for name, text in texts.items():
+        replace(out_folder / f"{name}.lef", HEADER + "\n" + text + "\nEND LIBRARY\n")
+    replace(merged, HEADER + "\n" + "\n".join(texts.values()) + "\nEND LIBRARY\n")
 
 
 def main():
@@ -284,9 +324,10 @@ def main():
     parser.add_argument("--out", default=str(ROOT / "build" / "lef"))
     parser.add_argument("--merged", default=str(ROOT / "build" / "lef" / "hvcells.lef"))
     parser.add_argument("--spec", default=str(tpl.SPEC))
+    parser.add_argument("--sources", default=str(ROOT / "cells"), help="folder of the cells' sources")
     args = parser.parse_args()
     try:
-        write(args.cells, args.gds, args.out, args.merged, tpl.load(args.spec))
+        write(args.cells, args.gds, args.out, args.merged, tpl.load(args.spec), args.sources)
     except (AbstractError, tpl.TemplateError, OSError) as error:
         print(f"abstract: {error}", file=sys.stderr)
         return 1

@@ -14,7 +14,8 @@ from . import hvcells_pcells as pc
 from . import rules as r
 from . import template as tpl
 from . import upset
-from .netlist import ContinuationError, logical_lines
+from .netlist import ContinuationError, StructureError, logical_lines, subckt
+from .textfile import read_text
 
 ROOT = tpl.ROOT
 
@@ -96,32 +97,26 @@ class NetlistError(ValueError):
     pass
 
 
+def read_subckt(path, name):
+    """Ports and element lines of .subckt NAME in a SPICE file."""
+    try:
+        return subckt(logical_lines(read_text(path, NetlistError, "netlist")), name)
+    except (ContinuationError, StructureError) as error:
+        raise NetlistError(f"{path}: {error}") from None
+
+
 def subckt_ports(path, name):
     """Port order of .subckt NAME in a SPICE file."""
-    try:
-        lines = logical_lines(Path(path).read_text())
-    except OSError as error:
-        raise NetlistError(f"{path}: can't read ({error.strerror})") from None
-    except ContinuationError as error:
-        raise NetlistError(f"{path}: {error}") from None
-    for line in lines:
-        words = line.split()
-        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1] == name:
-            return words[2:]
-    raise NetlistError(f"{path}: no .subckt {name}")
+    return read_subckt(path, name)[0]
 
 
 _DEVICE = re.compile(r"^\s*(x\S+)\s+(.*)$", re.IGNORECASE)
 
 
-def schematic_devices(path):
-    """(name, model, w, l) of each MOS in a SPICE schematic."""
+def schematic_devices(path, name):
+    """(name, model, w, l) of each MOS of .subckt NAME in a SPICE schematic."""
     devices = []
-    try:
-        lines = logical_lines(Path(path).read_text())
-    except ContinuationError as error:
-        raise NetlistError(f"{path}: {error}") from None
-    for line in lines:
+    for line in read_subckt(path, name)[1]:
         match = _DEVICE.match(line)
         if not match:
             continue
@@ -130,15 +125,23 @@ def schematic_devices(path):
         if model is None:
             continue
         params = dict(word.split("=", 1) for word in words if "=" in word)
-        devices.append((match.group(1).upper(), model, _microns(params["w"]), _microns(params["l"])))
+        device = match.group(1).upper()
+        missing = [key for key in ("w", "l") if key not in params]
+        if missing:
+            raise NetlistError(f"{path}: {device} gives no {' and no '.join(missing)}")
+        devices.append((device, model, _microns(params["w"], path, device),
+                        _microns(params["l"], path, device)))
     return devices
 
 
-def _microns(text):
-    text = text.lower().rstrip("m")
-    if text.endswith("u"):
-        return round(float(text[:-1]), 3)
-    return round(float(text) * 1e6, 3)
+def _microns(text, path, device):
+    value = text.lower().rstrip("m")
+    try:
+        if value.endswith("u"):
+            return round(float(value[:-1]), 3)
+        return round(float(value) * 1e6, 3)
+    except ValueError:
+        raise NetlistError(f"{path}: {device} has the size {text!r}, which is no length") from None
 
 
 def drawn_devices(cell):
@@ -152,7 +155,7 @@ def drawn_devices(cell):
 
 def check_devices(cell, schematic):
     """Every schematic device drawn, with its model and size; fingers may share a name."""
-    wanted = sorted(schematic_devices(schematic))
+    wanted = sorted(schematic_devices(schematic, cell.name))
     drawn = sorted(drawn_devices(cell))
     if wanted != drawn:
         missing = sorted(set(wanted) - set(drawn))

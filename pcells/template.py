@@ -9,6 +9,8 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
+from .textfile import read_text
+
 ROOT = Path(__file__).resolve().parent.parent
 SPEC = ROOT / "spec" / "template.toml"
 
@@ -74,10 +76,7 @@ _FIELDS = {
 def load(path=SPEC):
     """Read and check the template spec; raise TemplateError on any fault."""
     path = Path(path)
-    try:
-        text = path.read_text()
-    except OSError as error:
-        raise TemplateError(f"{path}: can't read the template spec ({error.strerror})") from None
+    text = read_text(path, TemplateError, "template spec")
     try:
         data = tomllib.loads(text)
     except tomllib.TOMLDecodeError as error:

@@ -12,7 +12,8 @@ from pathlib import Path
 from char.config import CELL_KEYS
 
 from . import template as tpl
-from .netlist import ContinuationError, logical_lines
+from .netlist import ContinuationError, StructureError, logical_lines, subckt
+from .textfile import read_text
 
 SPEC = tpl.ROOT / "spec" / "upset.toml"
 GRID_NM = 1000            # database units per um
@@ -41,10 +42,7 @@ class Measured:
 
 def _read_toml(path, what):
     path = Path(path)
-    try:
-        text = path.read_text()
-    except OSError as error:
-        raise UpsetError(f"{path}: can't read the {what} ({error.strerror})") from None
+    text = read_text(path, UpsetError, what)
     try:
         return tomllib.loads(text)
     except tomllib.TOMLDecodeError as error:
@@ -103,30 +101,17 @@ def schematic_nets(path, name):
     """Ports and device terminals of .subckt NAME in a SPICE schematic."""
     path = Path(path)
     try:
-        lines = logical_lines(path.read_text())
-    except OSError as error:
-        raise UpsetError(f"{path}: can't read the schematic ({error.strerror})") from None
-    except ContinuationError as error:
+        ports, body = subckt(logical_lines(read_text(path, UpsetError, "schematic")), name)
+    except (ContinuationError, StructureError) as error:
         raise UpsetError(f"{path}: {error}") from None
-    nets, inside = set(), False
-    for line in lines:
-        words = line.split()
-        keyword = words[0].lower()
-        if keyword == ".subckt" and len(words) > 1 and words[1] == name:
-            nets.update(words[2:])
-            inside = True
-        elif keyword == ".ends":
-            inside = False
-        elif inside:
-            match = _DEVICE.match(line)
-            if match:
-                terms = match.group(1).split()
-                model = next((index for index, word in enumerate(terms)
-                              if word.startswith("sg13_")), None)
-                if model is not None:
-                    nets.update(terms[:model])
-    if not nets:
-        raise UpsetError(f"{path}: no .subckt {name}")
+    nets = set(ports)
+    for line in body:
+        match = _DEVICE.match(line)
+        if match:
+            terms = match.group(1).split()
+            model = next((index for index, word in enumerate(terms) if word.startswith("sg13_")), None)
+            if model is not None:
+                nets.update(terms[:model])
     return nets
 
 
@@ -199,8 +184,8 @@ def _text(box):
 def check_cell(name, diffusions, cell_file, schematic, spec=SPEC):
     """The pairs of a cell.toml checked against the drawn diffusions, and the spec's distance."""
     pairs = load_pairs(cell_file)
-    if not pairs:
-        return [], None
     distance = load_distance(spec)
+    if not pairs:
+        return [], distance
     nets = schematic_nets(schematic, name)
     return check(pairs, diffusions, distance, nets), distance

@@ -113,6 +113,49 @@ def test_schematic_without_subckt_is_refused(tmp_path):
         abstract.subckt_ports(path, "tiny")
 
 
+def test_port_on_two_nets_is_refused(template):
+    layout, cell = small_cell([("A", PAD_A), ("A", (0.20, 4.00, 0.50, 4.50))])
+    with pytest.raises(abstract.AbstractError, match="port A labels two nets that the cell does not join"):
+        abstract.macro(layout, cell, template, {"A": "INPUT"})
+
+
+def test_ground_on_both_outer_rails_is_one_port(template):
+    top = (0.0, 7.34, 0.96, 7.78)
+    layout, cell = small_cell([("VSS", RAIL), ("VSS", top), ("A", PAD_A)])
+    text = abstract.macro(layout, cell, template, {"A": "INPUT", "VSS": "INOUT"})
+    assert sorted(port_rects(text, "VSS", "Metal1")) == [(0.0, -0.22, 0.96, 0.22), (0.0, 7.34, 0.96, 7.78)]
+
+
+@pytest.mark.parametrize("net", ["VSS", "A"])
+def test_island_beside_a_rail_is_refused(template, net):
+    """Only the ground's outer rails may be joined by the row; an inner island may not."""
+    layout, cell = small_cell([(net, RAIL), (net, (0.20, 3.50, 0.50, 4.00))])
+    with pytest.raises(abstract.AbstractError, match=f"port {net} labels two nets"):
+        abstract.macro(layout, cell, template, {net: "INOUT"})
+
+
+def test_refused_cell_leaves_the_old_abstracts(tmp_path, template):
+    """The writer reads every cell before it writes, and writes through a renamed file."""
+    out = tmp_path / "lef"
+    out.mkdir()
+    merged = out / "merged.lef"
+    merged.write_text("old\n")
+    (tmp_path / "hv_inv_1.gds").write_bytes(b"")
+    with pytest.raises(abstract.AbstractError, match="can't read the GDS"):
+        abstract.write(["hv_inv_1"], tmp_path, out, merged, template)
+    assert merged.read_text() == "old\n"
+    assert sorted(path.name for path in out.iterdir()) == ["merged.lef"]
+
+
+def test_abstracts_are_written_whole(tmp_path, template):
+    gds = ROOT / "build" / "gds"
+    assert (gds / "hv_inv_1.gds").is_file(), "run make gds first"
+    merged = tmp_path / "merged.lef"
+    abstract.write(["hv_inv_1"], gds, tmp_path, merged, template)
+    assert sorted(path.name for path in tmp_path.iterdir()) == ["hv_inv_1.lef", "merged.lef"]
+    assert merged.read_text().endswith("END hv_inv_1\n\nEND LIBRARY\n")
+
+
 def test_slanted_pin_is_refused(template):
     layout, cell = small_cell()
     pin_polygon(cell, "A", [(0.2, 1.0), (0.6, 1.0), (0.6, 1.4)], (0.5, 1.1))

@@ -175,7 +175,7 @@ def test_subckt_ports_read_continuation_lines():
 
 
 def test_schematic_devices_read_continuation_lines():
-    assert sorted(cellgen.schematic_devices(CASES / "upset_continued.spice")) == [
+    assert sorted(cellgen.schematic_devices(CASES / "upset_continued.spice", "hv_cont")) == [
         ("XN0", "sg13_hv_nmos", 0.44, 0.45), ("XP0", "sg13_hv_pmos", 2.66, 0.4)]
 
 
@@ -186,7 +186,7 @@ def test_continuation_line_first_is_refused():
     with pytest.raises(cellgen.NetlistError, match="continuation line opens the netlist"):
         cellgen.subckt_ports(path, "hv_cont")
     with pytest.raises(cellgen.NetlistError, match="continuation line opens the netlist"):
-        cellgen.schematic_devices(path)
+        cellgen.schematic_devices(path, "hv_cont")
 
 
 # ============================================================================
