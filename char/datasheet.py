@@ -6,9 +6,8 @@ import argparse
 import bisect
 import re
 import sys
-from pathlib import Path
 
-from .libread import LibertyError, index, parse, table
+from .libread import LibertyError, index, read, table
 
 # common point of comparison: input transition (ns) and output load (pF)
 SLEW = 0.08
@@ -183,8 +182,8 @@ def main():
         pairs = [tuple(pair.split("=")) for pair in args.pairs]
         if any(len(pair) != 2 for pair in pairs):
             raise LibertyError("pairs are written OURS=KIT")
-        ours = parse(Path(args.lib).read_text())
-        kit = parse(Path(args.kit).read_text())
+        ours = read(args.lib)
+        kit = read(args.kit)
         logic = [pair for pair in pairs if not is_flop(ours, pair[0])]
         flops = [pair for pair in pairs if is_flop(ours, pair[0])]
         if logic:

@@ -5,6 +5,8 @@
 import re
 from dataclasses import dataclass, field
 
+from pcells.textfile import read_text
+
 TOKEN = re.compile(r'\s*(?:(/\*.*?\*/)|("(?:[^"\\]|\\.)*")|([{}();:,])|(\\\n)|([^\s{}();:,"]+))', re.S)
 
 
@@ -99,6 +101,11 @@ def parse(text):
     if position != len(tokens):
         raise LibertyError("text after the library group")
     return library
+
+
+def read(path):
+    """The library group of a Liberty file."""
+    return parse(read_text(path, LibertyError, "Liberty file"))
 
 
 def table(group):

@@ -182,3 +182,13 @@ def test_bad_function_is_refused(tmp_path, function, message):
 def test_good_function_is_read(tmp_path):
     spec = config.cell("hv_x", cell_file(tmp_path, 'Y = "!(A & B)"'))
     assert spec.functions == {"Y": "!(A & B)"}
+
+
+# ============================================================================
+#  Liberty readers
+# ============================================================================
+
+def test_binary_liberty_is_named(tmp_path):
+    path = binary(tmp_path, "x.lib")
+    refused(run("-m", "char.specify", "--lib", path, "--out", tmp_path / "v", "hv_inv_1"), path)
+    refused(run("-m", "char.datasheet", "--lib", path, "--kit", path, "hv_inv_1=sg13g2_inv_1"), path)
