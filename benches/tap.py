@@ -70,8 +70,11 @@ def main():
         print("tap: SIGNOFF_NETLIST is not set", file=sys.stderr)
         return 2
     try:
-        ports, body = read_subckt(Path(path).read_text(), CELL)
+        ports, body = read_subckt(Path(path).read_bytes().decode("utf-8"), CELL)
         nodes = untied_nodes(ports, body)
+    except UnicodeDecodeError as error:
+        print(f"tap: {path}: not UTF-8 text (byte {error.start})", file=sys.stderr)
+        return 2
     except (OSError, NetlistError) as error:
         print(f"tap: {path}: {error}", file=sys.stderr)
         return 2

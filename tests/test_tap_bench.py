@@ -57,3 +57,12 @@ def test_missing_netlist_stops_the_bench(tmp_path):
     assert result.returncode != 0
     assert "none.spice" in result.stderr
     assert "untied_bodies" not in result.stdout
+
+
+def test_binary_netlist_stops_the_bench(tmp_path):
+    path = tmp_path / "hv_tap_1.spice"
+    path.write_bytes(b"\xff\xfe\x00 not text")
+    result = run(path)
+    assert result.returncode != 0
+    assert f"{path}: not UTF-8 text" in result.stderr and "Traceback" not in result.stderr
+    assert "untied_bodies" not in result.stdout
