@@ -1,6 +1,5 @@
 // ----------------------------------------------------------------------------
-//  crc8_rm.sv    3.3 V control block of the routed check: a CRC-8 register
-//                with a Reed-Muller parity tree on its state
+//  crc8_rm.sv    CRC-8 register with a Reed-Muller parity tree
 // ----------------------------------------------------------------------------
 //
 // The register shifts one serial bit a cycle through the CRC-8 polynomial

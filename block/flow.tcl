@@ -1,27 +1,8 @@
 # ----------------------------------------------------------------------------
 #  flow.tcl    floorplan, power grid, placement and routing of crc8_rm
 # ----------------------------------------------------------------------------
-#
-# The project's own OpenROAD script for the routed block (etch-warden
-# architecture, section 8). It names no kit cell: the kit's cell LEF is read
-# for its SITE CoreSite alone, which is copied out into the run folder, so no
-# kit master is in the database. No buffer is inserted and the clock is routed
-# as a signal net until hv_buf_2 exists.
-#
-#   openroad -exit -no_init block/flow.tcl
-#
-# Inputs come from the environment, as make block sets them:
-#   BLOCK_TECH_LEF  the kit's technology LEF
-#   BLOCK_KIT_LEF   the kit's cell LEF, read for SITE CoreSite only
-#   BLOCK_SITE_LEF  lef/hvcells_site.lef
-#   BLOCK_LEF       the library's LEF
-#   BLOCK_LIB       the library's tt Liberty
-#   BLOCK_NETLIST   the mapped netlist from block/synth.ys
-#   BLOCK_SDC       block/crc8_rm.sdc
-#   BLOCK_RCX       OpenRCX rules of the flow's platform for this kit
-#   BLOCK_TEMPLATE  spec/template.toml
-#   BLOCK_OUT       the run folder
-#   BLOCK_THREADS   detailed-router threads
+# No buffer is inserted and the clock is routed as a signal net, because
+# the library has no hv_buf_2 yet.
 
 source [file join [file dirname [info script]] grid_rules.tcl]
 
@@ -84,7 +65,8 @@ proc step {name} {
   set step_start $now
 }
 
-# SITE CoreSite alone, out of the kit's cell LEF
+# Only SITE CoreSite is copied out of the kit's cell LEF, so that no kit
+# master enters the database.
 proc core_site_lef {kit_lef path} {
   set handle [open $kit_lef]
   set text [read $handle]

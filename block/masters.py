@@ -2,15 +2,6 @@
 # ----------------------------------------------------------------------------
 #  masters.py    no cell outside the library in the block
 # ----------------------------------------------------------------------------
-"""Refuse a block whose netlist or database holds a cell of another library.
-
-The library is the set of MACROs in its LEF. The mapped netlist is read as
-the structural Verilog that Yosys writes, and the routed database through
-OpenROAD, which lists each instance with its master.
-
-    python3 block/masters.py --lef lef/hvcells.lef \\
-        --netlist build/block/crc8_rm.v --odb build/block/6_final.odb
-"""
 
 import argparse
 import re
@@ -127,7 +118,8 @@ def foreign(instances, cells):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser = argparse.ArgumentParser(
+        description="Refuse a block whose netlist or database holds a cell of another library.")
     parser.add_argument("--lef", required=True, help="the library's LEF")
     parser.add_argument("--netlist", help="mapped structural Verilog")
     parser.add_argument("--odb", help="routed OpenROAD database")

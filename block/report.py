@@ -2,10 +2,6 @@
 # ----------------------------------------------------------------------------
 #  report.py    figures of the routed block from its flow log
 # ----------------------------------------------------------------------------
-"""Write the routed block's figures from block/flow.tcl's log.
-
-    python3 block/report.py --log build/block/flow.log --out build/reports/block.txt
-"""
 
 import argparse
 import re
@@ -95,7 +91,8 @@ def report(figures, log_name):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser = argparse.ArgumentParser(
+        description="Write the routed block's figures from block/flow.tcl's log.")
     parser.add_argument("--log", required=True)
     parser.add_argument("--out", required=True)
     args = parser.parse_args(argv)

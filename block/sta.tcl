@@ -1,20 +1,8 @@
 # ----------------------------------------------------------------------------
 #  sta.tcl    one corner's timing of the routed crc8_rm
 # ----------------------------------------------------------------------------
-#
-#   sta -no_init -exit block/sta.tcl
-#
-# Inputs come from the environment, as block/timing.py sets them:
-#   STA_CORNER   corner name (tt, wcs, bcf)
-#   STA_LIB      the corner's Liberty
-#   STA_NETLIST  build/block/6_final.v
-#   STA_SDC      block/crc8_rm.sdc
-#   STA_SPEF     build/block/6_final.spef
-#   STA_REPORT   report file to write
-#
-# Every figure goes into the report as a line "sta: NAME VALUE ...", which
-# block/timing.py parses. The report ends with "sta: done" only when every
-# step has passed.
+# block/timing.py sets the STA_ variables and parses the "sta: NAME VALUE"
+# lines. The report is written only after every step has passed.
 
 set top crc8_rm
 set digits 5
@@ -148,13 +136,13 @@ if {[llength $ends] == 0} {
 set worst ""
 foreach end $ends {
   set slack [get_property $end slack]
-  emit reg2reg_end [get_full_name [get_property $end startpoint]] \
+  emit register_to_register_end [get_full_name [get_property $end startpoint]] \
     [get_full_name [get_property $end endpoint]] [ns $slack]
   if {$worst eq "" || $slack < $worst} {
     set worst $slack
   }
 }
-emit worst_reg2reg_setup_ns [ns $worst]
+emit worst_register_to_register_setup_ns [ns $worst]
 
 # ============================================================================
 #  Critical path
@@ -188,19 +176,20 @@ for {set index 1} {$index < [llength $points]} {incr index} {
     report_dcalc -from [get_full_name $from] -to [get_full_name $to] -max -digits $digits
   }]
   set edges ""
-  set ceff ""
+  set effective_load ""
   set found 0
   foreach line [split $text \n] {
     if {[regexp {^\S+ ([\^v]) -> \S+ ([\^v])$} $line -> in_edge out_edge]} {
       set edges "$in_edge $out_edge"
-      set ceff ""
+      set effective_load ""
     } elseif {[regexp {Ceff=(\S+)} $line -> value]} {
-      set ceff $value
+      set effective_load $value
     } elseif {[regexp {^Delay = (\S+)} $line -> delay]} {
-      if {$edges eq "" || $ceff eq ""} {
+      if {$edges eq "" || $effective_load eq ""} {
         fail "report_dcalc of $instance gave a delay without its edges or Ceff"
       }
-      emit dcalc $instance [get_name [$from port]] [get_name [$to port]] $edges ceff $ceff delay $delay
+      emit delay_calculation $instance [get_name [$from port]] [get_name [$to port]] $edges \
+        effective_load $effective_load delay $delay
       incr found
     }
   }

@@ -1,18 +1,7 @@
 #!/usr/bin/env python3
 # ----------------------------------------------------------------------------
-#  stream.py    GDS of the routed block from its DEF and the library's GDS
+#  stream.py    GDS of the routed block from its DEF
 # ----------------------------------------------------------------------------
-"""Write the routed block's GDS with KLayout.
-
-The DEF's wires, vias, special nets and pins are mapped to GDS layers by the
-kit's own map file (sg13g2.map of its KLayout technology). No LEF geometry is
-used for a cell: every instance takes its layout from the library's GDS, and
-a master that no GDS holds, or holds empty, stops the run.
-
-    python3 block/stream.py --def build/block/6_final.def --out build/block/6_final.gds \\
-        --lef TECH.lef --lef lef/hvcells_site.lef --lef lef/hvcells.lef \\
-        --gds build/gds/hv_inv_1.gds ...
-"""
 
 import argparse
 import os
@@ -120,7 +109,7 @@ def stream(def_path, lef_files, gds_files, out, top_name=None):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser = argparse.ArgumentParser(description="Write the routed block's GDS with KLayout.")
     parser.add_argument("--def", dest="def_path", required=True)
     parser.add_argument("--lef", action="append", required=True, help="LEF files, technology first")
     parser.add_argument("--gds", action="append", required=True, help="the library's GDS files")

@@ -1,11 +1,7 @@
 #!/usr/bin/env python3
 # ----------------------------------------------------------------------------
-#  timing.py    corner timing of the routed block and a table lookup
+#  timing.py    routed block timing and a table lookup
 # ----------------------------------------------------------------------------
-"""Time the routed crc8_rm at tt, wcs and bcf and read one arc again from its Liberty table.
-
-    python3 block/timing.py [--out build/reports/block_timing.txt]
-"""
 
 import argparse
 import os
@@ -162,12 +158,12 @@ class Report:
     liberty: str = ""
     setup: list = field(default_factory=list)
     hold: list = field(default_factory=list)
-    reg2reg: list = field(default_factory=list)
+    register_to_register: list = field(default_factory=list)
     sta_worst: dict = field(default_factory=dict)
     critical: str = ""
     critical_slack: float = None
     path: list = field(default_factory=list)
-    dcalc: list = field(default_factory=list)
+    delay_calculations: list = field(default_factory=list)
 
 
 def worst(ends, what):
@@ -190,8 +186,8 @@ def parse_report(text):
     if "sta: done" not in lines:
         raise TimingError("the report does not end with 'sta: done'")
     values = {}
-    ends = {"setup_end": [], "hold_end": [], "reg2reg_end": []}
-    dcalc = []
+    ends = {"setup_end": [], "hold_end": [], "register_to_register_end": []}
+    calculations = []
     inside, path_lines = False, []
     for line in lines:
         if line == "sta: critical_path begin":
@@ -211,18 +207,18 @@ def parse_report(text):
             if len(rest) != 3:
                 raise TimingError(f"unparsed line {line!r}")
             ends[label].append((rest[0], rest[1], _number(rest[2], line)))
-        elif label == "dcalc":
-            if len(rest) != 9 or rest[5] != "ceff" or rest[7] != "delay" \
+        elif label == "delay_calculation":
+            if len(rest) != 9 or rest[5] != "effective_load" or rest[7] != "delay" \
                     or rest[3] not in EDGES or rest[4] not in EDGES:
                 raise TimingError(f"unparsed line {line!r}")
-            dcalc.append((rest[0], rest[1], rest[2], EDGES[rest[3]], EDGES[rest[4]],
-                          _number(rest[6], line), _number(rest[8], line)))
+            calculations.append((rest[0], rest[1], rest[2], EDGES[rest[3]], EDGES[rest[4]],
+                                 _number(rest[6], line), _number(rest[8], line)))
         elif label == "unit":
             if len(rest) != 2:
                 raise TimingError(f"unparsed line {line!r}")
             values[f"unit_{rest[0]}"] = rest[1]
         elif label in ("corner", "liberty", "parasitics", "done", "clock", "critical_endpoint",
-                       "worst_setup_ns", "worst_hold_ns", "worst_reg2reg_setup_ns"):
+                       "worst_setup_ns", "worst_hold_ns", "worst_register_to_register_setup_ns"):
             if label in values:
                 raise TimingError(f"{label} appears twice")
             values[label] = rest
@@ -232,7 +228,7 @@ def parse_report(text):
         raise TimingError("the critical path section is not closed")
 
     needed = ("corner", "clock", "parasitics", "critical_endpoint", "worst_setup_ns",
-              "worst_hold_ns", "worst_reg2reg_setup_ns", "unit_time", "unit_capacitance")
+              "worst_hold_ns", "worst_register_to_register_setup_ns", "unit_time", "unit_capacitance")
     missing = [label for label in needed if label not in values]
     if missing:
         raise TimingError(f"the report lacks {', '.join(missing)}")
@@ -251,16 +247,17 @@ def parse_report(text):
     report = Report(values["corner"][0], _number(clock[2], clock))
     report.setup = ends["setup_end"]
     report.hold = ends["hold_end"]
-    report.reg2reg = ends["reg2reg_end"]
-    for label in ("worst_setup_ns", "worst_hold_ns", "worst_reg2reg_setup_ns"):
+    report.register_to_register = ends["register_to_register_end"]
+    for label in ("worst_setup_ns", "worst_hold_ns", "worst_register_to_register_setup_ns"):
         report.sta_worst[label] = _number(values[label][0], values[label])
     report.critical, report.critical_slack = critical[0], _number(critical[1], critical)
     report.path = parse_path(path_lines)
-    report.dcalc = dcalc
+    report.delay_calculations = calculations
 
     # least slacks picked here, and STA's own worst must agree
     picks = {"worst_setup_ns": worst(report.setup, "setup"), "worst_hold_ns": worst(report.hold, "hold"),
-             "worst_reg2reg_setup_ns": worst(report.reg2reg, "register-to-register")}
+             "worst_register_to_register_setup_ns": worst(report.register_to_register,
+                                                          "register-to-register")}
     for label, end in picks.items():
         if abs(end[-1] - report.sta_worst[label]) > 2e-5:
             raise TimingError(f"{label}: STA gives {report.sta_worst[label]}, its path ends {end[-1]}")
@@ -306,21 +303,21 @@ def path_arcs(report, library):
         arc = cell_arc(library, after.cell, related, pin, before.edge, after.edge)
         if arc is None:
             continue
-        found = [entry for entry in report.dcalc
+        found = [entry for entry in report.delay_calculations
                  if entry[:5] == (instance, related, pin, before.edge, after.edge)]
         if not found:
             raise TimingError(f"no delay calculation of {instance} {related} to {pin}")
         # the when case that STA propagated is the slowest one
-        ceff, delay = max(found, key=lambda entry: entry[-1])[-2:]
+        effective_load, delay = max(found, key=lambda entry: entry[-1])[-2:]
         if abs(delay - after.delay) > 2e-5:
             raise TimingError(f"{instance}: the path gives {after.delay} ns, report_dcalc {delay} ns")
         arcs.append({
-            "instance": instance, "arc": arc, "slew": before.slew, "ceff": ceff, "cap": after.cap,
-            "sta": after.delay, "table": arc.value(library, before.slew, ceff),
+            "instance": instance, "arc": arc, "slew": before.slew, "effective_load": effective_load,
+            "cap": after.cap, "sta": after.delay, "table": arc.value(library, before.slew, effective_load),
             "at_cap": arc.value(library, before.slew, after.cap),
-            "wrong_edge": arc.value(library, before.slew, ceff,
+            "wrong_edge": arc.value(library, before.slew, effective_load,
                                     edge="fall" if arc.out_edge == "rise" else "rise"),
-            "wrong_sense": arc.value(library, before.slew, ceff, timings=arc.wrong_sense)
+            "wrong_sense": arc.value(library, before.slew, effective_load, timings=arc.wrong_sense)
             if arc.wrong_sense else None})
     if not arcs:
         raise TimingError("the critical path has no combinational cell arc")
@@ -379,7 +376,7 @@ def _paragraph(text):
 
 def write_report(path, reports, arcs, chosen):
     wcs = reports[LOOKUP_CORNER]
-    reg2reg = worst(wcs.reg2reg, "register-to-register")
+    slowest = worst(wcs.register_to_register, "register-to-register")
     text = ["block_timing.txt    static timing of the routed crc8_rm", "",
             "1. Slack", "",
             _paragraph("Table 1 gives the worst slack of every corner over all path groups, with "
@@ -390,18 +387,18 @@ def write_report(path, reports, arcs, chosen):
     for corner in CORNERS:
         report = reports[corner]
         setup, hold = worst(report.setup, "setup"), worst(report.hold, "hold")
-        regs = worst(report.reg2reg, "register-to-register")
+        register_end = worst(report.register_to_register, "register-to-register")
         text.append(f"{corner:<8}{report.liberty:<28}{setup[2]:>11.4f}  {setup[0]:<14}"
-                    f"{hold[2]:>10.4f}  {hold[0]:<10}{regs[2]:>16.4f}")
+                    f"{hold[2]:>10.4f}  {hold[0]:<10}{register_end[2]:>16.4f}")
     text += ["", "2. Highest clock frequency", "",
              _paragraph("The highest clock frequency at wcs is 1 / (period - worst "
                         "register-to-register setup slack). Input and output paths are left out "
                         "because their budget is set by the SDC's 2 ns external delays."), "",
              f"{'Period':<34}{wcs.period:>10.4f} ns",
-             f"{'Worst register-to-register slack':<34}{reg2reg[2]:>10.4f} ns"
-             f"  ({reg2reg[0]} to {reg2reg[1]})",
-             f"{'Highest frequency':<34}{frequency_mhz(wcs.period, reg2reg[2]):>10.1f} MHz",
-             "", "3. Hand lookup", "",
+             f"{'Worst register-to-register slack':<34}{slowest[2]:>10.4f} ns"
+             f"  ({slowest[0]} to {slowest[1]})",
+             f"{'Highest frequency':<34}{frequency_mhz(wcs.period, slowest[2]):>10.1f} MHz",
+             "", "3. Table lookup", "",
              _paragraph(f"Every combinational arc of the wcs critical path (to {wcs.critical}) "
                         "is read from the wcs Liberty at the input slew of the path report and "
                         "the effective load that OpenSTA used with the SPEF (Ceff). Table 2 gives "
@@ -415,8 +412,8 @@ def write_report(path, reports, arcs, chosen):
         edges = f"{arc['arc'].related}{'^' if arc['arc'].in_edge == 'rise' else 'v'}-" \
                 f"{arc['arc'].pin}{'^' if arc['arc'].out_edge == 'rise' else 'v'}"
         text.append(f"{arc['instance']:<10}{arc['arc'].cell:<14}{edges:<12}{arc['slew']:>10.5f}"
-                    f"{arc['ceff']:>11.5f}{arc['cap']:>12.5f}{arc['sta']:>10.5f}{arc['table']:>12.5f}"
-                    f"{(arc['table'] - arc['sta']) * 1e3:>11.3f}{arc['at_cap']:>15.5f}")
+                    f"{arc['effective_load']:>11.5f}{arc['cap']:>12.5f}{arc['sta']:>10.5f}"
+                    f"{arc['table']:>12.5f}{(arc['table'] - arc['sta']) * 1e3:>11.3f}{arc['at_cap']:>15.5f}")
     kind = f"cell_{chosen['arc'].out_edge}"
     text += ["", _paragraph(f"The arc read again from its table is {chosen['instance']} ({chosen['arc'].cell}) "
                             f"{chosen['arc'].related} {chosen['arc'].in_edge} to {chosen['arc'].pin} "
@@ -425,7 +422,7 @@ def write_report(path, reports, arcs, chosen):
              f"{'Table':<30}{kind}",
              f"{'When cases read':<30}{len(chosen['arc'].timings)}",
              f"{'Input slew':<30}{chosen['slew']:>10.5f} ns",
-             f"{'Effective load':<30}{chosen['ceff']:>10.5f} pF",
+             f"{'Effective load':<30}{chosen['effective_load']:>10.5f} pF",
              f"{'STA delay':<30}{chosen['sta']:>10.5f} ns",
              f"{'Table value':<30}{chosen['table']:>10.5f} ns",
              f"{'Difference':<30}{(chosen['table'] - chosen['sta']) * 1e3:>10.3f} ps",
@@ -446,14 +443,18 @@ def corner_libs():
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser = argparse.ArgumentParser(
+        description="Time the routed crc8_rm at tt, wcs and bcf and read one arc again from its Liberty table.")
     parser.add_argument("--netlist", default=ROOT / "build" / "block" / "6_final.v", type=Path)
     parser.add_argument("--spef", default=ROOT / "build" / "block" / "6_final.spef", type=Path)
     parser.add_argument("--sdc", default=ROOT / "block" / "crc8_rm.sdc", type=Path)
     parser.add_argument("--out", default=ROOT / "build" / "reports" / "block_timing.txt", type=Path)
+    parser.add_argument("--reports", type=Path,
+                        help="read the sta_CORNER.rpt files of this folder instead of running sta")
     args = parser.parse_args(argv)
     try:
-        for path in (args.netlist, args.spef, args.sdc):
+        inputs = (args.netlist, args.spef, args.sdc) if args.reports is None else ()
+        for path in inputs:
             if not path.is_file():
                 raise TimingError(f"{path}: no such file")
         libs = corner_libs()
@@ -461,13 +462,16 @@ def main(argv=None):
 
         reports = {}
         for corner, lib in libs.items():
-            out, seconds = run_sta(corner, lib, args.netlist, args.sdc, args.spef, args.out.parent)
+            if args.reports is None:
+                out, seconds = run_sta(corner, lib, args.netlist, args.sdc, args.spef, args.out.parent)
+                print(f"timing: {corner} sta took {seconds:.2f} s")
+            else:
+                out = args.reports / f"sta_{corner}.rpt"
             report = parse_report(out.read_text())
             if report.corner != corner:
                 raise TimingError(f"{out}: corner {report.corner}, not {corner}")
             report.liberty = lib.name
             reports[corner] = report
-            print(f"timing: {corner} sta took {seconds:.2f} s")
 
         library = parse(libs[LOOKUP_CORNER].read_text())
         arcs = path_arcs(reports[LOOKUP_CORNER], library)

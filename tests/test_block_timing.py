@@ -135,7 +135,7 @@ def test_report_of_the_tiny_design():
     report = timing.parse_report(TINY_REPORT.read_text())
     assert timing.worst(report.setup, "setup") == ("output_setup", "q", 6.44424)
     assert timing.worst(report.hold, "hold") == ("hold", "r0/D", 1.46955)
-    assert timing.worst(report.reg2reg, "register-to-register")[2] == 8.39022
+    assert timing.worst(report.register_to_register, "register-to-register")[2] == 8.39022
     assert report.period == 10.0
     assert [pin.name for pin in report.path] == ["clk", "r0/CLK", "r0/Q", "u1/A", "u1/Y", "q"]
 
@@ -170,8 +170,8 @@ def test_report_picks_the_least_slack_in_either_order(label):
 @pytest.mark.parametrize("order", ["before", "after"])
 def test_delay_calculation_of_the_slowest_when_case_is_used(order):
     text = TINY_REPORT.read_text()
-    line = next(line for line in text.splitlines() if line.startswith("sta: dcalc u1 A Y ^ v"))
-    faster = "sta: dcalc u1 A Y ^ v ceff 0.02028 delay 0.15000"
+    line = next(line for line in text.splitlines() if line.startswith("sta: delay_calculation u1 A Y ^ v"))
+    faster = "sta: delay_calculation u1 A Y ^ v effective_load 0.02028 delay 0.15000"
     both = f"{faster}\n{line}" if order == "before" else f"{line}\n{faster}"
     report = timing.parse_report(text.replace(line, both))
     arcs = timing.path_arcs(report, parse(WCS_LIB.read_text()))
@@ -183,8 +183,9 @@ def test_report_without_slack_line_fails():
         timing.parse_report((CASES / "block_timing_no_slack.rpt").read_text())
 
 
-@pytest.mark.parametrize("prefix", ["sta: done", "sta: reg2reg_end", "sta: hold_end", "sta: worst_hold_ns",
-                                    "sta: critical_path end", "sta: parasitics", "sta: unit time"])
+@pytest.mark.parametrize("prefix", ["sta: done", "sta: register_to_register_end", "sta: hold_end",
+                                    "sta: worst_hold_ns", "sta: critical_path end", "sta: parasitics",
+                                    "sta: unit time"])
 def test_report_missing_a_section_fails(prefix):
     lines = [line for line in TINY_REPORT.read_text().splitlines() if not line.startswith(prefix)]
     with pytest.raises(timing.TimingError):
@@ -192,7 +193,8 @@ def test_report_missing_a_section_fails(prefix):
 
 
 def test_report_missing_delay_calculation_fails():
-    lines = [line for line in TINY_REPORT.read_text().splitlines() if not line.startswith("sta: dcalc")]
+    lines = [line for line in TINY_REPORT.read_text().splitlines()
+             if not line.startswith("sta: delay_calculation")]
     report = timing.parse_report("\n".join(lines))
     with pytest.raises(timing.TimingError, match="delay calculation"):
         timing.path_arcs(report, parse(WCS_LIB.read_text()))
@@ -204,7 +206,7 @@ def test_report_missing_delay_calculation_fails():
     ("sta: unit time ns", "sta: unit time ps"),
     ("sta: clock clk period 10.00000", "sta clock clk period 10.00000"),
     ("0.17944    1.55543 v u1/Y", "0.17944 v u1/Y"),
-    ("sta: dcalc u1 A Y ^ v ceff 0.02028 delay 0.17944", "sta: dcalc u1 A Y ^ v ceff 0.02028 delay 0.27944"),
+    ("effective_load 0.02028 delay 0.17944", "effective_load 0.02028 delay 0.27944"),
 ])
 def test_garbled_report_fails(old, new):
     text = TINY_REPORT.read_text()
@@ -274,3 +276,117 @@ def test_timing_fails_on_a_missing_netlist(tmp_path, capsys):
     assert status == 1
     assert "no such file" in capsys.readouterr().err
     assert not (tmp_path / "t.txt").exists()
+
+
+def test_timing_passes_the_tiny_design(tmp_path, capsys):
+    status = timing.main(["--netlist", str(CASES / "block_timing_tiny.v"),
+                          "--spef", str(CASES / "block_timing_tiny.spef"),
+                          "--sdc", str(CASES / "block_timing_tiny.sdc"),
+                          "--out", str(tmp_path / "block_timing.txt")])
+    assert status == 0, capsys.readouterr().err
+    for corner in timing.CORNERS:
+        assert (tmp_path / f"sta_{corner}.rpt").is_file()
+    assert "3. Table lookup" in (tmp_path / "block_timing.txt").read_text()
+
+
+# ============================================================================
+#  Verdicts of timing.py
+# ============================================================================
+
+def corner_reports(folder, text):
+    """The tiny report, changed by the caller, as every corner's sta_CORNER.rpt."""
+    assert text.count("sta: corner wcs\n") == 1
+    for corner in timing.CORNERS:
+        (folder / f"sta_{corner}.rpt").write_text(text.replace("sta: corner wcs\n", f"sta: corner {corner}\n"))
+    return folder
+
+
+def judge(folder, capsys):
+    status = timing.main(["--reports", str(folder), "--out", str(folder / "block_timing.txt")])
+    return status, capsys.readouterr().err
+
+
+def test_timing_passes_the_tiny_reports(tmp_path, capsys):
+    status, err = judge(corner_reports(tmp_path, TINY_REPORT.read_text()), capsys)
+    assert status == 0, err
+    assert err == ""
+
+
+def test_timing_fails_without_a_corner_report(tmp_path, capsys):
+    corner_reports(tmp_path, TINY_REPORT.read_text())
+    (tmp_path / "sta_bcf.rpt").unlink()
+    status, err = judge(tmp_path, capsys)
+    assert status == 1
+    assert "sta_bcf.rpt" in err
+
+
+# The worst setup or hold end of one corner moved to the given slack, with
+# STA's own worst (and, for setup, the critical path) moved along.
+def slack_changes(label, slack):
+    if label == "setup":
+        return [("sta: setup_end output_setup q 6.44424", f"sta: setup_end output_setup q {slack}"),
+                ("sta: worst_setup_ns 6.44424", f"sta: worst_setup_ns {slack}"),
+                ("sta: critical_endpoint q 6.44424", f"sta: critical_endpoint q {slack}"),
+                ("6.44424   slack (MET)", f"{slack}   slack ({'MET' if float(slack) >= 0 else 'VIOLATED'})")]
+    return [("sta: hold_end hold r0/D 1.46955", f"sta: hold_end hold r0/D {slack}"),
+            ("sta: worst_hold_ns 1.46955", f"sta: worst_hold_ns {slack}")]
+
+
+@pytest.mark.parametrize("corner, label, endpoint", [("wcs", "setup", "q"), ("tt", "setup", "q"),
+                                                     ("bcf", "hold", "r0/D"), ("wcs", "hold", "r0/D")])
+def test_negative_slack_fails_and_names_its_endpoint(tmp_path, capsys, corner, label, endpoint):
+    corner_reports(tmp_path, TINY_REPORT.read_text())
+    path = tmp_path / f"sta_{corner}.rpt"
+    text = path.read_text()
+    for old, new in slack_changes(label, "-0.00100"):
+        assert text.count(old) == 1, old
+        text = text.replace(old, new)
+    path.write_text(text)
+    status, err = judge(tmp_path, capsys)
+    assert status == 1
+    assert f"timing: {corner} {label} slack -0.0010 ns at {endpoint}" in err
+
+
+@pytest.mark.parametrize("label", ["setup", "hold"])
+def test_zero_slack_passes(tmp_path, capsys, label):
+    text = TINY_REPORT.read_text()
+    for old, new in slack_changes(label, "0.00000"):
+        assert text.count(old) == 1, old
+        text = text.replace(old, new)
+    status, err = judge(corner_reports(tmp_path, text), capsys)
+    assert status == 0, err
+
+
+# The STA delay of u1 is moved to the wcs table's value plus or minus the
+# offset. Five printed digits put the difference within 0.005 ps of it.
+@pytest.mark.parametrize("sign", [1, -1])
+@pytest.mark.parametrize("offset_ps, passes", [(0.99, True), (1.01, False)])
+def test_table_and_sta_must_agree_to_one_picosecond(tmp_path, capsys, sign, offset_ps, passes):
+    text = TINY_REPORT.read_text()
+    arc = timing.path_arcs(timing.parse_report(text), parse(WCS_LIB.read_text()))[0]
+    delay = f"{arc['table'] + sign * offset_ps * 1e-3:.5f}"
+    assert text.count(f"{TINY_DELAY:.5f}") == 2
+    status, err = judge(corner_reports(tmp_path, text.replace(f"{TINY_DELAY:.5f}", delay)), capsys)
+    if passes:
+        assert status == 0, err
+    else:
+        assert status == 1
+        assert f"timing: u1 A to Y: table {arc['table']:.5f} ns, STA {delay} ns" in err
+
+
+def test_frequency_comes_from_the_wcs_register_to_register_slack(tmp_path, capsys):
+    corner_reports(tmp_path, TINY_REPORT.read_text())
+    path = tmp_path / "sta_bcf.rpt"
+    text = path.read_text()
+    for label in ("register_to_register_end r0/Q r0/D", "worst_register_to_register_setup_ns"):
+        assert text.count(f"sta: {label} 8.39022\n") == 1, label
+        text = text.replace(f"sta: {label} 8.39022\n", f"sta: {label} 9.00000\n")
+    path.write_text(text)
+    status, err = judge(tmp_path, capsys)
+    assert status == 0, err
+
+    report = (tmp_path / "block_timing.txt").read_text()
+    rows = {line.split()[0]: line.split()[-1] for line in report.splitlines() if "hvcells_" in line}
+    assert rows == {"tt": "8.3902", "wcs": "8.3902", "bcf": "9.0000"}
+    assert "8.3902 ns  (r0/Q to r0/D)" in report
+    assert f"{1e3 / (10.0 - 8.39022):.1f} MHz" in report

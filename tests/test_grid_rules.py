@@ -16,20 +16,24 @@ ODB = ROOT / "build" / "block" / "6_final.odb"
 # net, layer, shape type, and the box in um with y counted from the core's
 # lower edge, where a double row starts.
 CASES = {
-    "grid_as_built":        None,
-    "metal4_strap":         ("VDDH", "Metal4", "STRIPE", 20.0, 0.0, 22.2, 60.0),
-    "metal2_strap":         ("VDD", "Metal2", "STRIPE", 20.0, 0.0, 20.4, 60.0),
-    "metal3_vss_rail":      ("VSS", "Metal3", "STRIPE", 0.0, 2.72, 60.0, 3.16),
-    "metal3_vddh_off_line": ("VDDH", "Metal3", "STRIPE", 0.0, 2.73, 60.0, 3.17),
-    "metal3_vddh_wide":     ("VDDH", "Metal3", "STRIPE", 0.0, 2.70, 60.0, 3.18),
-    "metal3_vddh_rail":     ("VDDH", "Metal3", "STRIPE", 0.0, 2.72 + 7.56, 60.0, 3.16 + 7.56),
-    "metal3_vddh_vertical": ("VDDH", "Metal3", "STRIPE", 20.72, 0.0, 21.16, 60.0),
-    "metal1_vddh_stripe":   ("VDDH", "Metal1", "STRIPE", 0.0, 2.72, 60.0, 3.16),
-    "metal5_fill_in_band":  ("VDD", "Metal5", "DRCFILL", 20.0, 3.78 - 0.46, 22.0, 3.78 + 0.46),
-    "metal5_fill_past":     ("VDD", "Metal5", "DRCFILL", 20.0, 3.78 - 0.46, 22.0, 3.78 + 0.47),
-    "metal4_fill_vddh":     ("VDDH", "Metal4", "DRCFILL", 20.0, 4.62 - 0.46, 22.0, 4.62 + 0.46),
-    "metal2_fill_vddh":     ("VDDH", "Metal2", "DRCFILL", 20.0, 4.62 - 0.20, 22.0, 4.62 + 0.20),
-    "topmetal1_strap":      ("VDDH", "TopMetal1", "STRIPE", 30.0, 0.0, 32.2, 60.0),
+    "grid_as_built":         None,
+    "metal4_strap":          ("VDDH", "Metal4", "STRIPE", 20.0, 0.0, 22.2, 60.0),
+    "metal2_strap":          ("VDD", "Metal2", "STRIPE", 20.0, 0.0, 20.4, 60.0),
+    "metal3_vss_rail":       ("VSS", "Metal3", "STRIPE", 0.0, 2.72, 60.0, 3.16),
+    "metal3_vddh_off_line":  ("VDDH", "Metal3", "STRIPE", 0.0, 2.73, 60.0, 3.17),
+    "metal3_vddh_wide":      ("VDDH", "Metal3", "STRIPE", 0.0, 2.70, 60.0, 3.18),
+    "metal3_vddh_rail":      ("VDDH", "Metal3", "STRIPE", 0.0, 2.72 + 7.56, 60.0, 3.16 + 7.56),
+    "metal3_vddh_vertical":  ("VDDH", "Metal3", "STRIPE", 20.72, 0.0, 21.16, 60.0),
+    "metal1_vddh_stripe":    ("VDDH", "Metal1", "STRIPE", 0.0, 2.72, 60.0, 3.16),
+    "metal1_vdd_followpin":  ("VDD", "Metal1", "FOLLOWPIN", 0.0, 3.56, 60.0, 4.00),
+    "metal1_vddh_followpin": ("VDDH", "Metal1", "FOLLOWPIN", 0.0, 3.56, 60.0, 4.00),
+    "metal5_fill_in_band":   ("VDD", "Metal5", "DRCFILL", 20.0, 3.78 - 0.46, 22.0, 3.78 + 0.46),
+    "metal5_fill_past":      ("VDD", "Metal5", "DRCFILL", 20.0, 3.78 - 0.46, 22.0, 3.78 + 0.47),
+    "metal4_fill_vddh":      ("VDDH", "Metal4", "DRCFILL", 20.0, 4.62 - 0.46, 22.0, 4.62 + 0.46),
+    "metal2_fill_vddh":      ("VDDH", "Metal2", "DRCFILL", 20.0, 4.62 - 0.20, 22.0, 4.62 + 0.20),
+    "topmetal1_strap":       ("VDDH", "TopMetal1", "STRIPE", 30.0, 0.0, 32.2, 60.0),
+    "topmetal2_strap":       ("VSS", "TopMetal2", "STRIPE", 40.0, 0.0, 42.2, 60.0),
+    "gatpoly_strap":         ("VDDH", "GatPoly", "STRIPE", 30.0, 0.0, 32.2, 60.0),
 }
 
 
@@ -79,7 +83,8 @@ def test_built_grid_keeps_the_rules(refused):
 @pytest.mark.parametrize("name", ["metal4_strap", "metal2_strap", "metal3_vss_rail",
                                   "metal3_vddh_off_line", "metal3_vddh_wide",
                                   "metal3_vddh_vertical", "metal1_vddh_stripe",
-                                  "metal5_fill_past", "metal2_fill_vddh"])
+                                  "metal1_vddh_followpin", "metal5_fill_past", "metal2_fill_vddh",
+                                  "gatpoly_strap"])
 def test_forbidden_shape_is_refused(refused, name):
     count, first = refused[name]
     assert count == 1, first
@@ -87,8 +92,16 @@ def test_forbidden_shape_is_refused(refused, name):
     assert first.startswith(f"{net} {layer} ")
 
 
+@pytest.mark.parametrize("name, reason", [
+    ("metal1_vddh_followpin", "Metal1 holds only the VSS and VDD followpins"),
+    ("gatpoly_strap",         "GatPoly is not a layer of the grid"),
+])
+def test_refusal_gives_its_reason(refused, name, reason):
+    assert refused[name][1].endswith(f": {reason}")
+
+
 @pytest.mark.parametrize("name", ["metal3_vddh_rail", "metal5_fill_in_band", "metal4_fill_vddh",
-                                  "topmetal1_strap"])
+                                  "metal1_vdd_followpin", "topmetal1_strap", "topmetal2_strap"])
 def test_allowed_shape_passes(refused, name):
     assert refused[name][0] == 0, refused[name][1]
 

@@ -1,3 +1,7 @@
+# ----------------------------------------------------------------------------
+#  block_timing_tiny.sdc    clock and port constraints of the tiny design
+# ----------------------------------------------------------------------------
+
 create_clock -name clk -period 10.0 [get_ports clk]
 set_input_delay 2.0 -clock clk [get_ports rst_n]
 set_output_delay 2.0 -clock clk [get_ports q]

@@ -1,4 +1,7 @@
-// one register that feeds itself through an inverter
+// ----------------------------------------------------------------------------
+//  block_timing_tiny.v    one register that feeds itself through an inverter
+// ----------------------------------------------------------------------------
+
 module crc8_rm (clk, rst_n, q);
   input clk;
   input rst_n;
