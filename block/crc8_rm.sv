@@ -1,14 +1,9 @@
 // ----------------------------------------------------------------------------
 //  crc8_rm.sv    CRC-8 register with a Reed-Muller parity tree
 // ----------------------------------------------------------------------------
-//
-// The register shifts one serial bit a cycle through the CRC-8 polynomial
-// x^8 + x^2 + x + 1 while en is high, loads data on load (which wins over
-// en), and clears on rst_n low without the clock. parity is the Reed-Muller
-// form s0 s1 + s2 + s3 s4 + s5 + s6 s7 over GF(2) of the state, built as a
-// tree of hv_andxor3_1 (X = A B ^ C) that is instantiated by name, because
-// the mapping does not pick that cell. Every output follows a register or an
-// input, so no output is constant and no tie cell is needed.
+
+// The parity tree instantiates hv_andxor3_1 by name, because the mapping
+// does not pick that cell.
 
 module crc8_rm (
     input  logic       clk,
