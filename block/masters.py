@@ -12,6 +12,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
+from pcells.textfile import read_text              # noqa: E402
 from pinaccess.check import PinAccessError, macros  # noqa: E402
 
 
@@ -55,7 +56,7 @@ def netlist_instances(netlist):
     path = Path(netlist)
     if not path.is_file():
         raise MastersError(f"{netlist}: no such netlist")
-    text = re.sub(r"/\*.*?\*/", " ", path.read_text(), flags=re.DOTALL)
+    text = re.sub(r"/\*.*?\*/", " ", read_text(path, MastersError, "netlist"), flags=re.DOTALL)
     text = re.sub(r"//[^\n]*", " ", text)
     if not re.search(r"\bmodule\b", text):
         raise MastersError(f"{netlist} holds no module")

@@ -8,6 +8,10 @@ import re
 import sys
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from pcells.textfile import read_text  # noqa: E402
+
 
 class ReportError(Exception):
     pass
@@ -100,9 +104,13 @@ def main(argv=None):
         path = Path(args.log)
         if not path.is_file():
             raise ReportError(f"{args.log}: no such log")
-        figures = read_log(path.read_text())
+        text = read_text(path, ReportError, "log")
+        try:
+            figures = read_log(text)
+        except ReportError as error:
+            raise ReportError(f"{args.log}: {error}") from None
     except ReportError as error:
-        print(f"report: {args.log}: {error}", file=sys.stderr)
+        print(f"report: {error}", file=sys.stderr)
         return 1
     text = report(figures, path.name)
     Path(args.out).parent.mkdir(parents=True, exist_ok=True)

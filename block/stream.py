@@ -10,6 +10,10 @@ from pathlib import Path
 
 import klayout.db as db
 
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from pcells.textfile import read_text  # noqa: E402
+
 
 class StreamError(Exception):
     pass
@@ -48,7 +52,7 @@ def via_names(def_path, lef_files):
     names = set()
     for path in [def_path, *lef_files]:
         inside = False
-        for line in Path(path).read_text().splitlines():
+        for line in read_text(path, StreamError, "DEF or LEF file").splitlines():
             words = line.split()
             if not words:
                 continue

@@ -18,7 +18,8 @@ sys.path.insert(0, str(ROOT))
 
 from char import config                                            # noqa: E402
 from char.datasheet import bilinear, delay_units                   # noqa: E402
-from char.libread import LibertyError, index, parse, table         # noqa: E402
+from char.libread import LibertyError, index, read, table          # noqa: E402
+from pcells.textfile import read_text                               # noqa: E402
 
 CORNERS = ("tt", "wcs", "bcf")
 LOOKUP_CORNER = "wcs"
@@ -467,13 +468,13 @@ def main(argv=None):
                 print(f"timing: {corner} sta took {seconds:.2f} s")
             else:
                 out = args.reports / f"sta_{corner}.rpt"
-            report = parse_report(out.read_text())
+            report = parse_report(read_text(out, TimingError, "STA report"))
             if report.corner != corner:
                 raise TimingError(f"{out}: corner {report.corner}, not {corner}")
             report.liberty = lib.name
             reports[corner] = report
 
-        library = parse(libs[LOOKUP_CORNER].read_text())
+        library = read(libs[LOOKUP_CORNER])
         arcs = path_arcs(reports[LOOKUP_CORNER], library)
         usable = [arc for arc in arcs if telling(arc)]
         if not usable:

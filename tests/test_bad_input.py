@@ -192,3 +192,17 @@ def test_binary_liberty_is_named(tmp_path):
     path = binary(tmp_path, "x.lib")
     refused(run("-m", "char.specify", "--lib", path, "--out", tmp_path / "v", "hv_inv_1"), path)
     refused(run("-m", "char.datasheet", "--lib", path, "--kit", path, "hv_inv_1=sg13g2_inv_1"), path)
+
+
+# ============================================================================
+#  Routed block readers
+# ============================================================================
+
+def test_binary_block_inputs_are_named(tmp_path):
+    path = binary(tmp_path, "crc8_rm.v")
+    refused(run("block/masters.py", "--lef", "lef/hvcells.lef", "--netlist", path), path)
+    path = binary(tmp_path, "flow.log")
+    refused(run("block/report.py", "--log", path, "--out", tmp_path / "block.txt"), path)
+    assert not (tmp_path / "block.txt").exists()
+    path = binary(tmp_path, "sta_tt.rpt")
+    refused(run("block/timing.py", "--reports", tmp_path, "--out", tmp_path / "timing.txt"), path)
