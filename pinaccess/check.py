@@ -6,7 +6,7 @@ import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
-ORIENTS = ("R0", "MY", "MX", "R180")
+ORIENTATIONS = ("R0", "MY", "MX", "R180")
 
 MACRO        = re.compile(r"^\s*MACRO\s+(\S+)\s*$", re.MULTILINE)
 OWN          = re.compile(r"^pinaccess: (\S+)(.*)$")
@@ -82,7 +82,7 @@ def macros(path):
 def _own_line(run, kind, words, line, where):
     if kind == "instance" and len(words) == 3:
         name, cell, orient = words
-        if orient not in ORIENTS:
+        if orient not in ORIENTATIONS:
             raise PinAccessError(f"{where}: orientation {orient} in {line!r}")
         run.instances[name] = (cell, orient)
     elif kind in ("pin", "left_off") and len(words) == 2:
@@ -174,7 +174,7 @@ def tally(rounds, cells):
         raise PinAccessError("pin_access never ran to its end")
     first = rounds[0]
     seen = {(cell, orient): name for name, (cell, orient) in first.instances.items()}
-    absent = [f"{cell} {orient}" for cell in cells for orient in ORIENTS if (cell, orient) not in seen]
+    absent = [f"{cell} {orient}" for cell in cells for orient in ORIENTATIONS if (cell, orient) not in seen]
     if absent:
         raise PinAccessError(f"not placed in the log: {', '.join(absent)}")
     strangers = sorted({cell for cell, _ in seen} - set(cells))
@@ -194,8 +194,8 @@ def tally(rounds, cells):
     unnamed = max(0, last.summary["stdCellPinNoAp"] - len(zero))
     if not any(checked.values()):
         raise PinAccessError("no cell has a signal pin to check")
-    ordered = {key: checked[key] for key in sorted(checked, key=lambda key: (cells.index(key[0]),
-                                                                            ORIENTS.index(key[1])))}
+    order = sorted(checked, key=lambda key: (cells.index(key[0]), ORIENTATIONS.index(key[1])))
+    ordered = {key: checked[key] for key in order}
     return Tally(ordered, {key: failing[key] for key in ordered}, unnamed, len(rounds))
 
 
@@ -219,11 +219,12 @@ def report(result, lef):
 
 def failures(result):
     """One line per cell and pin without access, with its orientations."""
-    orients = {}
+    orientations = {}
     for (cell, orient), pins in result.failing.items():
         for pin in pins:
-            orients.setdefault((cell, pin), []).append(orient)
-    lines = [f"no access point for {cell}/{pin} in {' '.join(found)}" for (cell, pin), found in orients.items()]
+            orientations.setdefault((cell, pin), []).append(orient)
+    lines = [f"no access point for {cell}/{pin} in {' '.join(found)}"
+             for (cell, pin), found in orientations.items()]
     if result.unnamed:
         lines.append(f"{result.unnamed} pins without access that the log does not name")
     return lines

@@ -10,7 +10,8 @@ from pathlib import Path
 
 import pytest
 
-from pinaccess.check import PinAccessError, read_round, report, tally
+import pinaccess.__main__ as runner
+from pinaccess.check import PinAccessError, Round, read_round, report, tally
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
@@ -101,6 +102,23 @@ def test_log_without_summary_fails():
         case("pin_access_no_summary.out")
 
 
+def test_short_log_is_read():
+    run = case("pin_access_one_pass.out")
+    assert run.finished and run.access == {("hv_inv_1_R0", "A"): 1, ("hv_inv_1_R0", "Y"): 1}
+
+
+@pytest.mark.parametrize("name, message", [
+    ("pin_access_no_pin_count.out", "no #stdCellPinCnt line"),
+    ("pin_access_no_scan_count.out", "no #scanned instances line"),
+    ("pin_access_no_end.out", "pin_access.tcl did not reach its end"),
+    ("pin_access_pin_count.out", "the router counted 1 pins, the design holds 2"),
+    ("pin_access_scan_count.out", "the router scanned 2 instances, the design holds 1"),
+])
+def test_garbled_log_fails(name, message):
+    with pytest.raises(PinAccessError, match=message):
+        case(name)
+
+
 def test_unreadable_drt_0073_line_fails():
     with pytest.raises(PinAccessError, match="unparsed DRT-0073 line"):
         case("pin_access_drt_garbled.out", returncode=1)
@@ -142,6 +160,55 @@ def test_one_unreached_orientation_fails(name, orient, pin):
     assert result.failures == 1
     assert result.failing[("hv_inv_1", orient)] == [pin]
     assert sum(len(pins) for pins in result.failing.values()) == 1
+
+
+# ============================================================================
+#  Rounds
+# ============================================================================
+
+INVERTER = {"hv_inv_1_R0": ("hv_inv_1", "R0")}
+
+
+def fake_rounds(monkeypatch, stops, instances=INVERTER, echo=lambda left_off: left_off):
+    """run_round replaced by rounds of one inverter that stop on a pin `stops` times, then finish.
+
+    instances is the design of every round after the first, and echo gives
+    the pins that such a round reports as left off."""
+    def run_round(lef, technology, folder, number, left_off):
+        placed = INVERTER if number == 1 else instances
+        pins = [(name, pin) for name in placed for pin in ("A", "Y") if (name, pin) not in left_off]
+        run = Round(instances=dict(placed), pins=pins, left_off=list(echo(left_off)))
+        if number <= stops:
+            run.stopped, run.blocked = True, [("hv_inv_1_R0", "A" if number % 2 else "Y")]
+        else:
+            run.done, run.access = True, {pin: 1 for pin in pins}
+        return run
+
+    monkeypatch.setattr(runner, "run_round", run_round)
+
+
+def test_rounds_up_to_the_limit_pass(tmp_path, monkeypatch):
+    """Two pins allow three rounds, the last of them with both pins left off."""
+    fake_rounds(monkeypatch, stops=2)
+    rounds = runner.run_rounds("hv_inv_1.lef", "tech.lef", tmp_path)
+    assert len(rounds) == 3 and rounds[-1].finished
+    assert rounds[-1].left_off == [("hv_inv_1_R0", "A"), ("hv_inv_1_R0", "Y")]
+
+
+def test_round_past_the_limit_fails(tmp_path, monkeypatch):
+    fake_rounds(monkeypatch, stops=3)
+    with pytest.raises(PinAccessError, match="still stops after 3 rounds"):
+        runner.run_rounds("hv_inv_1.lef", "tech.lef", tmp_path)
+
+
+@pytest.mark.parametrize("instances, echo", [
+    ({"hv_nand2_1_R0": ("hv_nand2_1", "R0")}, lambda left_off: left_off),
+    (INVERTER, lambda left_off: []),
+], ids=["other_design", "other_left_off"])
+def test_round_of_another_design_fails(tmp_path, monkeypatch, instances, echo):
+    fake_rounds(monkeypatch, stops=1, instances=instances, echo=echo)
+    with pytest.raises(PinAccessError, match="round 2 placed another design"):
+        runner.run_rounds("hv_inv_1.lef", "tech.lef", tmp_path)
 
 
 # ============================================================================
