@@ -20,6 +20,11 @@ CELLS = tomllib.loads((ROOT / "signoff" / "hvcells.toml").read_text())["library"
 from pcells import template as tpl         # noqa: E402
 
 
+def pytest_addoption(parser):
+    parser.addoption("--pending", default=str(ROOT / "signoff" / "pending"),
+                     help="pending list whose misses:case rows must still fail (default: signoff/pending)")
+
+
 def pytest_sessionstart(session):
     if not os.environ.get("PDK_ROOT"):
         pytest.exit("PDK_ROOT is not set. Set it to the folder that holds ihp-sg13g2.",
@@ -50,15 +55,18 @@ def listed_misses(path=ROOT / "signoff" / "pending"):
 
 
 def pytest_collection_modifyitems(config, items):
-    """A listed miss runs and must still fail; once it passes, its row must go."""
-    misses = listed_misses()
+    """A listed miss runs and must still fail on an assertion; once it passes, its row must go.
+
+    Any other exception means the case could not run, so it is a failure."""
+    path = config.getoption("pending")
+    misses = listed_misses(path)
     collected = {item.nodeid.removeprefix("tests/"): item for item in items}
     files = {name.split("::")[0] for name in collected}
     for name, reason in misses.items():
         if name in collected:
-            collected[name].add_marker(pytest.mark.xfail(strict=True, reason=reason))
+            collected[name].add_marker(pytest.mark.xfail(strict=True, raises=AssertionError, reason=reason))
         elif name.split("::")[0] in files:
-            raise pytest.UsageError(f"signoff/pending lists {MISS}{name}, which is no test")
+            raise pytest.UsageError(f"{path} lists {MISS}{name}, which is no test")
 
 
 @pytest.fixture(scope="session")

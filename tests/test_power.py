@@ -33,7 +33,8 @@ Total                4.713415e-05 1.089000e-06 5.359031e-12 4.822315e-05 100.0%
 
 def tt():
     found = [corner for corner in config.corners() if corner.name == "tt"]
-    assert len(found) == 1
+    if len(found) != 1:
+        pytest.fail("no single Liberty corner tt")
     return found[0]
 
 
@@ -257,7 +258,9 @@ ANDXOR = [
 
 @pytest.mark.parametrize("pin, held, before, moves", ANDXOR)
 def test_andxor3_energy_agrees(tmp_path, pin, held, before, moves):
-    assert LIBERTY.is_file(), f"{LIBERTY} is missing"
+    # pytest.fail, not assert, because a listed miss counts only an AssertionError as its miss
+    if not LIBERTY.is_file():
+        pytest.fail(f"{LIBERTY} is missing")
     spec = config.cell("hv_andxor3_1")
     netlist = (EXTRACTED / "hv_andxor3_1.spice").resolve()
     sequence = power.toggle_sequence(spec.name, pin, held, {"X": moves}, drivers_of(spec, EXTRACTED),
