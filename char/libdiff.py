@@ -41,8 +41,8 @@ def group_key(group):
     return ",".join(f"{key}={group.attributes[key]}" for key in keys if key in group.attributes)
 
 
-def figures(library, cells=None):
-    """{(cell, kind, place, entry): value} of every figure of the cells named (default: all).
+def figures(library):
+    """{(cell, kind, place, entry): value} of every figure of every cell.
 
     entry is (i, j) inside a table and () for an attribute."""
     found = {}
@@ -55,8 +55,6 @@ def figures(library, cells=None):
 
     for cell in library.find("cell"):
         name = cell.names[0]
-        if cells is not None and name not in cells:
-            continue
         if "cell_leakage_power" in cell.attributes:
             put(name, "leakage", "cell_leakage_power",
                 number(cell.attributes["cell_leakage_power"], f"{name} cell_leakage_power"))
@@ -152,32 +150,45 @@ def read(path):
 
 
 def compare(old_path, new_path):
-    """Largest changes of the cells of the new file against the old one."""
+    """Largest changes of the new file against the old one; both must hold the same cells."""
     new = read(new_path)
     cells = {cell.names[0] for cell in new.find("cell")}
     if not cells:
         raise LibertyError(f"{new_path}: no cell")
     old = read(old_path)
-    absent = cells - {cell.names[0] for cell in old.find("cell")}
-    if absent:
-        raise LibertyError(f"{old_path}: no cell {sorted(absent)}")
-    return largest_changes(figures(old, cells), figures(new, cells))
+    old_cells = {cell.names[0] for cell in old.find("cell")}
+    one_side = ((old_path, new_path, cells - old_cells), (new_path, old_path, old_cells - cells))
+    for path, other, absent in one_side:
+        if absent:
+            raise LibertyError(f"{path}: no cell {', '.join(sorted(absent))}, which {other} holds")
+    return largest_changes(figures(old), figures(new))
+
+
+def pairs_of(old, new):
+    """(old, new) Liberty files to compare; two folders must hold files of the same names."""
+    if not new.is_dir():
+        return [(old, new)]
+    if not old.is_dir():
+        raise LibertyError(f"{old}: can't read (no such folder)")
+    names = {path.name for path in new.glob("*.lib")}
+    old_names = {path.name for path in old.glob("*.lib")}
+    if not names:
+        raise LibertyError(f"{new}: no Liberty file")
+    for folder, other, absent in ((old, new, names - old_names), (new, old, old_names - names)):
+        if absent:
+            raise LibertyError(f"{folder}: no {', '.join(sorted(absent))}, which {other} holds")
+    return [(old / name, new / name) for name in sorted(names)]
 
 
 def main():
     parser = argparse.ArgumentParser(prog="python -m char.libdiff",
                                      description="largest change of each figure between Liberty files")
     parser.add_argument("old", help="Liberty file or folder")
-    parser.add_argument("new", help="Liberty file or folder; the files of a folder are matched by name")
+    parser.add_argument("new", help="Liberty file or folder; two folders must hold the same file names")
     args = parser.parse_args()
-    old, new = Path(args.old), Path(args.new)
-    pairs = [(old / path.name, path) for path in sorted(new.glob("*.lib"))] if new.is_dir() else [(old, new)]
-    if not pairs:
-        print(f"char.libdiff: {new}: no Liberty file", file=sys.stderr)
-        return 1
     held = []
     try:
-        for old_path, new_path in pairs:
+        for old_path, new_path in pairs_of(Path(args.old), Path(args.new)):
             print(f"{new_path.name}:")
             found = compare(old_path, new_path)
             for kind in KINDS:

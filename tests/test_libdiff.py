@@ -14,10 +14,11 @@ from char.libread import LibertyError, parse
 ROOT = Path(__file__).resolve().parents[1]
 
 
-def library(delay=("0.1, 0.2", "0.3, 0.4"), energy="0.05", cap="0.0060", leakage="0.0011", extra=""):
+def library(delay=("0.1, 0.2", "0.3, 0.4"), energy="0.05", cap="0.0060", leakage="0.0011", extra="",
+            cells=("hv_a",)):
     rows = ", ".join(f'"{row}"' for row in delay)
-    return f"""library (x) {{
-  cell (hv_a) {{
+    return "library (x) {\n" + "".join(f"""
+  cell ({name}) {{
     cell_leakage_power : {leakage};
     leakage_power () {{ when : "A"; value : {leakage}; }}
     pin (A) {{ direction : input; capacitance : {cap}; }}
@@ -35,8 +36,7 @@ def library(delay=("0.1, 0.2", "0.3, 0.4"), energy="0.05", cap="0.0060", leakage
       {extra}
     }}
   }}
-}}
-"""
+""" for name in cells) + "}\n"
 
 
 def changes(old, new):
@@ -111,20 +111,53 @@ def test_garbled_figure_fails(new):
         changes(library(), new)
 
 
+def command(tmp_path, old, new):
+    """char.libdiff on two folders holding the given {name: text} files (None: no old folder)."""
+    for side, files in (("old", old), ("new", new)):
+        if files is None:
+            continue
+        (tmp_path / side).mkdir()
+        for name, text in files.items():
+            (tmp_path / side / name).write_text(text)
+    return subprocess.run([sys.executable, "-m", "char.libdiff", str(tmp_path / "old"), str(tmp_path / "new")],
+                          cwd=ROOT, capture_output=True, text=True, stdin=subprocess.DEVNULL)
+
+
 def test_command_fails_when_a_held_figure_moves(tmp_path):
-    (tmp_path / "old").mkdir()
-    (tmp_path / "new").mkdir()
-    (tmp_path / "old" / "x.lib").write_text(library())
-    (tmp_path / "new" / "x.lib").write_text(library(energy="0.0506"))
-    done = subprocess.run([sys.executable, "-m", "char.libdiff", str(tmp_path / "old"), str(tmp_path / "new")],
-                          cwd=ROOT, capture_output=True, text=True)
+    done = command(tmp_path, {"x.lib": library()}, {"x.lib": library(energy="0.0506")})
     assert done.returncode == 1 and "x.lib energy moved" in done.stderr
     assert "1.200 %  hv_a pin Y internal_power (related_pin=A) rise_power[0][0]" in done.stdout
 
 
 def test_command_fails_on_a_missing_file(tmp_path):
-    (tmp_path / "new").mkdir()
-    (tmp_path / "new" / "x.lib").write_text(library())
-    done = subprocess.run([sys.executable, "-m", "char.libdiff", str(tmp_path / "old"), str(tmp_path / "new")],
-                          cwd=ROOT, capture_output=True, text=True)
+    done = command(tmp_path, None, {"x.lib": library()})
     assert done.returncode == 1 and "can't read" in done.stderr
+
+
+def test_command_passes_on_the_same_files(tmp_path):
+    both = {"x.lib": library(cells=("hv_a", "hv_b")), "y.lib": library()}
+    done = command(tmp_path, both, both)
+    assert done.returncode == 0, done.stderr
+    lines = done.stdout.splitlines()
+    assert lines[0] == "x.lib:" and "y.lib:" in lines
+    assert done.stdout.count(" 0.000 %") == 2 * 2 * 5
+
+
+@pytest.mark.parametrize("old, new, lacking", [
+    (("hv_a", "hv_b"), ("hv_a",), "new"),
+    (("hv_a",), ("hv_a", "hv_b"), "old"),
+], ids=["only_old", "only_new"])
+def test_cell_in_one_file_only_fails(tmp_path, old, new, lacking):
+    done = command(tmp_path, {"x.lib": library(cells=old)}, {"x.lib": library(cells=new)})
+    assert done.returncode == 1
+    assert f"{tmp_path / lacking / 'x.lib'}: no cell hv_b, which" in done.stderr, done.stderr
+
+
+@pytest.mark.parametrize("old, new, lacking", [
+    (("x.lib", "y.lib"), ("x.lib",), "new"),
+    (("x.lib",), ("x.lib", "y.lib"), "old"),
+], ids=["only_old", "only_new"])
+def test_file_in_one_folder_only_fails(tmp_path, old, new, lacking):
+    done = command(tmp_path, dict.fromkeys(old, library()), dict.fromkeys(new, library()))
+    assert done.returncode == 1
+    assert f"{tmp_path / lacking}: no y.lib, which" in done.stderr, done.stderr
