@@ -8,7 +8,7 @@ import sys
 from dataclasses import dataclass
 from pathlib import Path
 
-from .libread import LibertyError, parse, table
+from .libread import LibertyError, read, table
 
 # Kind of figure of each table or attribute
 TABLES = {
@@ -138,15 +138,6 @@ def largest_changes(old, new):
         found[kind] = (relative if relative.share > top.share else top,
                        scaled if scaled.share > top_scaled.share else top_scaled)
     return found
-
-
-def read(path):
-    try:
-        return parse(Path(path).read_text())
-    except OSError as error:
-        raise LibertyError(f"{path}: can't read ({error.strerror})") from None
-    except LibertyError as error:
-        raise LibertyError(f"{path}: {error}") from None
 
 
 def compare(old_path, new_path):

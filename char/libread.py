@@ -105,7 +105,11 @@ def parse(text):
 
 def read(path):
     """The library group of a Liberty file."""
-    return parse(read_text(path, LibertyError, "Liberty file"))
+    text = read_text(path, LibertyError, "Liberty file")
+    try:
+        return parse(text)
+    except LibertyError as error:
+        raise LibertyError(f"{path}: {error}") from None
 
 
 def table(group):
