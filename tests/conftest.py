@@ -59,7 +59,10 @@ def pytest_collection_modifyitems(config, items):
 
     Any other exception means the case could not run, so it is a failure."""
     path = config.getoption("pending")
-    misses = listed_misses(path)
+    try:
+        misses = listed_misses(path)
+    except (OSError, ValueError) as error:
+        raise pytest.UsageError(f"can't read the listed misses: {error}") from None
     collected = {item.nodeid.removeprefix("tests/"): item for item in items}
     files = {name.split("::")[0] for name in collected}
     for name, reason in misses.items():
@@ -78,7 +81,8 @@ def corner(name):
     """A Liberty corner of signoff/hvcells.limits.toml, as char reads it."""
     from char import config
     found = [one for one in config.corners() if one.name == name]
-    assert len(found) == 1, f"no single Liberty corner {name}"
+    if len(found) != 1:
+        pytest.fail(f"no single Liberty corner {name}")
     return found[0]
 
 
@@ -87,7 +91,8 @@ def run_tt_bench(folder, name, figures):
     models = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice"
     netlists = [ROOT / "build" / "extracted" / f"{cell}.spice" for cell in ("hv_inv_1", "sg13g2_inv_1")]
     for netlist in netlists:
-        assert netlist.is_file(), f"{netlist} is missing; run make extract"
+        if not netlist.is_file():
+            pytest.fail(f"{netlist} is missing; run make extract")
     body = (ROOT / "benches" / f"{name}.sp").read_text().split("\n", 1)[1]
     deck = "\n".join([
         f"* {name} bench with the typical models",
@@ -108,7 +113,8 @@ def ngspice_output(folder, deck):
     done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
                           stdin=subprocess.DEVNULL,
                           env=dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1"))
-    assert done.returncode == 0, done.stdout + done.stderr
+    if done.returncode != 0:
+        pytest.fail(f"ngspice stopped with {done.returncode}\n{done.stdout}{done.stderr}")
     return done.stdout
 
 
@@ -116,5 +122,6 @@ def run_ngspice(folder, deck, figures):
     """One batch run of a deck beside the kit's .spiceinit; the named figures it prints."""
     output = ngspice_output(folder, deck)
     found = dict(re.findall(rf"^({'|'.join(figures)})\s*=\s*(\S+)", output, re.M))
-    assert set(found) == set(figures), output
+    if set(found) != set(figures):
+        pytest.fail(f"ngspice printed no {sorted(set(figures) - set(found))}\n{output}")
     return {figure: float(value) for figure, value in found.items()}

@@ -223,7 +223,8 @@ def test_still_energy_goes_in_the_input_pin_with_its_when():
 def flop():
     spec = config.cell("hv_dfrbp_1")
     netlist = EXTRACTED / "hv_dfrbp_1.spice"
-    assert netlist.is_file(), f"{netlist} is missing; run make extract"
+    if not netlist.is_file():
+        pytest.fail(f"{netlist} is missing; run make extract")
     return spec, sequential.flip_flop(spec), netlist.resolve()
 
 
