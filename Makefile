@@ -152,8 +152,11 @@ test:
 	@$(MAKE) --no-print-directory pending
 	@$(call timed,signoff)
 
+# One pytest worker for each core that the process may use. xdist's -n auto
+# is not used because it counts every physical core through psutil, whatever
+# taskset allows.
 pytest: $(VENV)/ok all block
-	$(VENV)/bin/python -m pytest -q tests
+	$(VENV)/bin/python -m pytest -q -n $$($(VENV)/bin/python -c 'import os; print(len(os.sched_getaffinity(0)))') tests
 
 # grep exits 1 on an empty list, which is not an error here
 pending:

@@ -111,20 +111,22 @@ def run_one(task):
     return transient(case, corner_name, point, STEPS[kind], extracted, folder)
 
 
-def tasks(extracted, runs):
+def tasks(extracted, runs, corners=CORNERS, grid=GRID):
+    if not corners or not grid or not set(corners) <= set(CORNERS) or not set(grid) <= set(GRID):
+        raise config.ConfigError(f"corners {corners} at points {grid} are not a part of the study")
     found = []
     for case in ARCS:
-        for corner in CORNERS:
-            for point in GRID:
+        for corner in corners:
+            for point in grid:
                 for kind in STEPS:
                     folder = Path(runs) / corner / case[0] / f"{point[0]:g}ns_{point[1]:g}pF" / kind
                     found.append((case, corner, point, kind, str(extracted), str(folder)))
     return found
 
 
-def study(extracted, runs, workers):
-    """Rows of the study: each edge of each arc, corner and grid point."""
-    work = tasks(extracted, runs)
+def study(extracted, runs, workers, corners=CORNERS, grid=GRID):
+    """Rows of the study: each edge of each arc at the given corners and grid points."""
+    work = tasks(extracted, runs, corners, grid)
 
     # the references are the long runs, so they start first
     order = sorted(range(len(work)), key=lambda n: work[n][3] != "reference")
@@ -135,8 +137,8 @@ def study(extracted, runs, workers):
     rows = []
     for case in ARCS:
         cell, related, output, _ = case
-        for corner in CORNERS:
-            for point in GRID:
+        for corner in corners:
+            for point in grid:
                 reference, rule = found[(case, corner, point, "reference")], found[(case, corner, point, "rule")]
                 if set(reference.edges) != set(rule.edges):
                     raise spice.SimulationError(f"{cell} at {corner}: the runs measure different edges")

@@ -97,6 +97,11 @@ def ngspice_output(folder, deck):
     init = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
     (folder / "deck.sp").write_text(deck)
     shutil.copyfile(init, folder / ".spiceinit")
+
+    # ngspice takes two OpenMP threads unless told, whatever OMP_NUM_THREADS says
+    with open(folder / ".spiceinit", "a") as handle:
+        handle.write("\nset num_threads=1\n")
+
     done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
                           stdin=subprocess.DEVNULL,
                           env=dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1"))

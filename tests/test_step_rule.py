@@ -6,12 +6,18 @@ from pathlib import Path
 
 import pytest
 
-from char import measure, sequential, spice, study
+from char import config, measure, sequential, spice, study
 from conftest import corner
 
 ROOT = Path(__file__).resolve().parents[1]
 EXTRACTED = ROOT / "build" / "extracted"
 PORTS = ["CLK", "D", "RESET_B", "Q", "Q_N", "VDD", "VDDH", "VSS"]
+
+
+# The study's largest errors are at the fastest point, where its references
+# are also the shortest runs, so pytest holds the rule there at tt alone.
+# python -m char.study runs every corner and point of the study.
+FASTEST = (0.02, 0.002)
 
 
 def tt():
@@ -23,16 +29,15 @@ def tt():
 # ============================================================================
 
 def test_rule_agrees_with_the_reference(tmp_path):
-    """Every delay and slew of the study within 1 % of the run at 0.25 ps."""
+    """Every delay and slew of each arc at tt and the fastest point within 1 % of the run at 0.25 ps."""
     for cell in ("hv_inv_1", "hv_andxor3_1", "hv_dfrbp_1"):
         assert (EXTRACTED / f"{cell}.spice").is_file(), "run make first: no extracted netlist"
-    rows = study.study(EXTRACTED, tmp_path, workers=2)
+    rows = study.study(EXTRACTED, tmp_path, workers=1, corners=("tt",), grid=(FASTEST,))
     print(study.table(rows))
 
     covered = {(row.cell, row.corner, row.slew, row.load) for row in rows}
-    assert covered == {(case[0], name, slew, load) for case in study.ARCS for name in ("tt", "wcs")
-                       for slew, load in ((0.02, 0.002), (2.0, 0.2))}
-    assert len(rows) == 4 * (2 + 2 + 4)
+    assert covered == {(case[0], "tt", *FASTEST) for case in study.ARCS}
+    assert len(rows) == 2 + 2 + 4
     assert study.misses(rows) == [], study.table(study.misses(rows))
 
 
@@ -46,6 +51,72 @@ def test_reference_has_converged(tmp_path):
     for key, edge in fine.edges.items():
         assert finer.edges[key].delay == pytest.approx(edge.delay, rel=5e-4)
         assert finer.edges[key].slew == pytest.approx(edge.slew, rel=5e-4)
+
+
+# ============================================================================
+#  Parts of the study
+# ============================================================================
+
+def planned(work):
+    return {(case[0], corner, point, kind) for case, corner, point, kind, _, _ in work}
+
+
+def test_study_runs_every_corner_and_point_unless_told(tmp_path):
+    work = study.tasks(EXTRACTED, tmp_path)
+    assert planned(work) == {(case[0], corner, point, kind) for case in study.ARCS
+                             for corner in ("tt", "wcs") for point in ((0.02, 0.002), (2.0, 0.2))
+                             for kind in ("reference", "rule")}
+    assert len(work) == 24 and len({task[5] for task in work}) == 24
+
+
+def test_part_of_the_study_holds_its_corner_and_point_alone(tmp_path):
+    work = study.tasks(EXTRACTED, tmp_path, ("tt",), (FASTEST,))
+    assert planned(work) == {(case[0], "tt", FASTEST, kind) for case in study.ARCS
+                             for kind in ("reference", "rule")}
+    assert len(work) == 6
+
+
+@pytest.mark.parametrize("corners, grid", [
+    ((), study.GRID),
+    (("tt",), ()),
+    (("bcf",), study.GRID),
+    (("tt",), ((0.25, 0.01),)),
+])
+def test_part_outside_the_study_fails(tmp_path, corners, grid):
+    with pytest.raises(config.ConfigError, match="not a part of the study"):
+        study.tasks(EXTRACTED, tmp_path, corners, grid)
+
+
+class Pool:
+    """Process pool that keeps its tasks and gives every run the same edges."""
+
+    outputs = {"hv_inv_1": ("Y",), "hv_andxor3_1": ("X",), "hv_dfrbp_1": ("Q", "Q_N")}
+    work = []
+
+    def __init__(self, max_workers):
+        pass
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *raised):
+        return False
+
+    def map(self, function, work):
+        Pool.work += work
+        edge = measure.Edge(100e-12, 50e-12)
+        return [study.Run({(pin, way): edge for pin in self.outputs[task[0][0]] for way in ("rise", "fall")},
+                          100, 0.1) for task in work]
+
+
+def test_command_runs_the_whole_study(tmp_path, monkeypatch, capsys):
+    monkeypatch.setattr(study, "ProcessPoolExecutor", Pool)
+    monkeypatch.setattr(Pool, "work", [])
+    monkeypatch.setattr("sys.argv", ["char.study", "--runs", str(tmp_path)])
+    assert study.main() == 0
+    assert planned(Pool.work) == planned(study.tasks(EXTRACTED, tmp_path))
+    assert len(Pool.work) == 24
+    assert "(12 runs each)" in capsys.readouterr().out
 
 
 # ============================================================================
@@ -99,7 +170,6 @@ def test_table_lists_every_row_and_the_worst():
 # ============================================================================
 
 def flop_job(related):
-    from char import config
     spec = config.cell("hv_dfrbp_1")
     ff = sequential.flip_flop(spec)
     return sequential.SequentialArcJob(tt(), spec, ff, related, PORTS, Path("x.spice"), Path("x"))

@@ -26,7 +26,9 @@ tools and calls `make test`.
 
 The tools below must be on the machine. The Python packages for the tests
 are pinned in requirements-test.txt and installed by `make test` into
-build/venv.
+build/venv. pytest runs one pytest-xdist worker for each core that the
+process may use (those that taskset leaves it), and every test writes only
+in its own temporary folder.
 
 | Tool                     | Used for                                                       |
 |--------------------------|----------------------------------------------------------------|
@@ -330,11 +332,12 @@ same rule holds for the flip-flop's arcs and its pin energy run. Under this
 rule every delay and transition agrees within 1 % with a run at a largest
 step of 0.25 ps, for hv_inv_1, hv_andxor3_1 (A to X, with its drivers) and
 CLK to Q and Q_N of hv_dfrbp_1, at the fastest and slowest points of the
-grid at tt and wcs. tests/test_step_rule.py runs this study, and `python -m
-char.study` prints its table. Every transient carries a bound of accepted
-time points (ngspice's `stop after`), and a run that reaches it fails. The
-bound is four points per largest step of the run, 1,000 for each source
-edge, and 2,000 more.
+grid at tt and wcs. `python -m char.study` runs this study and prints its
+table. tests/test_step_rule.py runs the three arcs at tt and the fastest
+point, where the study's errors are largest. Every transient carries a
+bound of accepted time points (ngspice's `stop after`), and a run that
+reaches it fails. The bound is four points per largest step of the run,
+1,000 for each source edge, and 2,000 more.
 
 Each edge is read from the waveform between the start of its own input
 edge and the start of the next one. Inside that window the input must
