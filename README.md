@@ -281,7 +281,7 @@ access between touching neighbours is not checked.
 
 char/ writes NLDM Liberty from ngspice runs on the netlists of `signoff
 extract`, one ngspice process with one thread for each arc at a corner, and
-as many workers as the machine has cores. The corners are those of
+one worker for each core that the process may use. The corners are those of
 signoff/hvcells.limits.toml that carry a Liberty file.
 
 | Corner | Process | VDDH (V) | VDD (V) | Temperature (C) | File                           |
