@@ -99,8 +99,6 @@ def cell(name, folder=None):
     inputs = [pin for pin, kind in pins.items() if kind == "input"]
     outputs = [pin for pin, kind in pins.items() if kind == "output"]
     kind = data.get("kind", "logic")
-    functions = output_functions(data.get("function", {}), inputs, outputs, kind, f"{folder}/cell.toml")
-    drivers, load = side_drivers(data.get("char", {}), inputs, f"{folder}/cell.toml")
     ff, storage = data.get("ff", {}), data.get("storage", {})
     if (kind == "flip_flop") != bool(ff):
         raise ConfigError(f"{folder}/cell.toml: a flip_flop needs an [ff] table, and only it")
@@ -108,6 +106,8 @@ def cell(name, folder=None):
         raise ConfigError(f"{folder}/cell.toml: a flip_flop needs a [storage] table, and only it")
     if ff:
         flip_flop_tables(ff, storage, f"{folder}/cell.toml")
+    functions = output_functions(data.get("function", {}), inputs, outputs, kind, f"{folder}/cell.toml")
+    drivers, load = side_drivers(data.get("char", {}), inputs, f"{folder}/cell.toml")
     return CellSpec(name, kind, inputs, outputs, dict(functions), drivers, load, dict(ff), dict(storage))
 
 

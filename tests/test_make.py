@@ -142,7 +142,8 @@ def test_refused_netlist_is_not_kept(tmp_path):
     shutil.copy(ROOT / "lef" / "hvcells.lef", tmp_path / "lef")
     shutil.copytree(ROOT / "block", tmp_path / "block", dirs_exist_ok=True,
                     ignore=shutil.ignore_patterns("*.sv", "*.ys"))
-    shutil.copytree(ROOT / "pinaccess", tmp_path / "pinaccess")
+    for package in ("pinaccess", "pcells"):
+        shutil.copytree(ROOT / package, tmp_path / package)
     (tmp_path / "bin").mkdir()
     (tmp_path / "bin" / "yosys").write_text(FAKE_YOSYS)
     (tmp_path / "bin" / "yosys").chmod(0o755)
