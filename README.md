@@ -538,3 +538,8 @@ decks with their planted faults (delete_p4p5 is caught by the restore row,
 and its weak-node part waits for the deck), the paper and critical-charge
 benches, and the remaining cells are open. The arcs of hv_andxor3_1 are
 open under a 'tool:' row, as section 7 explains.
+
+A misses:case row names a test that stays in and still runs. pytest counts
+it as expected only when it fails on an assertion, so a listed case that
+can't run (a missing netlist, a stopped ngspice) fails the run, and one that
+passes fails until its row is dropped.
