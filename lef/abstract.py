@@ -93,7 +93,7 @@ def net_metal(layout, cell, points, row_joined=()):
     and each port's gate and diffusion area in um2, as {port: (gate, diffusion)}.
 
     A port may label more than one net only where every such label is in
-    row_joined, the labels of the outer ground rails that the row joins."""
+    row_joined, the labels of the supply rails that the row and its grid join."""
     extractor, metals, cuts, devices = connectivity(layout, cell)
     activ = db.Region(cell.begin_shapes_rec(layers.layer(layout, "Activ")))
     owner = {}
@@ -178,11 +178,13 @@ def macro(layout, cell, template, ports):
         raise AbstractError(f"{cell.name}: pins {extra} are not ports")
 
     # each port's own net, and every other metal as obstruction
-    half_rail = round(template.rail_width / 2 / dbu)
-    outer = (0, round(template.height / dbu))
-    row_joined = {(name, metal, point) for name, metal, point in points
-                  if name == template.ground and metal == "Metal1"
-                  and any(abs(point.y - y) <= half_rail for y in outer)}
+    rails = {(template.ground, "Metal1"): (template.rail_width, (0.0, template.height)),
+             (template.high_supply, "Metal3"): (template.vddh_width, template.vddh_centres)}
+    row_joined = set()
+    for name, metal, point in points:
+        width, centres = rails.get((name, metal), (0.0, ()))
+        if any(abs(point.y - round(centre / dbu)) <= round(width / 2 / dbu) for centre in centres):
+            row_joined.add((name, metal, point))
     owned, areas = net_metal(layout, cell, points, row_joined)
     for (name, metal), region in pins.items():
         owned[name][metal] += region

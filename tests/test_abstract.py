@@ -126,6 +126,22 @@ def test_ground_on_both_outer_rails_is_one_port(template):
     assert sorted(port_rects(text, "VSS", "Metal1")) == [(0.0, -0.22, 0.96, 0.22), (0.0, 7.34, 0.96, 7.78)]
 
 
+def test_high_supply_on_both_rails_is_one_port(template):
+    layout, cell = small_cell([("A", PAD_A)])
+    for centre in (2.94, 4.62):
+        draw.pin(cell, "Metal3", "VDDH", 0.0, centre - 0.22, 0.96, centre + 0.22)
+    text = abstract.macro(layout, cell, template, {"A": "INPUT", "VDDH": "INOUT"})
+    assert sorted(port_rects(text, "VDDH", "Metal3")) == [(0.0, 2.72, 0.96, 3.16), (0.0, 4.4, 0.96, 4.84)]
+
+
+def test_high_supply_island_off_its_rails_is_refused(template):
+    layout, cell = small_cell([("A", PAD_A)])
+    draw.pin(cell, "Metal3", "VDDH", 0.0, 2.72, 0.96, 3.16)
+    draw.pin(cell, "Metal3", "VDDH", 0.2, 5.60, 0.6, 6.00)
+    with pytest.raises(abstract.AbstractError, match="port VDDH labels two nets"):
+        abstract.macro(layout, cell, template, {"A": "INPUT", "VDDH": "INOUT"})
+
+
 @pytest.mark.parametrize("net", ["VSS", "A"])
 def test_island_beside_a_rail_is_refused(template, net):
     """Only the ground's outer rails may be joined by the row; an inner island may not."""
