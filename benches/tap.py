@@ -11,6 +11,11 @@ import re
 import sys
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from pcells.netlist import ContinuationError, StructureError, logical_lines, subckt  # noqa: E402
+from pcells.textfile import read_text                                              # noqa: E402
+
 CELL = "hv_tap_1"
 ELEMENT = re.compile(r"^[crl]\w*$", re.IGNORECASE)
 
@@ -19,34 +24,13 @@ class NetlistError(RuntimeError):
     pass
 
 
-def read_subckt(text, name):
-    """Ports and element lines of one .subckt, continuation lines joined."""
-    lines = []
-    for raw in text.splitlines():
-        line = raw.strip()
-        if not line or line.startswith("*"):
-            continue
-        if line.startswith("+"):
-            if not lines:
-                raise NetlistError("a continuation line opens the netlist")
-            lines[-1] += " " + line[1:]
-        else:
-            lines.append(line)
-    ports, body, inside = None, [], False
-    for line in lines:
-        words = line.split()
-        keyword = words[0].lower()
-        if keyword == ".subckt" and len(words) > 1 and words[1] == name:
-            ports, inside = words[2:], True
-        elif keyword == ".ends" and inside:
-            inside = False
-        elif inside:
-            body.append(words)
-    if ports is None:
-        raise NetlistError(f"no .subckt {name}")
-    if inside:
-        raise NetlistError(f".subckt {name} has no .ends")
-    return ports, body
+def read_subckt(path, name):
+    """Ports and element lines of one .subckt, each line split into words."""
+    try:
+        ports, lines = subckt(logical_lines(read_text(path, NetlistError, "netlist")), name)
+    except (ContinuationError, StructureError) as error:
+        raise NetlistError(f"{path}: {error}") from None
+    return ports, [line.split() for line in lines]
 
 
 def untied_nodes(ports, body):
@@ -70,13 +54,13 @@ def main():
         print("tap: SIGNOFF_NETLIST is not set", file=sys.stderr)
         return 2
     try:
-        ports, body = read_subckt(Path(path).read_bytes().decode("utf-8"), CELL)
-        nodes = untied_nodes(ports, body)
-    except UnicodeDecodeError as error:
-        print(f"tap: {path}: not UTF-8 text (byte {error.start})", file=sys.stderr)
-        return 2
-    except (OSError, NetlistError) as error:
-        print(f"tap: {path}: {error}", file=sys.stderr)
+        ports, body = read_subckt(path, CELL)
+        try:
+            nodes = untied_nodes(ports, body)
+        except NetlistError as error:
+            raise NetlistError(f"{path}: {error}") from None
+    except NetlistError as error:
+        print(f"tap: {error}", file=sys.stderr)
         return 2
     for node in nodes:
         print(f"* untied body region: {node}")

@@ -64,5 +64,5 @@ def test_binary_netlist_stops_the_bench(tmp_path):
     path.write_bytes(b"\xff\xfe\x00 not text")
     result = run(path)
     assert result.returncode != 0
-    assert f"{path}: not UTF-8 text" in result.stderr and "Traceback" not in result.stderr
+    assert f"{path}: the netlist is not UTF-8 text" in result.stderr and "Traceback" not in result.stderr
     assert "untied_bodies" not in result.stdout
