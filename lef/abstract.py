@@ -92,15 +92,15 @@ def net_metal(layout, cell, points, row_joined=()):
     """Metal and vias of each port's own net, from its label points, as {port: {layer: Region}},
     and each port's gate and diffusion area in um2, as {port: (gate, diffusion)}.
 
-    A port may label more than one net only where every such label is in
-    row_joined, the labels of the supply rails that the row and its grid join."""
+    A port may label more than one net only where each of its nets carries
+    a label of row_joined, the labels of the supply rails that the row and
+    its grid join."""
     extractor, metals, cuts, devices = connectivity(layout, cell)
     activ = db.Region(cell.begin_shapes_rec(layers.layer(layout, "Activ")))
     owner = {}
-    net_of = {}
+    nets_of = {}
     found = {}
     areas = {}
-    seen = set()
     for name, metal, point in points:
         net = extractor.probe_net(metals[metal], point)
         if net is None:
@@ -109,14 +109,12 @@ def net_metal(layout, cell, points, row_joined=()):
         if owner.setdefault(key, name) != name:
             raise AbstractError(f"{cell.name}: ports {owner[key]} and {name} are one net")
 
-        # a second label of a port must sit on the net of its first
-        first = net_of.setdefault(name, (key, (name, metal, point)))
-        if first[0] != key and not (first[1] in row_joined and (name, metal, point) in row_joined):
-            raise AbstractError(f"{cell.name}: port {name} labels two nets that the cell does not "
-                                f"join, one at {point.to_dtype(layout.dbu)} on {metal}")
-        if (name, key) in seen:
+        nets = nets_of.setdefault(name, {})
+        on_rail = (name, metal, point) in row_joined
+        if key in nets:
+            nets[key] = (nets[key][0], nets[key][1] or on_rail)
             continue
-        seen.add((name, key))
+        nets[key] = (f"{point.to_dtype(layout.dbu)} on {metal}", on_rail)
 
         shapes = found.setdefault(name, {each: db.Region() for each in ROUTING})
         for each, region in {**metals, **cuts}.items():
@@ -125,6 +123,13 @@ def net_metal(layout, cell, points, row_joined=()):
         diffusion = extractor.shapes_of_net(net, devices["diffusion"], True).area()
         total = areas.get(name, (0.0, 0.0))
         areas[name] = (total[0] + gate * layout.dbu ** 2, total[1] + diffusion * layout.dbu ** 2)
+
+    # a port on more than one net must be joined by the row on each of them
+    for name, nets in nets_of.items():
+        loose = [place for place, joined in nets.values() if not joined]
+        if len(nets) > 1 and loose:
+            raise AbstractError(f"{cell.name}: port {name} labels {len(nets)} nets that the cell does not "
+                                f"join, and the one at {loose[0]} is on no rail that the row joins")
     return found, areas
 
 

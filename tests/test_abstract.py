@@ -115,7 +115,7 @@ def test_schematic_without_subckt_is_refused(tmp_path):
 
 def test_port_on_two_nets_is_refused(template):
     layout, cell = small_cell([("A", PAD_A), ("A", (0.20, 4.00, 0.50, 4.50))])
-    with pytest.raises(abstract.AbstractError, match="port A labels two nets that the cell does not join"):
+    with pytest.raises(abstract.AbstractError, match="port A labels 2 nets that the cell does not join"):
         abstract.macro(layout, cell, template, {"A": "INPUT"})
 
 
@@ -124,6 +124,14 @@ def test_ground_on_both_outer_rails_is_one_port(template):
     layout, cell = small_cell([("VSS", RAIL), ("VSS", top), ("A", PAD_A)])
     text = abstract.macro(layout, cell, template, {"A": "INPUT", "VSS": "INOUT"})
     assert sorted(port_rects(text, "VSS", "Metal1")) == [(0.0, -0.22, 0.96, 0.22), (0.0, 7.34, 0.96, 7.78)]
+
+
+def test_ground_label_off_the_rail_on_a_rail_net_is_kept(template):
+    """The strap joins the top rail inside the cell, so its label names a rail's net."""
+    top = (0.0, 7.34, 0.96, 7.78)
+    layout, cell = small_cell([("VSS", (0.20, 6.00, 0.50, 7.50)), ("VSS", RAIL), ("VSS", top)])
+    text = abstract.macro(layout, cell, template, {"VSS": "INOUT"})
+    assert (0.0, -0.22, 0.96, 0.22) in port_rects(text, "VSS", "Metal1")
 
 
 def test_high_supply_on_both_rails_is_one_port(template):
@@ -138,7 +146,7 @@ def test_high_supply_island_off_its_rails_is_refused(template):
     layout, cell = small_cell([("A", PAD_A)])
     draw.pin(cell, "Metal3", "VDDH", 0.0, 2.72, 0.96, 3.16)
     draw.pin(cell, "Metal3", "VDDH", 0.2, 5.60, 0.6, 6.00)
-    with pytest.raises(abstract.AbstractError, match="port VDDH labels two nets"):
+    with pytest.raises(abstract.AbstractError, match="port VDDH labels 2 nets"):
         abstract.macro(layout, cell, template, {"A": "INPUT", "VDDH": "INOUT"})
 
 
@@ -146,7 +154,7 @@ def test_high_supply_island_off_its_rails_is_refused(template):
 def test_island_beside_a_rail_is_refused(template, net):
     """Only the ground's outer rails may be joined by the row; an inner island may not."""
     layout, cell = small_cell([(net, RAIL), (net, (0.20, 3.50, 0.50, 4.00))])
-    with pytest.raises(abstract.AbstractError, match=f"port {net} labels two nets"):
+    with pytest.raises(abstract.AbstractError, match=f"port {net} labels 2 nets"):
         abstract.macro(layout, cell, template, {net: "INOUT"})
 
 
