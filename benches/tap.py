@@ -13,8 +13,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from pcells.netlist import ContinuationError, StructureError, logical_lines, subckt  # noqa: E402
-from pcells.textfile import read_text                                              # noqa: E402
+from pcells.netlist import read_subckt  # noqa: E402
 
 CELL = "hv_tap_1"
 ELEMENT = re.compile(r"^[crl]\w*$", re.IGNORECASE)
@@ -22,15 +21,6 @@ ELEMENT = re.compile(r"^[crl]\w*$", re.IGNORECASE)
 
 class NetlistError(RuntimeError):
     pass
-
-
-def read_subckt(path, name):
-    """Ports and element lines of one .subckt, each line split into words."""
-    try:
-        ports, lines = subckt(logical_lines(read_text(path, NetlistError, "netlist")), name)
-    except (ContinuationError, StructureError) as error:
-        raise NetlistError(f"{path}: {error}") from None
-    return ports, [line.split() for line in lines]
 
 
 def untied_nodes(ports, body):
@@ -54,7 +44,8 @@ def main():
         print("tap: SIGNOFF_NETLIST is not set", file=sys.stderr)
         return 2
     try:
-        ports, body = read_subckt(path, CELL)
+        ports, lines = read_subckt(path, CELL, NetlistError)
+        body = [line.split() for line in lines]
         try:
             nodes = untied_nodes(ports, body)
         except NetlistError as error:

@@ -2,11 +2,10 @@
 #  config.py    corners, cells and table indices
 # ----------------------------------------------------------------------------
 
-import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from pcells.textfile import read_text
+from pcells.textfile import read_toml
 
 from . import logic
 
@@ -57,18 +56,10 @@ class CellSpec:
     storage: dict = field(default_factory=dict)      # latch: nets that hold its state
 
 
-def _read_toml(path):
-    text = read_text(path, ConfigError, "file")
-    try:
-        return tomllib.loads(text)
-    except tomllib.TOMLDecodeError as error:
-        raise ConfigError(f"{path}: not valid TOML ({error})") from None
-
-
 def corners(path=LIMITS):
     """Corners that carry a Liberty file."""
     found = []
-    for entry in _read_toml(path).get("corner", []):
+    for entry in read_toml(path, ConfigError, "limits file").get("corner", []):
         if "lib" not in entry:
             continue
         try:
@@ -86,7 +77,7 @@ def corners(path=LIMITS):
 
 def cell(name, folder=None):
     folder = Path(folder) if folder else ROOT / "cells" / name
-    data = _read_toml(folder / "cell.toml")
+    data = read_toml(folder / "cell.toml", ConfigError, "cell file")
     unknown = sorted(set(data) - set(CELL_KEYS))
     if unknown:
         raise ConfigError(f"{folder}/cell.toml: unknown keys {unknown}")

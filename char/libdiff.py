@@ -140,6 +140,13 @@ def largest_changes(old, new):
     return found
 
 
+def same_names(old, old_names, new, new_names, what=""):
+    """Refuse a name that only one side holds, naming the side that lacks it."""
+    for side, other, absent in ((old, new, new_names - old_names), (new, old, old_names - new_names)):
+        if absent:
+            raise LibertyError(f"{side}: no {what}{', '.join(sorted(absent))}, which {other} holds")
+
+
 def compare(old_path, new_path):
     """Largest changes of the new file against the old one; both must hold the same cells."""
     new = read(new_path)
@@ -147,11 +154,7 @@ def compare(old_path, new_path):
     if not cells:
         raise LibertyError(f"{new_path}: no cell")
     old = read(old_path)
-    old_cells = {cell.names[0] for cell in old.find("cell")}
-    one_side = ((old_path, new_path, cells - old_cells), (new_path, old_path, old_cells - cells))
-    for path, other, absent in one_side:
-        if absent:
-            raise LibertyError(f"{path}: no cell {', '.join(sorted(absent))}, which {other} holds")
+    same_names(old_path, {cell.names[0] for cell in old.find("cell")}, new_path, cells, "cell ")
     return largest_changes(figures(old), figures(new))
 
 
@@ -165,9 +168,7 @@ def pairs_of(old, new):
     old_names = {path.name for path in old.glob("*.lib")}
     if not names:
         raise LibertyError(f"{new}: no Liberty file")
-    for folder, other, absent in ((old, new, names - old_names), (new, old, old_names - names)):
-        if absent:
-            raise LibertyError(f"{folder}: no {', '.join(sorted(absent))}, which {other} holds")
+    same_names(old, old_names, new, names)
     return [(old / name, new / name) for name in sorted(names)]
 
 

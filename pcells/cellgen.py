@@ -14,8 +14,7 @@ from . import hvcells_pcells as pc
 from . import rules as r
 from . import template as tpl
 from . import upset
-from .netlist import ContinuationError, StructureError, logical_lines, subckt
-from .textfile import read_text
+from .netlist import read_subckt
 
 ROOT = tpl.ROOT
 
@@ -97,17 +96,9 @@ class NetlistError(ValueError):
     pass
 
 
-def read_subckt(path, name):
-    """Ports and element lines of .subckt NAME in a SPICE file."""
-    try:
-        return subckt(logical_lines(read_text(path, NetlistError, "netlist")), name)
-    except (ContinuationError, StructureError) as error:
-        raise NetlistError(f"{path}: {error}") from None
-
-
 def subckt_ports(path, name):
     """Port order of .subckt NAME in a SPICE file."""
-    return read_subckt(path, name)[0]
+    return read_subckt(path, name, NetlistError)[0]
 
 
 _DEVICE = re.compile(r"^\s*(x\S+)\s+(.*)$", re.IGNORECASE)
@@ -116,7 +107,7 @@ _DEVICE = re.compile(r"^\s*(x\S+)\s+(.*)$", re.IGNORECASE)
 def schematic_devices(path, name):
     """(name, model, w, l) of each MOS of .subckt NAME in a SPICE schematic."""
     devices = []
-    for line in read_subckt(path, name)[1]:
+    for line in read_subckt(path, name, NetlistError)[1]:
         match = _DEVICE.match(line)
         if not match:
             continue

@@ -2,6 +2,8 @@
 #  netlist.py    SPICE lines with continuations joined
 # ----------------------------------------------------------------------------
 
+from .textfile import read_text
+
 
 class ContinuationError(ValueError):
     pass
@@ -64,3 +66,11 @@ def subckt(lines, name):
     if found is None:
         raise StructureError(f"no .subckt {name}")
     return found
+
+
+def read_subckt(path, name, error):
+    """Ports and element lines of .subckt NAME in a SPICE file; error(message naming the file)."""
+    try:
+        return subckt(logical_lines(read_text(path, error, "netlist")), name)
+    except (ContinuationError, StructureError) as failure:
+        raise error(f"{path}: {failure}") from None

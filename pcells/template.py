@@ -5,11 +5,10 @@
 import functools
 import math
 import os
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from .textfile import read_text
+from .textfile import read_toml
 
 ROOT = Path(__file__).resolve().parent.parent
 SPEC = ROOT / "spec" / "template.toml"
@@ -76,11 +75,7 @@ _FIELDS = {
 def load(path=SPEC):
     """Read and check the template spec; raise TemplateError on any fault."""
     path = Path(path)
-    text = read_text(path, TemplateError, "template spec")
-    try:
-        data = tomllib.loads(text)
-    except tomllib.TOMLDecodeError as error:
-        raise TemplateError(f"{path}: not valid TOML ({error})") from None
+    data = read_toml(path, TemplateError, "template spec")
 
     values = {}
     for key, (field, kind) in _FIELDS.items():

@@ -2,6 +2,7 @@
 #  textfile.py    text input files read with their name in errors
 # ----------------------------------------------------------------------------
 
+import tomllib
 from pathlib import Path
 
 
@@ -15,3 +16,12 @@ def read_text(path, error, what):
     except UnicodeDecodeError as failure:
         raise error(f"{path}: the {what} is not UTF-8 text (byte {failure.start:,} "
                     f"is 0x{failure.object[failure.start]:02x})") from None
+
+
+def read_toml(path, error, what):
+    """The tables of a TOML input file; error(message naming the file) where it can't be read."""
+    text = read_text(path, error, what)
+    try:
+        return tomllib.loads(text)
+    except tomllib.TOMLDecodeError as failure:
+        raise error(f"{path}: the {what} is not valid TOML ({failure})") from None

@@ -4,16 +4,14 @@
 
 import math
 import re
-import tomllib
 from dataclasses import dataclass
 from fractions import Fraction
-from pathlib import Path
 
 from char.config import CELL_KEYS
 
 from . import template as tpl
-from .netlist import ContinuationError, StructureError, logical_lines, subckt
-from .textfile import read_text
+from .netlist import read_subckt
+from .textfile import read_toml
 
 SPEC = tpl.ROOT / "spec" / "upset.toml"
 GRID_NM = 1000            # database units per um
@@ -40,18 +38,9 @@ class Measured:
 #  Inputs
 # ============================================================================
 
-def _read_toml(path, what):
-    path = Path(path)
-    text = read_text(path, UpsetError, what)
-    try:
-        return tomllib.loads(text)
-    except tomllib.TOMLDecodeError as error:
-        raise UpsetError(f"{path}: the {what} is not valid TOML ({error})") from None
-
-
 def load_distance(path=SPEC):
     """Least drain distance of a pair (um) from the upset spec."""
-    data = _read_toml(path, "upset spec")
+    data = read_toml(path, UpsetError, "upset spec")
     if "pair_distance_um" not in data:
         raise UpsetError(f"{path}: key pair_distance_um is missing")
     value = data["pair_distance_um"]
@@ -64,7 +53,7 @@ def load_distance(path=SPEC):
 
 def load_pairs(path):
     """The [[upset_pair]] entries of a cell.toml; a cell with [storage] must list some."""
-    data = _read_toml(path, "cell file")
+    data = read_toml(path, UpsetError, "cell file")
     unknown = sorted(set(data) - set(CELL_KEYS))
     if unknown:
         raise UpsetError(f"{path}: unknown keys {unknown} in the cell file")
@@ -99,11 +88,7 @@ _DEVICE = re.compile(r"^\s*x\S+\s+(.*)$", re.IGNORECASE)
 
 def schematic_nets(path, name):
     """Ports and device terminals of .subckt NAME in a SPICE schematic."""
-    path = Path(path)
-    try:
-        ports, body = subckt(logical_lines(read_text(path, UpsetError, "schematic")), name)
-    except (ContinuationError, StructureError) as error:
-        raise UpsetError(f"{path}: {error}") from None
+    ports, body = read_subckt(path, name, UpsetError)
     nets = set(ports)
     for line in body:
         match = _DEVICE.match(line)

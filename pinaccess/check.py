@@ -6,6 +6,8 @@ import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from pcells.textfile import read_text
+
 ORIENTATIONS = ("R0", "MY", "MX", "R180")
 
 MACRO        = re.compile(r"^\s*MACRO\s+(\S+)\s*$", re.MULTILINE)
@@ -63,10 +65,7 @@ def macros(path):
     path = Path(path)
     if not path.is_file():
         raise PinAccessError(f"{path}: no such LEF")
-    try:
-        text = path.read_text(encoding="utf-8")
-    except (OSError, UnicodeDecodeError) as error:
-        raise PinAccessError(f"{path}: can't be read ({error})") from None
+    text = read_text(path, PinAccessError, "LEF")
     names = MACRO.findall(text)
     if not names:
         raise PinAccessError(f"{path}: no MACRO")

@@ -65,7 +65,7 @@ def test_unreadable_lef_fails(tmp_path):
     lef.write_bytes(b"MACRO \xff\xfe hv_inv_1\n")
     done, text = check(tmp_path, lef)
     assert done.returncode != 0
-    assert "can't be read" in done.stderr
+    assert f"{lef}: the LEF is not UTF-8 text" in done.stderr
     assert "not proven" in text
 
 
