@@ -12,7 +12,7 @@ import klayout.db as db
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from char import config                    # noqa: E402
-from pcells import cellgen, layers         # noqa: E402
+from pcells import cellgen, connect, layers  # noqa: E402
 from pcells import template as tpl         # noqa: E402
 
 ROOT = tpl.ROOT
@@ -64,28 +64,7 @@ ROUTING = [name for metal in layers.METALS
 
 def connectivity(layout, cell):
     """Nets of the cell through diffusion, poly, contacts, metals and vias."""
-    extractor = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, cell, []))
-
-    def drawn(name):
-        return extractor.make_polygon_layer(layers.layer(layout, name), name)
-
-    activ, poly, contact = drawn("Activ"), drawn("GatPoly"), drawn("Cont")
-    diffusion = activ - poly
-    extractor.register(diffusion, "diffusion")
-    metals = {metal: drawn(metal) for metal in layers.METALS}
-    for region in (diffusion, poly, contact, *metals.values()):
-        extractor.connect(region)
-    extractor.connect(contact, diffusion)
-    extractor.connect(contact, poly)
-    extractor.connect(contact, metals["Metal1"])
-    cuts = {}
-    for via, (lower, upper) in layers.VIAS.items():
-        cut = cuts[via] = drawn(via)
-        extractor.connect(cut)
-        extractor.connect(cut, metals[lower])
-        extractor.connect(cut, metals[upper])
-    extractor.extract_netlist()
-    return extractor, metals, cuts, {"GatPoly": poly, "diffusion": diffusion, "Activ": activ}
+    return connect.extract(layout, cell, devices=True)
 
 
 def net_metal(layout, cell, points, row_joined=()):

@@ -21,6 +21,10 @@ DRAWING = {
     "Metal4":      (50, 0),
     "Via4":        (66, 0),
     "Metal5":      (67, 0),
+    "TopVia1":     (125, 0),
+    "TopMetal1":   (126, 0),
+    "TopVia2":     (133, 0),
+    "TopMetal2":   (134, 0),
     "prBoundary":  (189, 4),
 }
 
@@ -31,14 +35,22 @@ PIN = {
     "Metal3": (30, 2),
 }
 LABEL = {
-    "Metal1": (8, 25),
-    "Metal2": (10, 25),
-    "Metal3": (30, 25),
+    "Metal1":    (8, 25),
+    "Metal2":    (10, 25),
+    "Metal3":    (30, 25),
+    "Metal4":    (50, 25),
+    "Metal5":    (67, 25),
+    "TopMetal1": (126, 25),
+    "TopMetal2": (134, 25),
 }
 
 METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5"]
 VIAS = {"Via1": ("Metal1", "Metal2"), "Via2": ("Metal2", "Metal3"),
         "Via3": ("Metal3", "Metal4"), "Via4": ("Metal4", "Metal5")}
+
+# every metal of a placed block, with the vias that join them
+ALL_METALS = METALS + ["TopMetal1", "TopMetal2"]
+ALL_VIAS = {**VIAS, "TopVia1": ("Metal5", "TopMetal1"), "TopVia2": ("TopMetal1", "TopMetal2")}
 
 
 def layer(layout, name):

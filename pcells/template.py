@@ -139,14 +139,19 @@ def neighbour_gds(template):
 
 
 @functools.lru_cache(maxsize=None)
-def _read_footprint(path):
-    """Largest NWell overhang past a cell side, and the NWell's lowest and highest y."""
+def overhangs(path):
+    """(name, overhang past a side, lowest and highest NWell y) of each cell of a
+    library's GDS that has NWell and a prBoundary, measured from its boundary."""
     import klayout.db as db
     layout = db.Layout()
-    layout.read(str(path))
+    try:
+        layout.read(str(path))
+    except RuntimeError as error:
+        reason = str(error).split(" in Layout.read")[0]
+        raise TemplateError(f"{path}: can't read the GDS ({reason})") from None
     nwell = layout.find_layer(31, 0)
     boundary = layout.find_layer(189, 4)
-    worst, low, high, cells = 0.0, math.inf, -math.inf, 0
+    found = []
     for cell in layout.each_cell():
         if boundary is None or cell.shapes(boundary).is_empty():
             continue
@@ -154,18 +159,30 @@ def _read_footprint(path):
         if nwell is None or cell.dbbox_per_layer(nwell).empty():
             continue
         wells = cell.dbbox_per_layer(nwell)
-        worst = max(worst, frame.left - wells.left, wells.right - frame.right)
-        low = min(low, wells.bottom - frame.bottom)
-        high = max(high, wells.top - frame.bottom)
-        cells += 1
-    if cells == 0:
+        found.append((cell.name, round(max(frame.left - wells.left, wells.right - frame.right), 3),
+                      round(wells.bottom - frame.bottom, 3), round(wells.top - frame.bottom, 3)))
+    if not found:
         raise TemplateError(f"{path}: no cell with NWell and prBoundary")
-    return round(worst, 3), round(low, 3), round(high, 3)
+    return tuple(sorted(found))
+
+
+def read_footprint(path):
+    """Largest NWell overhang past a cell side, and the NWell's lowest and highest y."""
+    cells = overhangs(str(path))
+    return (max(cell[1] for cell in cells), min(cell[2] for cell in cells),
+            max(cell[3] for cell in cells))
+
+
+def widest(path):
+    """Names of the cells whose NWell reaches furthest past a side."""
+    cells = overhangs(str(path))
+    most = max(cell[1] for cell in cells)
+    return [cell[0] for cell in cells if cell[1] == most]
 
 
 def footprint(template):
     """NWell overhang past a side, and lowest and highest NWell y, of the neighbour library."""
-    return _read_footprint(str(neighbour_gds(template)))
+    return read_footprint(neighbour_gds(template))
 
 
 def neighbour_overhang(template):
@@ -173,12 +190,14 @@ def neighbour_overhang(template):
     return footprint(template)[0]
 
 
-def neighbour_wells(template, width):
+def neighbour_wells(template, width, measured=None):
     """NWell that kit neighbours may bring into a double row, as boxes beside both sides.
 
     The lower row is unflipped and the upper one flipped, so the single-row
-    span is taken once as drawn and once mirrored about the cell's middle."""
-    overhang, low, high = footprint(template)
+    span is taken once as drawn and once mirrored about the cell's middle.
+    measured is the footprint read from a given GDS, or else the neighbour
+    library's under PDK_ROOT."""
+    overhang, low, high = measured or footprint(template)
     spans = sorted([(low, high), (template.height - high, template.height - low)])
     if spans[1][0] <= spans[0][1]:
         spans = [(spans[0][0], max(spans[0][1], spans[1][1]))]
