@@ -32,7 +32,8 @@ $(if $(filter 1,$(words $(TT_LIB))),,$(error signoff/hvcells.limits.toml names n
 EXTRACTED := $(foreach cell,$(CELLS) sg13g2_inv_1,build/extracted/$(cell).spice)
 VERILOG := $(foreach cell,$(CELLS),build/verilog/$(cell).v)
 
-.PHONY: all gds lef pinaccess extract lib verilog specify fo4 cin block test pytest pending signoff clean
+.PHONY: all gds lef pinaccess extract lib verilog specify fo4 cin block decks template template-check \
+        test pytest pending signoff clean
 
 all: gds lef lib verilog
 
@@ -132,6 +133,26 @@ $(BLOCK)/6_final.gds: $(BLOCK)/6_final.odb block/stream.py $(GDS)
 	  --lef lef/hvcells_site.lef --lef lef/hvcells.lef $(foreach gds,$(GDS),--gds $(gds))
 
 # ============================================================================
+#  Decks
+# ============================================================================
+
+KIT_GDS := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds
+TEMPLATE_INPUTS := --cells $(GDS) --lef build/lef/hvcells.lef --site-lef lef/hvcells_site.lef \
+                   --spec spec/template.toml --kit $(KIT_GDS) --placed $(BLOCK)/6_final.gds \
+                   --foreign $(KIT_GDS)
+
+decks: template
+
+# fails where the findings pass the locked row template_clean
+template: $(GDS) build/lef/hvcells.lef $(BLOCK)/6_final.gds decks/template.py decks/report.py
+	$(PYTHON) -m decks.template $(TEMPLATE_INPUTS) --limit signoff/hvcells.limits.toml \
+	  --array-out build/reports/template_array.gds
+
+# the same on what is built, with nothing built again, for signoff's bench and fault
+template-check:
+	$(PYTHON) -m decks.template $(TEMPLATE_INPUTS) --limit signoff/hvcells.limits.toml --figure
+
+# ============================================================================
 #  Tests and sign-off
 # ============================================================================
 
@@ -151,6 +172,7 @@ test:
 	@$(call timed,extract)
 	@$(call timed,lib)
 	@$(call timed,block)
+	@$(call timed,decks)
 	@$(call timed,pytest)
 	@$(call timed,fo4)
 	@$(call timed,cin)
@@ -160,7 +182,7 @@ test:
 # One pytest worker for each core that the process may use. xdist's -n auto
 # is not used because it counts every physical core through psutil, whatever
 # taskset allows.
-pytest: $(VENV)/ok all block
+pytest: $(VENV)/ok all block decks
 	$(VENV)/bin/python -m pytest -q -n $$($(VENV)/bin/python -c 'import os; print(len(os.sched_getaffinity(0)))') tests
 
 # grep exits 1 on an empty list, which is not an error here

@@ -24,7 +24,7 @@ import klayout.db as db
 
 from pcells import connect, layers
 from pcells import template as tpl
-from pcells.textfile import read_text
+from pcells.textfile import read_text, read_toml
 
 from .report import DeckError, Finding, Report, remove
 
@@ -138,6 +138,18 @@ def read_lef(path):
     if site is not None:
         raise DeckError(f"{path}: SITE {site} has no END")
     return macros, sites
+
+
+def read_limit(path, figure="template.findings"):
+    """The max of the [[spec]] row of a limits file that bounds the deck's figure."""
+    data = read_toml(path, DeckError, "limits file")
+    rows = [row for row in data.get("spec", []) if isinstance(row, dict) and row.get("figure") == figure]
+    if len(rows) != 1:
+        raise DeckError(f"{path}: {len(rows)} [[spec]] rows bound {figure}, not one")
+    limit = rows[0].get("max")
+    if isinstance(limit, bool) or not isinstance(limit, int) or limit < 0:
+        raise DeckError(f"{path}: row {rows[0].get('name')} gives no whole max for {figure}")
+    return rows[0].get("name"), limit
 
 
 def read_gds(path):
@@ -694,9 +706,12 @@ def main(argv=None):
     parser.add_argument("--database", default=str(DATABASE), help="marker database")
     parser.add_argument("--array-out", default=None, help="write the deck's own placement here")
     parser.add_argument("--figure", action="store_true", help="print findings = N for signoff")
+    parser.add_argument("--limit", default=None, help="limits file whose row bounds the findings; "
+                        "exit 1 when the count passes it")
     args = parser.parse_args(argv)
     remove(args.out, args.database)
     try:
+        bound = read_limit(args.limit) if args.limit else None
         report = run(args)
     except DeckError as error:
         print(f"template: {error}", file=sys.stderr)
@@ -708,6 +723,10 @@ def main(argv=None):
           f"{len(report.targets) - len(checked)} not applicable; report {args.out}")
     if args.figure:
         print(f"findings = {len(report.findings)}")
+    if bound and len(report.findings) > bound[1]:
+        print(f"template: {len(report.findings)} findings, over the {bound[1]} of row {bound[0]}",
+              file=sys.stderr)
+        return 1
     return 0
 
 

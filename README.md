@@ -4,8 +4,9 @@ hvcells is a 3.3 V cell library for IHP SG13G2. Its cells are built on the
 thick-oxide devices sg13_hv_nmos and sg13_hv_pmos, run from VDDH = 3.3 V and
 are two rows of the kit's CoreSite tall, so they sit in the 1.2 V rows of a
 block beside the kit's own sg13g2_stdcell cells. The library is meant for
-3.3 V control logic on a radiation-exposed board. Four KLayout decks, which
-check what the kit's DRC and LVS decks cannot see, are planned beside it.
+3.3 V control logic on a radiation-exposed board. Four KLayout decks check
+what the kit's DRC and LVS decks cannot see. The template deck is built, and
+the domain, weak-node and upset decks are planned.
 
 ## 1 Commands
 
@@ -14,12 +15,12 @@ Both commands are run from the repository's root and do their own set-up.
 | Command     | Does                                                                                  |
 |-------------|---------------------------------------------------------------------------------------|
 | `make`      | builds every view: GDS, LEF, extracted netlists, Liberty at tt, wcs and bcf, Verilog models |
-| `make test` | builds, checks pin access, routes the block, runs pytest, runs the FO4 and cin benches, prints signoff/pending, and runs the sign-off |
+| `make test` | builds, checks pin access, routes the block, runs the decks, runs pytest, runs the FO4 and cin benches, prints signoff/pending, and runs the sign-off |
 
 Both read `$PDK_ROOT` (the folder that holds ihp-sg13g2) and `$PYTHON_EXE`
 from the environment and stop when either is unset. `make test` prints a
 `== step NAME SECONDS` line for each step (gds, lef, pinaccess, extract,
-lib, block, pytest, fo4, cin and signoff) and fails when the sign-off fails. `.ci/run` checks the
+lib, block, decks, pytest, fo4, cin and signoff) and fails when the sign-off fails. `.ci/run` checks the
 tools and calls `make test`.
 
 ## 2 Tools
@@ -33,7 +34,7 @@ in its own temporary folder.
 | Tool                     | Used for                                                       |
 |--------------------------|----------------------------------------------------------------|
 | IHP SG13G2 PDK           | rules, models, the kit's cells, under `$PDK_ROOT/ihp-sg13g2`   |
-| KLayout (Python klayout) | the PCells and layout generators, the LEF writer, the tests    |
+| KLayout (Python klayout) | the PCells and layout generators, the LEF writer, the decks, the tests |
 | ngspice 45               | characterisation and benches, with the kit's OSDI models       |
 | Magic and Netgen         | extraction and LVS, called by `signoff`                        |
 | OpenROAD and OpenSTA     | the pin-access check, placement and routing of the block, STA  |
@@ -530,14 +531,55 @@ with a fixed seed (0 mismatches), and the sign-off's routed check runs
 the kit's DRC deck and LVS on the streamed GDS. The domain deck has not run
 on the block yet (signoff/pending).
 
-## 9 Open items
+## 9 Template deck
+
+The template deck checks each library cell and each placed layout against
+spec/template.toml, on what the kit's DRC and LVS can't tell apart: which
+net each rail carries and which NWell holds thick-oxide devices. `make
+template` runs it on the built cells, on a placement of its own and on the
+routed block, writes build/reports/template.txt and template.lyrdb (one
+finding a line, with its place, its measured value and the spec's), and
+fails when the count passes the locked row template_clean.
+
+On a library cell it checks the height and site, the width on the site
+grid, VSS on both outer Metal1 rails, the middle rail on VDD with nothing
+joined to it, VDDH on its Metal3 rails and on no Metal1 rail, the rail and
+VDDH bands with their clearance, the ThickGateOx keep-out, and the HV NWell
+and the substrate ties inside ThickGateOx against the kit's NWell placed
+beside the cell in both flips. Nets are traced from the labels. On a placed
+layout it checks every HV NWell against every other NWell, cell by cell,
+and that no row rail carries VDDH. Its own placement puts every cell in
+each orientation between sg13g2_dlhq_1 and sg13g2_slgcp_1, whose NWell
+reaches furthest past a side, and beside every other cell. The deck does
+not compare the LEF with the GDS, spacing rules or nets against the
+schematic, which are signoff's. The decks manual in doc/ gives every rule.
+
+The run of 2026-12-20 (`make template`, 3.0 s) found nothing on the five
+cells, on the deck's own placement of 1,200 cells and on crc8_rm, and
+listed the 84 cells of sg13g2_stdcell as not applicable (single-height,
+3.78 um). The HV NWell of hv_inv_1, hv_nand2_1, hv_andxor3_1 and hv_tap_1
+lies exactly at the keep-out (1.800 um from the kit's NWell). crc8_rm holds
+no kit cell, so its NWell check has nothing to measure. The planted fault
+vddh_on_middle_rail (VDDH of hv_inv_1 strapped to the middle rail) gives
+167 findings. The kit's DRC passes on that copy and signoff's LVS reports
+VDD and VDDH shorted.
+
+signoff can't measure the row template_clean through a [[bench]], because
+a command bench must name one cell and read its extracted netlist, and the
+deck reads the GDS of every cell and no netlist. The row stays open under a
+'tool:' reason, `make template` in the decks step of `make test` and
+tests/test_template_deck.py stand in, and the fault is a [[fault]] whose
+own command is the deck against the row's max.
+
+## 10 Open items
 
 Every figure not yet met and every part of the plan not yet built is a row
-of signoff/pending, which `make test` prints. The four
-decks with their planted faults (delete_p4p5 is caught by the restore row,
-and its weak-node part waits for the deck), the paper and critical-charge
-benches, and the remaining cells are open. The arcs of hv_andxor3_1 are
-open under a 'tool:' row, as section 7 explains.
+of signoff/pending, which `make test` prints. The domain, weak-node and
+upset decks with their planted faults (delete_p4p5 is caught by the restore
+row, and its weak-node part waits for the deck), the paper and
+critical-charge benches, and the remaining cells are open. The row
+template_clean and the arcs of hv_andxor3_1 are open under 'tool:' rows, as
+sections 9 and 7 explain.
 
 A misses:case row names a test that stays in and still runs. pytest counts
 it as expected only when it fails on an assertion, so a listed case that
