@@ -423,7 +423,8 @@ class CellCheck:
                 for piece in (shapes & db.Region(band)).each():
                     self.finding("band", piece.bbox(), f"{name} in the band", "none",
                                  f"{kind} band at y = {centre:.2f} um")
-                for polygon in shapes.not_interacting(db.Region(band)).each():
+                # a shape that only touches the band is 0 um from it
+                for polygon in shapes.not_overlapping(db.Region(band)).each():
                     box = polygon.bbox()
                     gap = box.bottom - band.top if box.bottom >= band.top else band.bottom - box.top
                     least = gap if least is None else min(least, gap)
@@ -624,6 +625,14 @@ def build_array(library, kit, t, widest):
 #  Run
 # ============================================================================
 
+def within(path, step, *inputs):
+    """A step on one file's cells, whose errors name the file."""
+    try:
+        return step(*inputs)
+    except DeckError as error:
+        raise DeckError(f"{path}: {error}") from None
+
+
 def run(args):
     t = load_spec(args.spec)
     macros, _ = read_lef(args.lef)
@@ -635,13 +644,13 @@ def run(args):
                     + [("placed GDS", path) for path in args.placed]
                     + [("other library GDS", path) for path in args.foreign])
 
-    library = {}
+    library, sources = {}, {}
     for path in args.cells:
         layout = read_gds(path)
         for cell in layout.top_cells():
             if cell.name in library:
                 raise DeckError(f"{path}: cell {cell.name} is given twice")
-            library[cell.name] = layout
+            library[cell.name], sources[cell.name] = layout, path
     if not library:
         raise DeckError("no library cell was given")
     targets = [(name, layout, "library cell") for name, layout in library.items()]
@@ -652,9 +661,10 @@ def run(args):
         layout = read_gds(path)
         for cell in sorted(layout.top_cells(), key=lambda cell: cell.name):
             u = Units(layout)
-            frame = boundary(layout, cell)
+            frame = within(path, boundary, layout, cell)
             if frame.height() == u(t.height):
                 targets.append((cell.name, layout, f"cell of {Path(path).stem}"))
+                sources[cell.name] = path
             else:
                 report.target(cell.name, f"cell of {Path(path).stem}", False,
                               f"not applicable: single-height, {u.um(frame.height()):.3f} um high; the "
@@ -663,8 +673,9 @@ def run(args):
     for name, layout, kind in targets:
         if name not in macros:
             raise DeckError(f"{args.lef}: no MACRO {name}")
-        check = CellCheck(layout, layout.cell(name), t, macros[name], sites.get(t.site), wells)
-        for finding in check.run():
+        check = within(sources[name], CellCheck, layout, layout.cell(name), t, macros[name],
+                       sites.get(t.site), wells)
+        for finding in within(sources[name], check.run):
             report.add(finding)
         report.target(name, kind, True, check.note())
 
@@ -684,7 +695,7 @@ def run(args):
         tops = layout.top_cells()
         if len(tops) != 1:
             raise DeckError(f"{path}: {len(tops)} top cells, not one")
-        findings, note = check_placed(tops[0].name, layout, tops[0], t)
+        findings, note = within(path, check_placed, tops[0].name, layout, tops[0], t)
         for finding in findings:
             report.add(finding)
         report.target(tops[0].name, "placed layout", True, f"{path}; {note}")
