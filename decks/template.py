@@ -17,6 +17,7 @@
 import argparse
 import re
 import sys
+from contextlib import contextmanager
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -153,6 +154,15 @@ def read_gds(path):
     if not layout.top_cells():
         raise DeckError(f"{path}: the GDS holds no cell")
     return layout
+
+
+@contextmanager
+def within(path):
+    """Name the file in an error about one of its cells."""
+    try:
+        yield
+    except DeckError as error:
+        raise DeckError(f"{path}: {error}") from None
 
 
 def load_spec(path):
@@ -623,16 +633,17 @@ def run(args):
                     + [("placed GDS", path) for path in args.placed]
                     + [("other library GDS", path) for path in args.foreign])
 
-    library = {}
+    library, sources = {}, {}
     for path in args.cells:
         layout = read_gds(path)
         for cell in layout.top_cells():
             if cell.name in library:
                 raise DeckError(f"{path}: cell {cell.name} is given twice")
             library[cell.name] = layout
+            sources[cell.name] = path
     if not library:
         raise DeckError("no library cell was given")
-    targets = [(name, layout, "library cell") for name, layout in library.items()]
+    targets = [(name, layout, "library cell", sources[name]) for name, layout in library.items()]
 
     # another library's cells are checked where they are of the template's
     # height, and otherwise named as not applicable
@@ -640,19 +651,22 @@ def run(args):
         layout = read_gds(path)
         for cell in sorted(layout.top_cells(), key=lambda cell: cell.name):
             u = Units(layout)
-            frame = boundary(layout, cell)
+            with within(path):
+                frame = boundary(layout, cell)
             if frame.height() == u(t.height):
-                targets.append((cell.name, layout, f"cell of {Path(path).stem}"))
+                targets.append((cell.name, layout, f"cell of {Path(path).stem}", path))
             else:
                 report.target(cell.name, f"cell of {Path(path).stem}", False,
                               f"not applicable: single-height, {u.um(frame.height()):.3f} um high; the "
                               f"template holds cells of {t.height:.3f} um on {t.site}")
 
-    for name, layout, kind in targets:
+    for name, layout, kind, path in targets:
         if name not in macros:
             raise DeckError(f"{args.lef}: no MACRO {name}")
-        check = CellCheck(layout, layout.cell(name), t, macros[name], sites.get(t.site), wells)
-        for finding in check.run():
+        with within(path):
+            check = CellCheck(layout, layout.cell(name), t, macros[name], sites.get(t.site), wells)
+            findings = check.run()
+        for finding in findings:
             report.add(finding)
         report.target(name, kind, True, check.note())
 
@@ -672,7 +686,8 @@ def run(args):
         tops = layout.top_cells()
         if len(tops) != 1:
             raise DeckError(f"{path}: {len(tops)} top cells, not one")
-        findings, note = check_placed(tops[0].name, layout, tops[0], t)
+        with within(path):
+            findings, note = check_placed(tops[0].name, layout, tops[0], t)
         for finding in findings:
             report.add(finding)
         report.target(tops[0].name, "placed layout", True, f"{path}; {note}")

@@ -76,9 +76,9 @@ The routed check passes on the block (668 devices match in LVS, and the
 kit's DRC finds no violation). The run ends SIGNOFF OPEN, with the arcs of
 hv_andxor3_1, the spec rows weak_node_hit_rate and template_clean, whose
 decks are not built, and the area goals of the undrawn cells on the
-pending list. tests/test_frame.py measures the built GDS against the
-template spec, and ``make test`` prints a step line with the time of each
-step.
+pending list. tests/test_template_deck.py runs the template deck on the
+built GDS and on planted copies of it, and ``make test`` prints a step line
+with the time of each step.
 
 
 1 Findings of the plan's design review
@@ -434,9 +434,9 @@ followed it. They are listed in the table below.
        shape of a band's layers nearer than that to the band, and Metal4
        or Metal5 in a VDDH band. hv_dfrbp_1 was redrawn to meet it.
      - test_metal_at_clearance_passes and
-       test_metal_under_clearance_is_refused (0.24 and 0.23 um) and
-       test_built_cell_meets_template in tests/test_frame.py. The template
-       deck and the routed DRC are pending.
+       test_metal_under_clearance_is_refused (0.24 and 0.23 um) in
+       tests/test_frame.py, and test_band_clearance_limit (0.240 and
+       0.235 um) in tests/test_template_deck.py. The routed DRC is pending.
    * - 15
      - Pin net's Metal4 in neither PORT nor OBS
      - The LEF writer put a pin's own metal in PORT only where it carried
