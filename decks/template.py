@@ -38,9 +38,11 @@ RULES = {
     "height":              "prBoundary and LEF SIZE are the template's height",
     "site":                "the LEF macro names the template's site, which the site LEF sizes as the spec",
     "site_grid":           "prBoundary and LEF SIZE are a whole number of sites wide",
-    "ground_rail":         "the ground net's Metal1 covers both outer rails across the full width",
+    "ground_rail":         "the ground net's Metal1 covers both outer rails across the full width, "
+                           "and full-width Metal1 there is exactly the rail's width",
     "middle_rail":         "the pass-through net's Metal1 covers the middle rail across the full width, "
-                           "and no other net's label is on it",
+                           "full-width Metal1 there is exactly the rail's width, and no other net's "
+                           "label is on it",
     "middle_rail_touched": "no Cont, Via1 or other Metal1 touches the middle rail",
     "vddh_layer":          "every label of the high supply is on one of the spec's high layers",
     "vddh_rail":           "the high supply's Metal3 covers each of its rails across the full width",
@@ -380,14 +382,43 @@ class CellCheck:
             self.finding(rule, piece.bbox(), f"{self.u.um(self.u.um(piece.area())):.4f} um2 not {name}",
                          f"{name} across the full width", what)
 
+    def full_width(self):
+        """(y0, y1) spans in which Metal1 covers the whole width of the cell."""
+        metal = region(self.layout, self.cell, "Metal1").merged()
+        heights = sorted({y for edge in metal.edges().each() for y in (edge.y1, edge.y2)})
+        spans = []
+        for low, high in zip(heights, heights[1:]):
+            strip = db.Region(db.Box(self.frame.left, low, self.frame.right, high))
+            if not (strip - metal).is_empty():
+                continue
+            if spans and spans[-1][1] == low:
+                spans[-1] = (spans[-1][0], high)
+            else:
+                spans.append((low, high))
+        return spans
+
+    def rail_width(self, rule, rail, spans, what):
+        """Full-width Metal1 that meets a rail must be the rail and no wider."""
+        u = self.u
+        for low, high in spans:
+            if high < rail.bottom or low > rail.top or (low, high) == (rail.bottom, rail.top):
+                continue
+            box = db.Box(self.frame.left, low, self.frame.right, high)
+            self.finding(rule, box, f"{u.um(high - low):.3f} um from y = {u.um(low):.3f}",
+                         f"{u.um(rail.height()):.3f} um from y = {u.um(rail.bottom):.3f}",
+                         f"full-width Metal1 at the {what}")
+
     def rails(self):
         t = self.t
+        spans = self.full_width()
         for centre in (0.0, t.height):
-            self.covered("ground_rail", t.ground, "Metal1", self.strip(centre, t.rail_width),
-                         f"outer rail at y = {centre:.2f} um")
+            rail = self.strip(centre, t.rail_width)
+            self.covered("ground_rail", t.ground, "Metal1", rail, f"outer rail at y = {centre:.2f} um")
+            self.rail_width("ground_rail", rail, spans, f"outer rail at y = {centre:.2f} um")
         rail = self.strip(t.row_height, t.rail_width)
         self.covered("middle_rail", t.pass_through, "Metal1", rail,
                      f"middle rail at y = {t.row_height:.2f} um")
+        self.rail_width("middle_rail", rail, spans, f"middle rail at y = {t.row_height:.2f} um")
         names = self.nets.names_at("Metal1", rail.center())
         if names is not None and names != [t.pass_through]:
             self.finding("middle_rail", rail, "labels " + (", ".join(names) or "none"),
@@ -484,7 +515,7 @@ class CellCheck:
 
         def show(key):
             value = self.margins.get(key)
-            return "none within 10 um of the limit" if value is None else f"{u.um(value):.3f} um"
+            return "none within the limit and 10 um" if value is None else f"{u.um(value):.3f} um"
         return (f"{u.um(self.frame.width()):.2f} x {u.um(self.frame.height()):.2f} um; least HV NWell "
                 f"to kit NWell {show('nwell')} (spec {self.t.nwell_keepout}), tie to kit NWell "
                 f"{show('tie')} ({self.t.tie_to_neighbour}), ThickGateOx to edge "
@@ -639,6 +670,8 @@ def run(args):
     t = load_spec(args.spec)
     macros, _ = read_lef(args.lef)
     _, sites = read_lef(args.site_lef)
+    if not sites:
+        raise DeckError(f"{args.site_lef}: the site LEF defines no SITE")
     wells, widest = footprint(args.kit)
     report = Report("template", RULES, [("spec", args.spec), ("LEF", args.lef), ("site LEF", args.site_lef),
                                         ("kit GDS", args.kit)]
@@ -709,6 +742,14 @@ def run(args):
 
 
 def main(argv=None):
+    # The report paths are read first and the old report removed before the
+    # whole line is parsed, so that a wrong command line leaves no report.
+    paths = argparse.ArgumentParser(add_help=False)
+    paths.add_argument("--out", default=str(TEXT))
+    paths.add_argument("--database", default=str(DATABASE))
+    known, _ = paths.parse_known_args(argv)
+    remove(known.out, known.database)
+
     parser = argparse.ArgumentParser(prog="python -m decks.template",
                                      description="the double-height template deck")
     parser.add_argument("--cells", nargs="+", required=True, help="GDS of the library's cells")
@@ -726,7 +767,6 @@ def main(argv=None):
     parser.add_argument("--limit", default=None, help="limits file whose row bounds the findings; "
                         "exit 1 when the count passes it")
     args = parser.parse_args(argv)
-    remove(args.out, args.database)
     try:
         bound = read_limit(args.limit) if args.limit else None
         report = run(args)

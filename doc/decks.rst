@@ -36,10 +36,11 @@ in this order.
      - the count over every target
 
 A missing or unreadable input, a spec key that is absent, a cell with no
-prBoundary, a label that lies on no shape of its metal, or a LEF that can't
-be read ends the run with a message that names the file, exit status 1 and
-no report. A report of an earlier run is removed first, so that a stopped
-run leaves none.
+prBoundary, a label that lies on no shape of its metal, a LEF that can't be
+read or a site LEF with no SITE ends the run with a message that names the
+file, a non-zero exit status and no report. A report of an earlier run is
+removed before anything else, a wrong command line included, so that a
+stopped run leaves none.
 
 2 Template deck
 ===============
@@ -92,10 +93,11 @@ across the whole prBoundary, and the VDDH rail boxes about y = 2.94 and
      - the macro names HvDoubleSite, which the site LEF sizes 0.48 x 7.56 um
      - site
    * - ground_rail
-     - Metal1 of VSS covers both outer rails
+     - Metal1 of VSS covers both outer rails, and full-width Metal1 there is no wider than a rail
      - ground, rail_width_um
    * - middle_rail
-     - Metal1 of VDD covers the middle rail, and no other net's label is on it
+     - Metal1 of VDD covers the middle rail, full-width Metal1 there is no wider than the rail,
+       and no other net's label is on it
      - pass_through
    * - middle_rail_touched
      - no Cont, Via1 or other Metal1 meets the middle rail

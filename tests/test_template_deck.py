@@ -346,6 +346,24 @@ def test_garbled_lef_is_refused(inputs, capsys, template, garble):
     refused(inputs, capsys, lef)
 
 
+def test_site_lef_with_no_site_is_refused(inputs, capsys):
+    inputs["--site-lef"].write_text("VERSION 5.8 ;\nEND LIBRARY\n")
+    assert "defines no SITE" in refused(inputs, capsys, inputs["--site-lef"])
+
+
+def test_wrong_command_line_leaves_no_report(inputs, capsys):
+    for path in (inputs["--out"], inputs["--database"]):
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text("left by an earlier run\n")
+    words = [word for word in argv(inputs) if word not in ("--cells", str(inputs["--cells"]))]
+    with pytest.raises(SystemExit) as stop:
+        deck.main(words)
+    assert stop.value.code != 0
+    assert "--cells" in capsys.readouterr().err
+    assert not inputs["--out"].exists()
+    assert not inputs["--database"].exists()
+
+
 def test_cell_missing_from_lef_is_refused(tmp_path, inputs, capsys, template):
     inputs["--lef"].write_text(tc.lef_text("case_other", tc.WIDTH, template.height, template.site))
     assert "no MACRO case_clean" in refused(inputs, capsys, inputs["--lef"])
@@ -442,6 +460,8 @@ PLANTS = {
     "VSS rail 0 high":          ("ground_rail",         move_rail("Metal1", 0.0, 0.01)),
     "VSS rail 7.56 low":        ("ground_rail",         move_rail("Metal1", 7.56, -0.01)),
     "VSS rail 0.45 wide":       ("ground_rail",         full_width("Metal1", 0.22, 0.23)),
+    "VSS rail 7.56 0.45 wide":  ("ground_rail",         full_width("Metal1", 7.33, 7.34)),
+    "VDD rail 0.45 wide":       ("middle_rail",         full_width("Metal1", 4.00, 4.01)),
     "VDD rail high":            ("middle_rail",         move_rail("Metal1", 3.78, 0.01)),
     "VDD rail short":           ("middle_rail",         move_rail("Metal1", 3.78, trim=0.01)),
     "Metal1 stub on VDD":       ("middle_rail_touched", shape("Metal1", 1.00, 4.00, 1.30, 4.40)),
