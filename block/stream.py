@@ -12,6 +12,7 @@ import klayout.db as db
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
+from pcells import gdsfile  # noqa: E402
 from pcells.textfile import read_text  # noqa: E402
 
 
@@ -33,10 +34,7 @@ def library_cells(gds_files):
     """Names of the top cells of the library's GDS files, each with shapes."""
     names = {}
     for path in gds_files:
-        if not Path(path).is_file():
-            raise StreamError(f"{path}: no such GDS")
-        layout = db.Layout()
-        layout.read(str(path))
+        layout = gdsfile.read_gds(path, StreamError)
         tops = layout.top_cells()
         if len(tops) != 1:
             raise StreamError(f"{path}: {len(tops)} top cells, not one")

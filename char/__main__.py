@@ -18,12 +18,9 @@ ROOT = config.ROOT
 
 
 def area(name, gds_folder):
-    import klayout.db as db
+    from pcells import gdsfile
     path = Path(gds_folder) / f"{name}.gds"
-    if not path.is_file():
-        raise config.ConfigError(f"{path}: no GDS, so no area")
-    layout = db.Layout()
-    layout.read(str(path))
+    layout = gdsfile.read_gds(path, config.ConfigError)
     cell = layout.cell(name)
     index = layout.find_layer(*layers.DRAWING["prBoundary"])
     if cell is None or index is None or cell.shapes(index).is_empty():

@@ -23,7 +23,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from pcells import connect, layers
+from pcells import connect, gdsfile, layers
 from pcells import template as tpl
 from pcells.textfile import read_text, read_toml
 
@@ -156,15 +156,7 @@ def read_limit(path, figure="template.findings"):
 
 
 def read_gds(path):
-    path = Path(path)
-    if not path.is_file():
-        raise DeckError(f"{path}: no such GDS")
-    layout = db.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        reason = str(error).split(" in Layout.read")[0]
-        raise DeckError(f"{path}: can't read the GDS ({reason})") from None
+    layout = gdsfile.read_gds(path, DeckError)
     if not layout.top_cells():
         raise DeckError(f"{path}: the GDS holds no cell")
     return layout
@@ -188,8 +180,6 @@ def load_spec(path):
 
 def footprint(path):
     """The kit's NWell footprint (overhang, low, high) and its widest cells."""
-    if not Path(path).is_file():
-        raise DeckError(f"{path}: no such GDS")
     try:
         return tpl.read_footprint(path), tpl.widest(path)
     except tpl.TemplateError as error:

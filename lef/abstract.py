@@ -12,7 +12,7 @@ import klayout.db as db
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from char import config                    # noqa: E402
-from pcells import cellgen, connect, layers  # noqa: E402
+from pcells import cellgen, connect, gdsfile, layers  # noqa: E402
 from pcells import template as tpl         # noqa: E402
 
 ROOT = tpl.ROOT
@@ -259,14 +259,7 @@ def uncovered(name, text, drawn, dbu):
 
 
 def read_gds(gds, name):
-    if not gds.is_file():
-        raise AbstractError(f"{gds}: no GDS")
-    layout = db.Layout()
-    try:
-        layout.read(str(gds))
-    except RuntimeError as error:
-        reason = str(error).split(" in Layout.read")[0]
-        raise AbstractError(f"{gds}: can't read the GDS ({reason})") from None
+    layout = gdsfile.read_gds(gds, AbstractError)
     cell = layout.cell(name)
     if cell is None:
         raise AbstractError(f"{gds}: no cell {name}")

@@ -142,13 +142,8 @@ def neighbour_gds(template):
 def overhangs(path):
     """(name, overhang past a side, lowest and highest NWell y) of each cell of a
     library's GDS that has NWell and a prBoundary, measured from its boundary."""
-    import klayout.db as db
-    layout = db.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        reason = str(error).split(" in Layout.read")[0]
-        raise TemplateError(f"{path}: can't read the GDS ({reason})") from None
+    from .gdsfile import read_gds
+    layout = read_gds(path, TemplateError)
     nwell = layout.find_layer(31, 0)
     boundary = layout.find_layer(189, 4)
     found = []
