@@ -9,7 +9,6 @@ import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from pcells import layers
 
 from . import config, liberty, logic, measure, sequential, spice
 from .arcs import arc_jobs, drivers_of, ports_of, run_arcs
@@ -22,10 +21,12 @@ def area(name, gds_folder):
     path = Path(gds_folder) / f"{name}.gds"
     layout = gdsfile.read_gds(path, config.ConfigError)
     cell = layout.cell(name)
-    index = layout.find_layer(*layers.DRAWING["prBoundary"])
-    if cell is None or index is None or cell.shapes(index).is_empty():
-        raise config.ConfigError(f"{path}: no prBoundary in {name}")
-    box = cell.dbbox_per_layer(index)
+    if cell is None:
+        raise config.ConfigError(f"{path}: no cell {name}")
+    try:
+        box = gdsfile.boundary(layout, cell, config.ConfigError).to_dtype(layout.dbu)
+    except config.ConfigError as error:
+        raise config.ConfigError(f"{path}: {error}") from None
     return round(box.width() * box.height(), 4)
 
 

@@ -15,17 +15,15 @@
 # neither.
 
 import argparse
-import re
 import sys
 from contextlib import contextmanager
-from dataclasses import dataclass
 from pathlib import Path
 
 import klayout.db as db
 
-from pcells import connect, gdsfile, layers
+from pcells import connect, gdsfile, layers, leffile
 from pcells import template as tpl
-from pcells.textfile import read_text, read_toml
+from pcells.textfile import read_toml
 
 from .report import DeckError, Finding, Report, remove
 
@@ -68,79 +66,8 @@ ORIENTATIONS = {"R0": db.Trans.R0, "MX": db.Trans.M0, "MY": db.Trans.M90, "R180"
 #  Inputs
 # ============================================================================
 
-@dataclass(frozen=True)
-class Macro:
-    width: float
-    height: float
-    site: str            # "" where the macro names none
-
-
-_SIZE = re.compile(r"^SIZE\s+(\S+)\s+BY\s+(\S+)\s*;$")
-_SITE = re.compile(r"^SITE\s+(\S+)\s*;$")
-
-
-def _size(path, number, line):
-    match = _SIZE.match(line)
-    try:
-        if match:
-            return float(match[1]), float(match[2])
-    except ValueError:
-        pass
-    raise DeckError(f"{path}:{number}: can't read the size in {line!r}")
-
-
 def read_lef(path):
-    """MACRO sizes and sites, and SITE sizes, of a LEF file."""
-    text = read_text(path, DeckError, "LEF")
-    macros, sites = {}, {}
-    macro = site = None
-    size = None
-    for number, raw in enumerate(text.splitlines(), start=1):
-        line = raw.split("#", 1)[0].strip()
-        words = line.split()
-        if not words:
-            continue
-        if macro is not None:
-            name, fields = macro
-            if words[0] == "MACRO":
-                raise DeckError(f"{path}:{number}: MACRO {words[1:2]} inside MACRO {name}")
-            if words == ["END", name]:
-                if "size" not in fields:
-                    raise DeckError(f"{path}:{number}: MACRO {name} gives no SIZE")
-                macros[name] = Macro(*fields["size"], fields.get("site", ""))
-                macro = None
-            elif words[0] == "SIZE":
-                fields["size"] = _size(path, number, line)
-            elif words[0] == "SITE" and len(words) > 1 and line.endswith(";"):
-                match = _SITE.match(line)
-                if not match:
-                    raise DeckError(f"{path}:{number}: can't read the site in {line!r}")
-                fields["site"] = match[1]
-            continue
-        if site is not None:
-            if words == ["END", site]:
-                if size is None:
-                    raise DeckError(f"{path}:{number}: SITE {site} gives no SIZE")
-                sites[site] = size
-                site = size = None
-            elif words[0] == "SIZE":
-                size = _size(path, number, line)
-            continue
-        if words[0] == "MACRO":
-            if len(words) != 2:
-                raise DeckError(f"{path}:{number}: can't read {line!r}")
-            if words[1] in macros:
-                raise DeckError(f"{path}:{number}: MACRO {words[1]} is given twice")
-            macro = (words[1], {})
-        elif words[0] == "SITE":
-            if len(words) != 2:
-                raise DeckError(f"{path}:{number}: can't read {line!r}")
-            site = words[1]
-    if macro is not None:
-        raise DeckError(f"{path}: MACRO {macro[0]} has no END")
-    if site is not None:
-        raise DeckError(f"{path}: SITE {site} has no END")
-    return macros, sites
+    return leffile.read_lef(path, DeckError)
 
 
 def read_limit(path, figure="template.findings"):
@@ -200,13 +127,7 @@ def region(layout, cell, name, local=False):
 
 
 def boundary(layout, cell):
-    """The cell's prBoundary as one box in database units."""
-    polygons = list(region(layout, cell, "prBoundary").merged().each())
-    if not polygons:
-        raise DeckError(f"{cell.name}: no prBoundary")
-    if len(polygons) != 1 or not polygons[0].is_box():
-        raise DeckError(f"{cell.name}: prBoundary is not one box")
-    return polygons[0].bbox()
+    return gdsfile.boundary(layout, cell, DeckError)
 
 
 class Units:

@@ -121,10 +121,7 @@ def macro(layout, cell, template, ports):
     pin's own. The cell's own vias are written too, so that the router keeps
     its cuts clear of them."""
     dbu = layout.dbu
-    boundary = layout.find_layer(*layers.DRAWING["prBoundary"])
-    if boundary is None or cell.shapes(boundary).is_empty():
-        raise AbstractError(f"{cell.name}: no prBoundary")
-    frame = cell.dbbox_per_layer(boundary)
+    frame = gdsfile.boundary(layout, cell, AbstractError).to_dtype(dbu)
     if frame.left != 0 or frame.bottom != 0:
         raise AbstractError(f"{cell.name}: prBoundary does not start at the origin")
 

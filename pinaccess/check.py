@@ -4,13 +4,11 @@
 
 import re
 from dataclasses import dataclass, field
-from pathlib import Path
 
-from pcells.textfile import read_text
+from pcells.leffile import read_lef
 
 ORIENTATIONS = ("R0", "MY", "MX", "R180")
 
-MACRO        = re.compile(r"^\s*MACRO\s+(\S+)\s*$", re.MULTILINE)
 OWN          = re.compile(r"^pinaccess: (\S+)(.*)$")
 NO_ACCESS    = re.compile(r"^\[ERROR DRT-0073\] No access point for ([^/\s]+)/(\S+) \((\S+)\)\.$")
 STOP         = re.compile(r"^Error: \S+, \d+ DRT-0073$")
@@ -62,15 +60,9 @@ class Tally:
 
 def macros(path):
     """MACRO names of a LEF, in file order."""
-    path = Path(path)
-    if not path.is_file():
-        raise PinAccessError(f"{path}: no such LEF")
-    text = read_text(path, PinAccessError, "LEF")
-    names = MACRO.findall(text)
+    names = list(read_lef(path, PinAccessError)[0])
     if not names:
         raise PinAccessError(f"{path}: no MACRO")
-    if len(set(names)) != len(names):
-        raise PinAccessError(f"{path}: a MACRO is given twice")
     return names
 
 
