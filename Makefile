@@ -22,7 +22,7 @@ SIGNOFF ?= signoff
 CELLS := $(shell $(PYTHON) -c 'import tomllib; print(*tomllib.load(open("signoff/hvcells.toml", "rb"))["library"]["cells"])')
 $(if $(CELLS),,$(error signoff/hvcells.toml lists no cells))
 GDS   := $(foreach cell,$(CELLS),build/gds/$(cell).gds)
-PCELLS := $(wildcard pcells/*.py) spec/template.toml char/config.py
+PCELLS := $(wildcard pcells/*.py) spec/template.toml char/config.py decks/template.py decks/report.py
 
 # Liberty files as the locked corners name them
 LIBS    := $(patsubst lib/%,build/lib/%,$(shell $(PYTHON) -c 'import tomllib; print(*(lib for corner in tomllib.load(open("signoff/hvcells.limits.toml", "rb"))["corner"] for lib in corner.get("lib", [])))'))

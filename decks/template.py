@@ -234,7 +234,7 @@ class Nets:
 class CellCheck:
     """The template's items on one library cell."""
 
-    def __init__(self, layout, cell, t, macro, site_size, wells):
+    def __init__(self, layout, cell, t, macro=None, site_size=None, wells=None):
         self.layout, self.cell, self.t = layout, cell, t
         self.macro, self.site_size, self.wells = macro, site_size, wells
         self.u = Units(layout)
@@ -258,6 +258,14 @@ class CellCheck:
         self.nets = Nets(self.layout, self.cell, devices=True)
         self.rails()
         self.high_supply()
+        return self.drawn()
+
+    def drawn(self):
+        """The rules on drawn shapes alone: the bands, ThickGateOx, and the wells
+        and ties against the kit's footprint. The cell generators run these
+        before they write a cell, and the rest only here."""
+        if not hasattr(self, "nets"):
+            self.nets = Nets(self.layout, self.cell, devices=True)
         self.bands()
         self.thick_oxide()
         self.wells_and_ties()

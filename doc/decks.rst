@@ -127,6 +127,13 @@ across the whole prBoundary, and the VDDH rail boxes about y = 2.94 and
      - a substrate tie inside ThickGateOx keeps 0.62 um from that footprint
      - tie_to_neighbour_nwell_um
 
+The cell generators run the rules band, band_clearance,
+thick_oxide_keepout, nwell_keepout and tie_to_neighbour on each cell before
+they write it, so those rules have one implementation and a cell that
+breaks one is not built. The rules on rails, nets and the LEF run only in
+the deck, which lets a planted fault such as vddh_on_middle_rail be built
+and found.
+
 The footprint is measured on the ``--kit`` GDS. It reaches 0.30 um past a
 side and spans y = 1.595 to 4.17 um in the lower row and its mirror in the
 upper one, and it runs on past the side, because the row goes on. HV NWell

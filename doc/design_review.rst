@@ -104,8 +104,8 @@ in the table below.
      - H
      - VDDH on Metal3 rails at y = 2.94 and 4.62 um. The bands at y = 0,
        3.78 and 7.56 um (±0.22 um) hold no Metal2 to Metal5.
-     - The frame's band refusal and tests/test_frame.py. The template deck
-       is pending (see below the table).
+     - The template deck's rules band and vddh_on_rail, which the cell
+       generators also run, and tests/test_template_deck.py.
    * - 2
      - Kit cells in the first block
      - The platform's synthesis, tie, buffer and clock-tree steps insert
@@ -189,8 +189,9 @@ in the table below.
      - M
      - A 0.43 um ThickGateOx keep-out, the NWell keep-out over the full
        height, and ``abuts`` naming three kit cells.
-     - The frame's refusals in tests/test_frame.py and the abutment check,
-       which pass. Neighbour check pending (unbuilt:deck:template).
+     - The frame's refusals in tests/test_frame.py, the abutment check, and
+       the template deck's neighbour rules nwell_keepout,
+       thick_oxide_keepout and placed_nwell_keepout, which pass.
    * - 11
      - Decks stop on the kit's cells
      - sg13g2_antennanp holds only diodes, which a MOS-only deck rejects.
@@ -303,8 +304,8 @@ The findings of the project's runs are listed in the table below.
      - M
      - A second pass at 1/20 of the faster output edge. The point now
        reads 0.05588 ns.
-     - test_step_converges_at_a_fast_output_edge, within 1 % of the same
-       deck at 0.25 ps.
+     - test_rule_agrees_with_the_reference in tests/test_step_rule.py,
+       within 1 % of the same deck at 0.25 ps.
    * - d
      - Crossings counted from t = 0
      - An output that moves before its input edge was taken for the edge,
@@ -330,7 +331,7 @@ The findings of the project's runs are listed in the table below.
      - M
      - Each transient carries ngspice's ``stop after`` bound of time
        points, and reaching it is an error.
-     - test_transient_past_its_bound_fails.
+     - test_transient_at_its_bound_fails in tests/test_measure.py.
    * - g
      - Input capacitance by two methods
      - 6.36 fF by char's charge method was set against the kit's Liberty
@@ -432,11 +433,11 @@ followed it. They are listed in the table below.
      - H
      - band_clearance_um = 0.24 in the template spec. The frame refuses a
        shape of a band's layers nearer than that to the band, and Metal4
-       or Metal5 in a VDDH band. hv_dfrbp_1 was redrawn to meet it.
-     - test_metal_at_clearance_passes and
-       test_metal_under_clearance_is_refused (0.24 and 0.23 um) in
-       tests/test_frame.py, and test_band_clearance_limit (0.240 and
-       0.235 um) in tests/test_template_deck.py. The routed DRC is pending.
+       or Metal5 in a VDDH band, through the template deck's rules that the
+       generators run. hv_dfrbp_1 was redrawn to meet it.
+     - test_band_clearance_limit (0.240 and 0.235 um) in
+       tests/test_template_deck.py, on the template deck's rule that the
+       cell generators also run. The routed DRC is pending.
    * - 15
      - Pin net's Metal4 in neither PORT nor OBS
      - The LEF writer put a pin's own metal in PORT only where it carried

@@ -155,6 +155,17 @@ def check_devices(cell, schematic):
                            f"not drawn {missing}, not in the schematic {extra}")
 
 
+def check_drawn(cell, template):
+    """Refuse a cell that breaks a rule of the template deck on its drawn shapes."""
+    from decks import template as deck
+    cell.top.flatten(True)
+    wells = deck.footprint(tpl.neighbour_gds(template))[0]
+    findings = deck.CellCheck(cell.layout, cell.top, template, wells=wells).drawn()
+    if findings:
+        shown = "; ".join(finding.line() for finding in findings[:3])
+        raise RuntimeError(f"{len(findings)} findings of the template deck: {shown}")
+
+
 def main(name, build):
     parser = argparse.ArgumentParser(description=f"layout of {name}")
     parser.add_argument("--out", default=str(ROOT / "build" / "gds" / f"{name}.gds"))
@@ -167,6 +178,7 @@ def main(name, build):
         template = tpl.load(args.spec)
         cell = build(template)
         check_devices(cell, args.schematic)
+        check_drawn(cell, template)
         pairs, distance = upset.check_cell(name, cell.diffusions, args.cell_file, args.schematic,
                                            args.upset_spec)
     except (tpl.TemplateError, RuntimeError, ValueError, OSError) as error:

@@ -146,35 +146,3 @@ def wire(cell, layer, x0, y0, x1, y1, width=0.20):
 
 def centre(span):
     return (span[0] + span[1]) / 2
-
-
-def routed_metals(cell):
-    """Metal2 and above drawn so far, as (layer, x0, y0, x1, y1)."""
-    layout = cell.layout()
-    boxes = []
-    for name in ("Metal2", "Metal3", "Metal4", "Metal5"):
-        region = db.Region(cell.begin_shapes_rec(layers.layer(layout, name)))
-        boxes += [(name,) + box for box in split_boxes(region, layout.dbu)]
-    return boxes
-
-
-def substrate_ties(cell, islands=()):
-    """P+ Activ outside every NWell drawn so far and every island to come, as boxes."""
-    layout = cell.layout()
-
-    def drawn(name):
-        return db.Region(cell.begin_shapes_rec(layers.layer(layout, name)))
-
-    wells = drawn("NWell")
-    for x0, y0, x1, y1 in islands:
-        wells.insert(db.DBox(x0, y0, x1, y1).to_itype(layout.dbu))
-    return split_boxes((drawn("Activ") & drawn("pSD")) - wells, layout.dbu)
-
-
-def split_boxes(region, dbu):
-    """A region cut into horizontal slabs, as boxes (x0, y0, x1, y1) in um."""
-    boxes = []
-    for piece in region.merged().decompose_trapezoids_to_region(db.Polygon.TD_htrapezoids).each():
-        b = piece.bbox().to_dtype(dbu)
-        boxes.append((b.left, b.bottom, b.right, b.top))
-    return boxes

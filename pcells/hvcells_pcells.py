@@ -314,13 +314,11 @@ def format_boxes(boxes):
     return ";".join(",".join(f"{value:.3f}" for value in b) for b in boxes)
 
 
-def check_frame(template, width, islands=(), thick_oxide=(), metals=(), ties=()):
+def check_frame(template, width, islands=(), thick_oxide=()):
     """Refuse a frame that breaks the template; returns its number of sites."""
     count = tpl.sites(template, width)
     tpl.check_islands(template, width, islands)
     tpl.check_thick_oxide(template, width, thick_oxide)
-    tpl.check_bands(template, metals)
-    tpl.check_ties(template, width, ties, thick_oxide)
     return count
 
 

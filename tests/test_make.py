@@ -103,7 +103,8 @@ def stub_tree(folder):
     cells = value_of(folder, "CELLS")
     sources = [f"cells/{cell}/{name}" for cell in cells
                for name in (f"{cell}.py", f"{cell}.spice", "cell.toml")]
-    sources += ["spec/upset.toml", "spec/template.toml", "char/config.py", "lef/abstract.py"]
+    sources += ["spec/upset.toml", "spec/template.toml", "char/config.py", "lef/abstract.py",
+                "decks/template.py", "decks/report.py"]
     built = [f"build/gds/{cell}.gds" for cell in cells]
     built += [f"build/lef/{cell}.lef" for cell in cells] + ["build/lef/hvcells.lef"]
     for number, names in enumerate((sources, built), 1):
@@ -116,7 +117,9 @@ def stub_tree(folder):
 
 def test_deleted_cell_abstract_is_built_again(tmp_path):
     cells = stub_tree(tmp_path)
-    assert "lef/abstract.py" not in make(tmp_path, "-n", "lef").stdout
+    done = make(tmp_path, "-n", "lef")
+    assert done.returncode == 0, done.stderr
+    assert "lef/abstract.py" not in done.stdout
     (tmp_path / "build" / "lef" / f"{cells[0]}.lef").unlink()
     done = make(tmp_path, "-n", "lef")
     assert done.returncode == 0, done.stderr

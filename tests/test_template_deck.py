@@ -16,7 +16,7 @@ import pytest
 from cases import template_cases as tc
 from conftest import CELLS
 from decks import template as deck
-from pcells import layers
+from pcells import cellgen, layers
 from pcells import template as tpl
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -154,6 +154,32 @@ def test_clean_case_is_clean(tmp_path, template, wells, site_size):
     findings, check = cell_check(tc.clean(template), tmp_path, template, wells, site_size)
     assert findings == []
     assert "least HV NWell to kit NWell 2.200 um" in check.note()
+
+
+@pytest.mark.parametrize("metal", ["Metal2", "Metal3"])
+def test_lower_metal_in_a_vddh_band_is_clear(tmp_path, template, wells, site_size, metal):
+    layout, cell = tc.framed(f"case_{metal}_in_vddh_band", template)
+    tc.draw.box(cell, metal, 1.00, 2.80, 1.30, 3.10)
+    findings, _ = cell_check(tc.finish(layout, cell, template), tmp_path, template, wells, site_size)
+    assert findings == [], [finding.line() for finding in findings]
+
+
+def test_tie_outside_thick_oxide_is_not_held(tmp_path, template, wells, site_size):
+    narrow = (1.50, 0.50, tc.WIDTH - 1.50, 7.06)
+    layout, cell = tc.framed("case_tie_outside_oxide", template, thick_oxide=(narrow,))
+    x0 = tpl.neighbour_overhang(template) + 0.10
+    tc.place(cell, "HvSubTie", x0, 3.00, length=template.site_width, site_width=template.site_width)
+    findings, _ = cell_check(tc.finish(layout, cell, template), tmp_path, template, wells, site_size)
+    assert findings == [], [finding.line() for finding in findings]
+
+
+def test_generator_refuses_what_the_deck_finds(template):
+    cell = cellgen.Cell("case_generated", template)
+    cell.place("HvFrame", 0.0, 0.0, width=tc.WIDTH)
+    cellgen.check_drawn(cell, template)
+    cell.box("Metal4", 1.00, 2.80, 1.30, 3.10)
+    with pytest.raises(RuntimeError, match="1 findings of the template deck.* band "):
+        cellgen.check_drawn(cell, template)
 
 
 # ============================================================================
@@ -625,6 +651,7 @@ def test_vddh_on_middle_rail_is_found(tmp_path, template, kit):
     copy = tmp_path / "copy"
     shutil.copytree(ROOT / "pcells", copy / "pcells", ignore=shutil.ignore_patterns("__pycache__"))
     shutil.copytree(ROOT / "char", copy / "char", ignore=shutil.ignore_patterns("__pycache__"))
+    shutil.copytree(ROOT / "decks", copy / "decks", ignore=shutil.ignore_patterns("__pycache__"))
     shutil.copytree(ROOT / "spec", copy / "spec")
     shutil.copytree(ROOT / "cells" / "hv_inv_1", copy / "cells" / "hv_inv_1")
     patched = subprocess.run(["patch", "-p1", "-i", str(FAULT)], cwd=copy, capture_output=True,

@@ -340,8 +340,6 @@ def build(template):
 
     # ========================================================================
 
-    pc.check_frame(t, width, [island, notch], [thick_oxide], draw.routed_metals(cell.top),
-                   draw.substrate_ties(cell.top, [island, notch]))
     cell.place("HvFrame", 0.0, 0.0, width=width, islands=pc.format_boxes([island, notch]),
                thick_oxide=pc.format_boxes([thick_oxide]))
     return cell

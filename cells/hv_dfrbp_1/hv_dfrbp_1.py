@@ -553,8 +553,6 @@ def build(template):
                                     ("SF", slave_nmos, 3, s_mid), ("SA", slave_nmos, 4, s_mid)):
         draw.label(cell.top, "Metal1", net, geometry.column_centre(index), y)
 
-    pc.check_frame(t, width, islands, [thick_oxide], draw.routed_metals(cell.top),
-                   draw.substrate_ties(cell.top, islands))
     cell.place("HvFrame", 0.0, 0.0, width=width, islands=pc.format_boxes(islands),
                thick_oxide=pc.format_boxes([thick_oxide]))
     return cell

@@ -95,8 +95,6 @@ def build(template):
         via_x = (tie_x + tie_w / 2 + source_x) / 2
         draw.via_stack(cell.top, via_x, rail, top="Metal3")
 
-    pc.check_frame(t, width, [island], [thick_oxide], draw.routed_metals(cell.top),
-                   draw.substrate_ties(cell.top, [island]))
     cell.place("HvFrame", 0.0, 0.0, width=width, islands=pc.format_boxes([island]),
                thick_oxide=pc.format_boxes([thick_oxide]))
     return cell

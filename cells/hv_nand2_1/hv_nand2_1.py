@@ -134,8 +134,6 @@ def build(template):
             draw.via_stack(cell.top, source, rail, top="Metal3")
 
     islands = [island, tongue]
-    pc.check_frame(t, width, islands, [thick_oxide], draw.routed_metals(cell.top),
-                   draw.substrate_ties(cell.top, islands))
     cell.place("HvFrame", 0.0, 0.0, width=width, islands=pc.format_boxes(islands),
                thick_oxide=pc.format_boxes([thick_oxide]))
     return cell

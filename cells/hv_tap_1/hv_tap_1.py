@@ -38,8 +38,6 @@ def build(template):
     for rail in t.vddh_centres:
         draw.via_stack(cell.top, width / 2, rail, top="Metal3")
 
-    pc.check_frame(t, width, [island], [], draw.routed_metals(cell.top),
-                   draw.substrate_ties(cell.top, [island]))
     cell.place("HvFrame", 0.0, 0.0, width=width, islands=pc.format_boxes([island]))
     return cell
 

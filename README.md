@@ -250,7 +250,9 @@ The NWell that a kit cell brings past its side spans y = 1.595 to 5.965 um
 in a double row (the kit's own span, and its mirror in the upper row). A
 substrate tie inside ThickGateOx, such as a guard ring, keeps NW.f1
 (0.62 um) from it, so it lies at least 0.92 um from the side. The layout
-generators refuse a cell that breaks any of these values.
+generators refuse a cell that breaks any of these values, through the
+frame's own checks and the template deck's rules on drawn shapes (section
+9).
 
 ## 6 Abstracts and pin access
 
