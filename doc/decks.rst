@@ -189,11 +189,12 @@ given by ``--placed`` loses the cell-by-cell sorting of wells.
 2.5 Results
 -----------
 
-The results below are from ``make template`` on commit 4619462 and its
-successors of 2026-12-20, on the built library, the deck's own placement,
-the routed block crc8_rm and the 84 cells of sg13g2_stdcell. The run took
-3.0 s, of which the five library cells took 0.05 CPU s, the deck's own
-placement 2.2 CPU s and the routed block 0.3 CPU s.
+The results below are from ``make template`` in the decks step of the
+clean-clone CI run of commit e4e8498 (2026-12-21, 2 cores), on the built
+library, the deck's own placement, the routed block crc8_rm and the 84
+cells of sg13g2_stdcell. The step took 3 s. On the same build, the deck's
+functions run one at a time took 0.05 CPU s for the five library cells,
+2.2 CPU s for its own placement and 0.3 CPU s for the routed block.
 
 .. list-table::
    :header-rows: 1
@@ -202,9 +203,12 @@ placement 2.2 CPU s and the routed block 0.3 CPU s.
    * - Target
      - Findings
      - Least distances (spec)
-   * - hv_inv_1, hv_nand2_1, hv_andxor3_1
+   * - hv_inv_1, hv_nand2_1
      - 0
      - HV NWell to kit NWell 1.800 um (1.80), ThickGateOx to edge 0.430 um (0.43)
+   * - hv_andxor3_1
+     - 0
+     - HV NWell 1.800 um, ThickGateOx 0.430 um, band metal 0.240 um (0.24)
    * - hv_dfrbp_1
      - 0
      - HV NWell 1.830 um, tie to kit NWell 0.620 um (0.62), band metal 0.240 um (0.24)

@@ -556,8 +556,8 @@ reaches furthest past a side, and beside every other cell. The deck does
 not compare the LEF with the GDS, spacing rules or nets against the
 schematic, which are signoff's. The decks manual in doc/ gives every rule.
 
-The run of 2026-12-20 (`make template`, 3.0 s) found nothing on the five
-cells, on the deck's own placement of 1,200 cells and on crc8_rm, and
+The CI run of commit e4e8498 (2026-12-21, `make template` in its decks
+step, 3 s) found nothing on the five cells, on the deck's own placement of 1,200 cells and on crc8_rm, and
 listed the 84 cells of sg13g2_stdcell as not applicable (single-height,
 3.78 um). The HV NWell of hv_inv_1, hv_nand2_1, hv_andxor3_1 and hv_tap_1
 lies exactly at the keep-out (1.800 um from the kit's NWell). crc8_rm holds
