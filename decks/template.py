@@ -241,6 +241,7 @@ class CellCheck:
         self.frame = boundary(layout, cell)
         self.findings = []
         self.margins = {}
+        self.nets = None
 
     def finding(self, rule, box, measured, spec, what):
         if isinstance(box, db.Box):
@@ -264,7 +265,7 @@ class CellCheck:
         """The rules on drawn shapes alone: the bands, ThickGateOx, and the wells
         and ties against the kit's footprint. The cell generators run these
         before they write a cell, and the rest only here."""
-        if not hasattr(self, "nets"):
+        if self.nets is None:
             self.nets = Nets(self.layout, self.cell, devices=True)
         self.bands()
         self.thick_oxide()
