@@ -117,12 +117,10 @@ def footprint(path):
 #  Geometry
 # ============================================================================
 
-def region(layout, cell, name, local=False):
+def region(layout, cell, name):
     index = layout.find_layer(*layers.DRAWING[name])
     if index is None:
         return db.Region()
-    if local:
-        return db.Region(cell.shapes(index))
     return db.Region(cell.begin_shapes_rec(index))
 
 
@@ -207,18 +205,18 @@ class Nets:
                     self.by_name.setdefault(shape.text_string, {})[net.cluster_id] = net
                 shapes.next()
 
-    def region(self, name, metal):
+    def _shapes(self, name, layer):
         found = db.Region()
         for net in self.by_name.get(name, {}).values():
-            found += self.extractor.shapes_of_net(net, self.metals[metal], True)
+            found += self.extractor.shapes_of_net(net, layer, True)
         return found.merged()
+
+    def region(self, name, metal):
+        return self._shapes(name, self.metals[metal])
 
     def diffusion(self, name):
         """Diffusion that contacts join to a named net (built with devices)."""
-        found = db.Region()
-        for net in self.by_name.get(name, {}).values():
-            found += self.extractor.shapes_of_net(net, self.parts["diffusion"], True)
-        return found.merged()
+        return self._shapes(name, self.parts["diffusion"])
 
     def names_at(self, metal, point):
         net = self.extractor.probe_net(self.metals[metal], point)
